@@ -1,0 +1,95 @@
+module tac_seq (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        stop,
+    output logic [31:0] step,
+    output logic        ramp_en,
+    output logic        log_end,
+    output logic        pretrack,
+    output logic        arm
+);
+
+    logic       gclk;
+    logic       step_clk;
+    logic       frame_en;
+    logic       stage_run;
+    logic       window_en;
+    logic       shot;
+    logic       ramp_next;
+    logic       log_end_set_n;
+    logic [3:0] count;
+
+    // clock gates
+    // Only gate_frame sees the free-running clock. start reaches its enable
+    // directly, so the first edge after start is never lost to the set path
+    // of pretrack, and the gate closes by itself on the edge that clears
+    // ramp_en.
+    assign stage_run = pretrack | ramp_en;
+    assign frame_en  = start | stage_run;
+
+    sky130_fd_sc_hd__dlclkp_1 gate_frame (
+        .CLK  (clk),
+        .GATE (frame_en),
+        .GCLK (gclk)
+    );
+
+    sky130_fd_sc_hd__dlclkp_1 gate_step (
+        .CLK  (gclk),
+        .GATE (window_en),
+        .GCLK (step_clk)
+    );
+
+    // pre-track
+    always_ff @(posedge gclk or negedge rst_n or posedge start)
+        if (!rst_n)
+            pretrack <= 1'b0;
+        else if (start)
+            pretrack <= 1'b1;
+        else if (arm)
+            pretrack <= 1'b0;
+
+    // count[3:0] = n after the n-th gated edge, so the shot is decoded at 14
+    always_ff @(posedge gclk or negedge pretrack)
+        if (!pretrack)
+            count <= '0;
+        else
+            count <= count + 4'd1;
+
+    assign shot = (count == 4'd14);
+
+    // shot and log window
+    assign ramp_next = shot | (ramp_en & ~log_end);
+    assign window_en = ramp_next;
+
+    always_ff @(posedge gclk or negedge rst_n)
+        if (!rst_n) begin
+            arm     <= 1'b0;
+            ramp_en <= 1'b0;
+        end else begin
+            arm     <= shot;
+            ramp_en <= ramp_next;
+        end
+
+    // log_end sits on gclk directly, ahead of any clock buffering, because
+    // ramp_next depends on it and must reach gate_step within one period.
+    assign log_end_set_n = rst_n & ~stop;
+
+    always_ff @(posedge gclk or negedge log_end_set_n)
+        if (!log_end_set_n)
+            log_end <= 1'b1;
+        else if (shot)
+            log_end <= 1'b0;
+        else if (step[31])
+            log_end <= 1'b1;
+
+    // thermometer
+    // The stages are held clear outside pretrack and ramp_en, which releases
+    // them at start and clears them one clock after log_end.
+    always_ff @(posedge step_clk or negedge stage_run)
+        if (!stage_run)
+            step <= '0;
+        else
+            step <= {step[30:0], 1'b1};
+
+endmodule
