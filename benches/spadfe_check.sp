@@ -1,0 +1,109 @@
+spad front end: enable latch, quench, recharge and supply current
+
+* supplies ramp up with rst_n held low
+vdut vdd 0 pwl(0 0 20n {vdd})
+vdrv vdrv 0 pwl(0 0 20n {vdd})
+
+* bias reference, as in the bias block
+ibias vdrv nbias 1u
+xmbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* logic inputs through kit buffers
+varm_in arm_in 0 pwl(0 0 35n 0 35.1n {vdd} 45n {vdd} 45.1n 0 100n 0 100.1n {vdd} 170n {vdd} 170.1n 0
++ 200n 0 200.1n {vdd} 270n {vdd} 270.1n 0 300n 0 300.1n {vdd} 370n {vdd} 370.1n 0 400n 0 400.1n {vdd} 440n {vdd} 440.1n 0)
+vstop_in stop_in 0 pwl(0 0 240n 0 240.1n {vdd} 260n {vdd} 260.1n 0)
+vrst_in rst_in 0 pwl(0 0 60n 0 60.1n {vdd} 320n {vdd} 320.1n 0 330n 0 330.1n {vdd})
+xbarm arm_in 0 0 vdrv vdrv arm sky130_fd_sc_hd__buf_2
+xbstop stop_in 0 0 vdrv vdrv stop sky130_fd_sc_hd__buf_2
+xbrst rst_in 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2
+
+* photons: two in the first arm cycle, one after stop, one in the last cycle
+vphoton photon 0 pwl(0 0 110n 0 110.05n 1 110.5n 1 110.55n 0 130n 0 130.05n 1 130.5n 1 130.55n 0
++ 250n 0 250.05n 1 250.5n 1 250.55n 0 410n 0 410.05n 1 410.5n 1 410.55n 0)
+xspad spad_an photon spad_model
+
+* vex as a node, so the control block can read it
+vvex vex_ref 0 {vex}
+
+xdut vdd 0 nbias spad_an arm stop rst_n det_en tac_spad_fe
+* core gate load
+cload det_en 0 20f
+
+.tran 10p 460n 0 25p
+
+.control
+set num_threads=1
+run
+
+meas tran vdd_v find v(vdd) at=100n
+meas tran vx find v(vex_ref) at=100n
+let half_vex = vx / 2
+let half_vdd = vdd_v / 2
+
+* photon to det_en
+meas tran t_an when v(spad_an)=half_vex rise=1 from=105n
+meas tran t_det1 when v(det_en)=half_vdd fall=1 from=105n
+let photon_to_det_ns = (t_det1 - t_an) * 1e9
+echo "photon_to_det_ns = $&photon_to_det_ns"
+meas tran t_anf when v(spad_an)=half_vex fall=1 from=105n
+let holdoff_ns = (t_anf - t_an) * 1e9
+echo "holdoff_ns = $&holdoff_ns"
+meas tran t_an4 when v(spad_an)=half_vex rise=1 from=405n
+meas tran t_det4 when v(det_en)=half_vdd fall=1 from=405n
+let photon4_to_det_ns = (t_det4 - t_an4) * 1e9
+echo "photon4_to_det_ns = $&photon4_to_det_ns"
+
+* stop to det_en
+meas tran t_stop when v(stop)=half_vdd rise=1 from=230n
+meas tran t_det2 when v(det_en)=half_vdd fall=1 from=230n
+let stop_to_det_ns = (t_det2 - t_stop) * 1e9
+echo "stop_to_det_ns = $&stop_to_det_ns"
+
+* arm to det_en, worst of four cycles
+let arm_to_det_ns = 0
+foreach t0 95n 195n 295n 395n
+  meas tran t_arm when v(arm)=half_vdd rise=1 from=$t0
+  meas tran t_en when v(det_en)=half_vdd rise=1 from=$t0
+  let d = (t_en - t_arm) * 1e9
+  if d > arm_to_det_ns
+    let arm_to_det_ns = d
+  end
+end
+echo "arm_to_det_ns = $&arm_to_det_ns"
+
+* det_en state checks
+let errors = 0
+foreach t 105n 109.5n 205n 239.5n 305n 319.5n 405n 409.5n
+  meas tran v_chk find v(det_en) at=$t
+  if v_chk < 0.8 * vdd_v
+    let errors = errors + 1
+    echo "det_en low at $t"
+  end
+end
+foreach t 10n 20n 30n 40n 50n 70n 90n 112n 120n 135n 160n 180n 242n 255n 265n 280n 322n 335n 350n 380n 412n 430n 455n
+  meas tran v_chk find v(det_en) at=$t
+  if v_chk > 0.2 * vdd_v
+    let errors = errors + 1
+    echo "det_en high at $t"
+  end
+end
+echo "errors = $&errors"
+
+* anode recharged before the second photon
+meas tran v_an_rest find v(spad_an) at=129n
+let anode_rest_mv = v_an_rest * 1e3
+echo "anode_rest_mv = $&anode_rest_mv"
+
+* supply current
+meas tran i_avg avg i(vdut) from=60n to=460n
+meas tran i_quiet avg i(vdut) from=180n to=195n
+let supply_avg_ua = -i_avg * 1e6
+let supply_quiet_na = -i_quiet * 1e9
+* one arm cycle with two photons, spread over a 2.5 us frame
+meas tran q_cycle integ i(vdut) from=95n to=195n
+let frame_avg_ua = (-q_cycle / 2.5u - i_quiet * 2.4u / 2.5u) * 1e6
+echo "supply_avg_ua = $&supply_avg_ua"
+echo "supply_quiet_na = $&supply_quiet_na"
+echo "frame_avg_ua = $&frame_avg_ua"
+.endc
+.end

@@ -1,0 +1,121 @@
+.subckt tac_spad_fe vdd vss nbias spad_an arm stop rst_n det_en
+
+* passive quench
+* copy of the bias diode, 1 uA barely loads the avalanche and settles what the recharge leaves
+xmq spad_an nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* anode threshold
+* strong nfet against a weak pfet puts the trip point near vex/2
+xmtn hit_n spad_an vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum pfet, keeps the threshold low and the anode load small
+xmtp hit_n spad_an vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum size, drives only the hold-off stage
+xmhn hit hit_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum size
+xmhp hit hit_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold-off, starved on the falling edge only
+* minimum size keeps the load on hit small
+xmdp hold hit vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum size switch
+xmdn hold hit starve vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* twice the bias diode, 2 uA sets the hold-off
+xmds starve nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* weak long nfet slows the release, so the recharge stays on until the anode is at vss
+xmgn recharge hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long gate adds to the hold-off capacitance
+xmgp recharge hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* active recharge
+* pulls 100 fF from vex to vss in well under a nanosecond
+xmr spad_an recharge vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* arm edge delay
+* long channel sets the set pulse width
+xma1n arm_d1 arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long channel sets the set pulse width
+xma1p arm_d1 arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long channel sets the set pulse width
+xma2n arm_d2 arm_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long channel sets the set pulse width
+xma2p arm_d2 arm_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long channel sets the set pulse width
+xma3n arm_dn arm_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long channel sets the set pulse width
+xma3p arm_dn arm_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* set pulse, nand of arm, delayed arm and rst_n
+* minimum pfets in parallel
+xmsp1 set_n arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum pfets in parallel
+xmsp2 set_n arm_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum pfets in parallel
+xmsp3 set_n rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* three in series, widened to keep the pulse edge sharp
+xmsn1 set_n arm set_s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* three in series, widened to keep the pulse edge sharp
+xmsn2 set_s1 arm_dn set_s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* three in series, widened to keep the pulse edge sharp
+xmsn3 set_s2 rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* stop edge delay
+* long channel sets the clear pulse width
+xmb1n stop_d1 stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long channel sets the clear pulse width
+xmb1p stop_d1 stop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long channel sets the clear pulse width
+xmb2n stop_d2 stop_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long channel sets the clear pulse width
+xmb2p stop_d2 stop_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long channel sets the clear pulse width
+xmb3n stop_dn stop_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long channel sets the clear pulse width
+xmb3p stop_dn stop_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* clear pulse, nand of stop and delayed stop
+* minimum pfets in parallel
+xmcp1 clear_n stop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum pfets in parallel
+xmcp2 clear_n stop_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* two in series, widened for a fast clear
+xmcn1 clear_n stop clear_s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* two in series, widened for a fast clear
+xmcn2 clear_s1 stop_dn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* enable latch, set side
+* minimum pfets in parallel
+xmqp1 q set_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum pfets in parallel
+xmqp2 q q_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* two in series, sized for the photon path
+xmqn1 q set_n q_s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* two in series, sized for the photon path
+xmqn2 q_s1 q_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* enable latch, clear side, nand of q, rst_n, hit_n and clear_n
+* parallel pfets carry the photon and stop paths, widened for speed
+xmrp1 q_n q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* parallel pfets carry the photon and stop paths, widened for speed
+xmrp2 q_n rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* parallel pfets carry the photon and stop paths, widened for speed
+xmrp3 q_n hit_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* parallel pfets carry the photon and stop paths, widened for speed
+xmrp4 q_n clear_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* four in series, set path only
+xmrn1 q_n q q_s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* four in series, set path only
+xmrn2 q_s2 rst_n q_s3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* four in series, set path only
+xmrn3 q_s3 hit_n q_s4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* four in series, set path only
+xmrn4 q_s4 clear_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* output driver
+* drives about 20 fF of gate in the core
+xmon det_en q_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* longer than minimum because a minimum-length pfet leaks 0.2 uA at ff_hot, and the rising edge has time to spare
+xmop det_en q_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire estimate
+cw_det_en det_en vss 2f
+.ends tac_spad_fe
