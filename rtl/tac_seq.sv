@@ -11,6 +11,7 @@ module tac_seq (
 );
 
     logic       gclk;
+    logic       track_run;
     logic       step_clk;
     logic       frame_en;
     logic       stage_run;
@@ -23,9 +24,9 @@ module tac_seq (
     // clock gates
     // Only gate_frame sees the free-running clock. start reaches its enable
     // directly, so the first edge after start is never lost to the set path
-    // of pretrack, and the gate closes by itself on the edge that clears
+    // of track_run, and the gate closes by itself on the edge that clears
     // ramp_en.
-    assign stage_run = pretrack | ramp_en;
+    assign stage_run = track_run | ramp_en;
     assign frame_en  = start | stage_run;
 
     sky130_fd_sc_hd__dlclkp_1 gate_frame (
@@ -41,17 +42,22 @@ module tac_seq (
     );
 
     // pre-track
+    // The register holds until the edge after the shot, so stage_run never
+    // dips between it and ramp_en. The pretrack output drops with ramp_en
+    // instead, which ends the track pulse at the shot.
     always_ff @(posedge gclk or negedge rst_n or posedge start)
         if (!rst_n)
-            pretrack <= 1'b0;
+            track_run <= 1'b0;
         else if (start)
-            pretrack <= 1'b1;
+            track_run <= 1'b1;
         else if (arm)
-            pretrack <= 1'b0;
+            track_run <= 1'b0;
+
+    assign pretrack = track_run & ~ramp_en;
 
     // count[3:0] = n after the n-th gated edge, so the shot is decoded at 14
-    always_ff @(posedge gclk or negedge pretrack)
-        if (!pretrack)
+    always_ff @(posedge gclk or negedge track_run)
+        if (!track_run)
             count <= '0;
         else
             count <= count + 4'd1;
@@ -84,7 +90,7 @@ module tac_seq (
             log_end <= 1'b1;
 
     // thermometer
-    // The stages are held clear outside pretrack and ramp_en, which releases
+    // The stages are held clear outside track_run and ramp_en, which releases
     // them at start and clears them one clock after log_end.
     always_ff @(posedge step_clk or negedge stage_run)
         if (!stage_run)

@@ -1,4 +1,4 @@
-.subckt tac_bias vdd vss ibias vbnc plin plinc pbias pcasc
+.subckt tac_bias vdd vss ibias vbnc plin plinc pbias
 
 * reference
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -10,6 +10,14 @@ cw_ibias ibias vss 2f
 xpn pmir ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpd pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long l for matching
+
+* ramp mirror gate, 0.6 uA step unit
+* three stacks of five reference units in series give 3/5 of ibias
+xpb1 pbias ibias vss tac_bias_fifth
+xpb2 pbias ibias vss tac_bias_fifth
+xpb3 pbias ibias vss tac_bias_fifth
+xpbd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_pbias pbias vss 10f
 
 * log cascode gate
 xcp vbnc pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,3 +53,11 @@ xlc10 lc9 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 xlcd plinc plinc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * weaker diode sits lower, so the core mirror keeps about 0.2 V across it
 .ends tac_bias
+
+.subckt tac_bias_fifth drain gate vss
+xu1 drain gate s1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu2 s1 gate s2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu3 s2 gate s3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu4 s3 gate s4 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu5 s4 gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends tac_bias_fifth
