@@ -12,13 +12,19 @@ test: seq
 signoff: seq
 	signoff run signoff/tac.toml
 
-# device sweeps and crossings, recorded outside ci
-records:
-	@for bench in sweep_log survey cascode follower; do \
-	  for corner in tt ss_cold ff_hot ff_cold; do \
-	    signoff sim records/sweeps.toml $$bench --corner $$corner || exit 1; \
-	  done; \
-	done
+# device sweeps, crossings and the sequencer alone, recorded outside ci
+# every result is kept in records/results, failures too
+RECORD = mkdir -p records/results; signoff sim records/sweeps.toml $(1) --corner $(2) \
+	> records/results/$(1).txt 2>&1; status=$$?; cat records/results/$(1).txt; exit $$status
+
+records: seq
+	$(call RECORD,sweep_log,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ff_cold)
+	$(call RECORD,survey,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ff_cold)
+	$(call RECORD,cascode,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ff_cold)
+	$(call RECORD,follower,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ff_cold)
+	$(call RECORD,seq_check,tt)
+
+COMMA := ,
 
 clean:
 	rm -rf build

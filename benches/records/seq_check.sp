@@ -65,9 +65,12 @@ cl_step31 step31 vss 10f
 .save v(clk) v(start) v(rst_n) v(ramp_en) v(log_end) v(pretrack) v(arm) v(step0) v(step31)
 + v(xdut.gclk) v(xdut.step_clk) i(vdd)
 
+.option klu
+
 .control
-tran 10p 2620n
-let vh = {vdd} / 2
+tran 0.1n 2620n
+meas tran vsup find v(vdd) at=1n
+let vh = vsup / 2
 
 * first frame, times from its shot (15th clk edge after start)
 meas tran t_start when v(start) = vh rise = 1
@@ -128,7 +131,7 @@ echo "step0_idle_max_v = $&step0_idle_max"
 * power over one frame period from start
 let t_frame_end = t_start + 2470n
 meas tran i_avg avg i(vdd) from = t_start to = t_frame_end
-let power_uw = -i_avg * {vdd} * 1e6
+let power_uw = -i_avg * vsup * 1e6
 echo "power_uw = $&power_uw"
 
 * second frame, then rst_n in its log window
