@@ -1,0 +1,181 @@
+"""Held-output noise, a .noise estimate, from the files that benches/noise.sp writes."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tac.measure import MeasureError, read_figures
+
+LINEAR_TIME = 1.936e-6
+ELEMENTARY_CHARGE = 1.602176634e-19
+
+# devices read at the adc capacitor while the value is held. xbias.xref sets the follower's sink
+# current, so its noise is counted here in full, although part of it also reaches out through the
+# hold node and is then counted twice.
+HELD_DEVICES = ("xcore.xfol", "xcore.xfsink", "xbias.xref", "xadc.")
+LINEAR_DEVICES = ("xcore.xlin", "xcore.xsh")
+
+SCALARS = ("hold_full_v", "hold_floor_v", "linear_current_a",
+           "hold_impedance_ohm", "linear_slope_v_s")
+
+_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+_TOTAL = "onoise_total.m."
+_DENSITY = "onoise.m."
+
+
+def read_listing(text):
+    """Read ngspice 'print all' lines (name = value) into a dict."""
+    values = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = _LINE.match(line)
+        if not match:
+            raise MeasureError(f"garbled noise listing line: {line!r}")
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError as error:
+            raise MeasureError(f"garbled noise listing line: {line!r}") from error
+    if "onoise_total" not in values:
+        raise MeasureError("the noise listing has no onoise_total")
+    return values
+
+
+def device_totals(names, prefix):
+    """Device paths under prefix, leaving out their parts (id, 1overf, rd and so on)."""
+    paths = {name[len(prefix):] for name in names if name.startswith(prefix)}
+    return {path for path in paths if path.rpartition(".")[0] not in paths}
+
+
+def group_rms(values, devices):
+    """Root of the summed squares of the integrated noise of every device path under devices."""
+    paths = device_totals(values, _TOTAL)
+    chosen = [path for path in paths if path.startswith(devices)]
+    if not chosen:
+        raise MeasureError("no device of " + ", ".join(devices) + " in the noise listing")
+    return math.sqrt(sum(values[_TOTAL + path] ** 2 for path in chosen))
+
+
+def read_density(text):
+    """Read a wrdata file with vector names (wr_vecnames, wr_singlescale)."""
+    lines = text.splitlines()
+    if len(lines) < 3:
+        raise MeasureError("the density file is cut short")
+    names = lines[0].split()
+    try:
+        table = np.array([[float(item) for item in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError("garbled density file") from error
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise MeasureError("the density file's rows do not match its names")
+    frequency = table[:, 0]
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("the density file's frequencies must rise from above zero")
+    return frequency, dict(zip(names[1:], table[:, 1:].T))
+
+
+def current_density(columns, impedance, devices):
+    """Summed noise current density (A^2/Hz) of the devices, from their voltage density on a node."""
+    if not impedance > 0:
+        raise MeasureError("the hold node impedance must be positive")
+    paths = device_totals(columns, _DENSITY)
+    chosen = [path for path in paths if path.startswith(devices)]
+    if not chosen:
+        raise MeasureError("no device of " + ", ".join(devices) + " in the density file")
+    volts = sum(columns[_DENSITY + path] ** 2 for path in chosen)
+    return volts / impedance ** 2
+
+
+def integrated_charge(frequency, density, time):
+    """Rms charge of a current of one-sided density S(f) integrated for time T.
+
+    The window (sin(pi f T) / (pi f))^2 gives S T / 2 for a white density, which is
+    q I T for full shot noise. Outside the sweep S is held at its end values and the
+    window is taken as T^2 below and as its mean 1 / (2 pi^2 f^2) above.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.size < 2:
+        raise MeasureError("need a density at two frequencies at least")
+    if not (np.all(np.isfinite(density)) and np.all(density > 0)):
+        raise MeasureError("the current density must be positive")
+    if not time > 0:
+        raise MeasureError("the integration time must be positive")
+
+    low, high = frequency[0], frequency[-1]
+    lobes = max(int(high * time), 1)
+    grid = np.linspace(low, high, 400 * lobes + 1)
+    spectrum = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))
+    window = (np.sin(math.pi * grid * time) / (math.pi * grid)) ** 2
+    inside = np.trapezoid(spectrum * window, grid)
+    below = density[0] * time ** 2 * low
+    above = density[-1] / (2 * math.pi ** 2 * high)
+    return math.sqrt(inside + below + above)
+
+
+def combine(hold_full, hold_floor, held, shot):
+    """Log, linear and worst figures in volts.
+
+    A log detection freezes the tracked hold node at any ramp level. A linear
+    detection starts from the value frozen at full ramp and adds the charge noise.
+    """
+    log = math.sqrt(max(hold_full, hold_floor) ** 2 + held ** 2)
+    linear = math.sqrt(shot ** 2 + hold_full ** 2 + held ** 2)
+    return log, linear, max(log, linear)
+
+
+def figures(folder):
+    folder = Path(folder)
+    try:
+        scalars = read_figures((folder / "scalars.txt").read_text(), SCALARS)
+        held_full = read_listing((folder / "held_full.txt").read_text())
+        held_floor = read_listing((folder / "held_floor.txt").read_text())
+        frequency, columns = read_density((folder / "linear.txt").read_text())
+    except OSError as error:
+        raise MeasureError(f"missing bench output: {error}") from error
+
+    held = max(group_rms(held_full, HELD_DEVICES), group_rms(held_floor, HELD_DEVICES))
+    density = current_density(columns, scalars["hold_impedance_ohm"], LINEAR_DEVICES)
+    charge = integrated_charge(frequency, density, LINEAR_TIME)
+
+    current = scalars["linear_current_a"]
+    slope = scalars["linear_slope_v_s"]
+    if not (current > 0 and slope > 0):
+        raise MeasureError("the linear current and its slope must be positive")
+    capacitance = current / slope
+    shot = charge / capacitance
+    full_shot = math.sqrt(ELEMENTARY_CHARGE * current * LINEAR_TIME) / capacitance
+
+    log, linear, worst = combine(scalars["hold_full_v"], scalars["hold_floor_v"], held, shot)
+    return {
+        "hold_full_mv": 1e3 * scalars["hold_full_v"],
+        "hold_floor_mv": 1e3 * scalars["hold_floor_v"],
+        "held_mv": 1e3 * held,
+        "linear_cap_ff": 1e15 * capacitance,
+        "linear_current_na": 1e9 * current,
+        "shot_mv": 1e3 * shot,
+        "shot_ratio": shot / full_shot,
+        "log_mv": 1e3 * log,
+        "lin_mv": 1e3 * linear,
+        "out_mv": 1e3 * worst,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        values = figures(folder)
+    except MeasureError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
