@@ -42,16 +42,18 @@ set supply = "$&supply"
 * the instant it opens. the held output is read at the adc capacitor over the same span, where the
 * adc's own gate and 250 fF set the sampling bandwidth. tac/noise.py keeps only the follower, its
 * sinks, their reference and the adc input from that listing.
-noise v(xcore.hold) ibias dec 10 1 100g 1
+noise v(xcore.hold) ibias dec 10 1 100g
 set hold_full = "$&onoise_total"
 noise v(xadc.top) ibias dec 10 1 100g 1
 print all > held_full.txt
+destroy all
 
 alter vramp_en dc = 0
-noise v(xcore.hold) ibias dec 10 1 100g 1
+noise v(xcore.hold) ibias dec 10 1 100g
 set hold_floor = "$&onoise_total"
 noise v(xadc.top) ibias dec 10 1 100g 1
 print all > held_floor.txt
+destroy all
 
 * linear current steered into the hold node
 * pretrack keeps the switch closed so that the hold node has a level. its impedance from tf turns
@@ -69,6 +71,7 @@ setplot previous
 set wr_vecnames
 set wr_singlescale
 wrdata linear.txt all
+destroy all
 
 * hold capacitance in the linear phase
 * pretrack falls at 2 ns and the linear current alone charges the hold node with the dummy on
