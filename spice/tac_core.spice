@@ -8,20 +8,19 @@ xcas ramp vbnc mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.5
 cw_ramp ramp vss 1.5f
 * wire estimate
 
-* sample switch with half-size dummies
-xsw ramp track hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* long enough to keep channel charge small, short enough to settle the node in 0.3 ns
+* sample switch and dummies
+* the dummies have the switch's length at half its width, so each takes back half the channel charge and exactly the switch's overlap on its side
+xsw ramp track hold vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdlog ramp trackb ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.06 as=0.06 pd=0.71 ps=0.71
 xdhold hold trackb hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.06 as=0.06 pd=0.71 ps=0.71
-* each dummy has half the switch gate area, so it takes back half the channel charge
 
 * hold capacitor
-xhold hold vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * 20 fF nominal, sets kT/C and the droop
+xhold hold vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 cw_hold hold vss 1f
-* wire estimate
 
-* linear current, switched at its cascode gate
+* linear current, on for the whole frame
+* thirteen copies of the bias diode in series give about 6 nA, sized for the hold node at cap high behind a follower gain of 0.88
 xlinm1 ls1 plin vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlinm2 ls2 plin ls1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlinm3 ls3 plin ls2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -34,19 +33,18 @@ xlinm9 ls9 plin ls8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.
 xlinm10 ls10 plin ls9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlinm11 ls11 plin ls10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlinm12 ls12 plin ls11 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlinm13 ls13 plin ls12 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlinm14 ls14 plin ls13 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlinm15 ls15 plin ls14 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlinm16 ls16 plin ls15 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlinm17 ls17 plin ls16 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlinm18 lsrc plin ls17 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* eighteen copies of the bias diode in series carry an eighteenth of its 0.1 uA at every corner
-xlinc hold lgate lsrc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* cascode keeps the current flat as the hold node rises
-xlgon plinc lin lgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlgonp plinc linb lgate vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlgoff lgate lin vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* minimum size, these only move the cascode gate
+xlinm13 lsrc plin ls12 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlinc steer plinc lsrc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.12 pd=0.71 ps=1.42
+
+* steering to hold or to the follower output
+* the switch is twice the width of its dummies at the same length, so the dummies take back its channel charge at any held level
+xshn steer hold_on hold vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.06 as=0.12 pd=0.71 ps=1.42
+xshp steer hold_onb hold vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.06 as=0.12 pd=0.71 ps=1.42
+xsdhn hold hold_onb hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.06 pd=0.71 ps=0.71
+xsdhp hold hold_on hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.06 pd=0.71 ps=0.71
+xsdn steer dump_on out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.71 ps=1.42
+xsdp steer dump_onb out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.71 ps=1.42
+cw_steer steer vss 0.2f
 
 * follower to the adc input
 xfol vdd hold out vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=1.16 as=1.16 pd=16.58 ps=16.58
@@ -79,4 +77,23 @@ xl1n linb det_en l1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd
 xl2n l1 log_end vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.42 ps=2.26
 xi4p lin linb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi4n lin linb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* steering phases, break before make
+* both gates closed at once would join the follower output to the hold node, so the delayed copy of lin keeps them apart
+xd1p lind1 lin vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1n lind1 lin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2p lind lind1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2n lind lind1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xh1p hold_onb lin vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xh2p hold_onb lind vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xh1n hold_onb lin h1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.42
+xh2n h1 lind vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.42 ps=2.26
+xi5p hold_on hold_onb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi5n hold_on hold_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu1p u1 lin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.42
+xu2p dump_on lind u1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.42 ps=2.26
+xu1n dump_on lin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu2n dump_on lind vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi6p dump_onb dump_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi6n dump_onb dump_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends tac_core

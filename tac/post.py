@@ -1,0 +1,78 @@
+"""Figures from the held values that the linear and droop decks write."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tac import measure
+
+
+def read_table(name, columns):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = Path(folder) / name
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    rows = []
+    for line in lines[1:]:
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != columns:
+            raise measure.MeasureError(f"garbled line in {name}: {line!r}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise measure.MeasureError(f"garbled line in {name}: {line!r}") from error
+    table = np.array(rows, dtype=float).reshape(-1, columns)
+    if not np.all(np.isfinite(table)):
+        raise measure.MeasureError(f"{name} holds a value that is not a number")
+    return table
+
+
+def linear():
+    table = read_table("linear_held.txt", 2)
+    if table.shape[0] < 4:
+        raise measure.MeasureError("need one log photon and at least three linear ones")
+    log_held = table[0, 1]
+    times = table[1:, 0]
+    volts = table[1:, 1]
+
+    # times in ns, volts in V
+    slopes = np.diff(volts) / np.diff(times)
+    return {
+        "swing_mv": 1e3 * measure.swing(volts),
+        "inl_pct": measure.linear_inl(times, volts),
+        "slope_start_mv_ns": 1e3 * slopes[0],
+        "slope_end_mv_ns": 1e3 * slopes[-1],
+        "first_gap_mv": 1e3 * (volts[0] - log_held),
+    }
+
+
+def droop():
+    table = read_table("droop_held.txt", 3)
+    if table.shape[0] < 2:
+        raise measure.MeasureError("need both detections")
+    return {"droop_mv": 1e3 * measure.droop(table[:, 1], table[:, 2])}
+
+
+def main(argv):
+    commands = {"linear": linear, "droop": droop}
+    if len(argv) != 2 or argv[1] not in commands:
+        print("usage: python3 -m tac.post linear|droop", file=sys.stderr)
+        return 2
+    try:
+        figures = commands[argv[1]]()
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
