@@ -87,35 +87,35 @@ echo "miss_late_mv = $&miss_late_mv"
 
 if arm_to_det_ns > 1
   let errors = errors + 1
-  echo "error: det_en rises late after arm in the miss frame"
+  echo "check failed: det_en rises late after arm in the miss frame"
 end
 if stop_to_det_ns > 1
   let errors = errors + 1
-  echo "error: det_en falls late after stop"
+  echo "check failed: det_en falls late after stop"
 end
 if abs(log_end_ns - 64) > 2
   let errors = errors + 1
-  echo "error: log_end is off time"
+  echo "check failed: log_end is off time"
 end
 if pretrack_fall_ns > 2
   let errors = errors + 1
-  echo "error: pretrack outlasts the shot period"
+  echo "check failed: pretrack outlasts the shot period"
 end
 if v_step0_after1 > vh
   let errors = errors + 1
-  echo "error: stage 1 still set after log_end"
+  echo "check failed: stage 1 still set after log_end"
 end
 if v_step31_after1 > vh
   let errors = errors + 1
-  echo "error: stage 32 still set after log_end"
+  echo "check failed: stage 32 still set after log_end"
 end
 if track_at_stop1 > vh
   let errors = errors + 1
-  echo "error: track pulses at stop"
+  echo "check failed: track pulses at stop"
 end
 if abs(miss_kept_mv) > 1
   let errors = errors + 1
-  echo "error: the miss frame does not keep its linear top"
+  echo "check failed: the miss frame does not keep its linear top"
 end
 
 * frame 2, detection after the miss frame
@@ -139,19 +139,19 @@ echo "hold_change_mv = $&hold_change_mv"
 
 if arm_to_det2_ns > 1
   let errors = errors + 1
-  echo "error: det_en rises late after arm in the detection frame"
+  echo "check failed: det_en rises late after arm in the detection frame"
 end
 if photon_to_det_ns > 1
   let errors = errors + 1
-  echo "error: det_en falls late after the photon"
+  echo "check failed: det_en falls late after the photon"
 end
 if abs(log_end2_ns - 64) > 2
   let errors = errors + 1
-  echo "error: log_end is off time in the detection frame"
+  echo "check failed: log_end is off time in the detection frame"
 end
 if held2 > out_top1 - 0.1
   let errors = errors + 1
-  echo "error: the detection frame does not hold a log value"
+  echo "check failed: the detection frame does not hold a log value"
 end
 
 * frame 3, the same detection after a detection frame
@@ -160,7 +160,7 @@ let history_mv = (held3 - held2) * 1e3
 echo "history_mv = $&history_mv"
 if abs(history_mv) > 0.5
   let errors = errors + 1
-  echo "error: the held value depends on the previous frame"
+  echo "check failed: the held value depends on the previous frame"
 end
 
 * power over the detection frame, start to start

@@ -12,6 +12,7 @@ module tac_seq (
 
     logic       gclk;
     logic       track_run;
+    logic       ramp_run;
     logic       step_clk;
     logic       frame_en;
     logic       stage_run;
@@ -26,7 +27,7 @@ module tac_seq (
     // directly, so the first edge after start is never lost to the set path
     // of track_run, and the gate closes by itself on the edge that clears
     // ramp_en.
-    assign stage_run = track_run | ramp_en;
+    assign stage_run = track_run | ramp_run;
     assign frame_en  = start | stage_run;
 
     sky130_fd_sc_hd__dlclkp_1 gate_frame (
@@ -43,7 +44,7 @@ module tac_seq (
 
     // pre-track
     // The register holds until the edge after the shot, so stage_run never
-    // dips between it and ramp_en. The pretrack output drops with ramp_en
+    // dips between it and ramp_run. The pretrack output drops with ramp_run
     // instead, which ends the track pulse at the shot.
     always_ff @(posedge gclk or negedge rst_n or posedge start)
         if (!rst_n)
@@ -53,7 +54,7 @@ module tac_seq (
         else if (arm)
             track_run <= 1'b0;
 
-    assign pretrack = track_run & ~ramp_en;
+    assign pretrack = track_run & ~ramp_run;
 
     // count[3:0] = n after the n-th gated edge, so the shot is decoded at 14
     always_ff @(posedge gclk or negedge track_run)
@@ -65,17 +66,25 @@ module tac_seq (
     assign shot = (count == 4'd14);
 
     // shot and log window
-    assign ramp_next = shot | (ramp_en & ~log_end);
+    assign ramp_next = shot | (ramp_run & ~log_end);
     assign window_en = ramp_next;
 
     always_ff @(posedge gclk or negedge rst_n)
         if (!rst_n) begin
-            arm     <= 1'b0;
-            ramp_en <= 1'b0;
+            arm      <= 1'b0;
+            ramp_run <= 1'b0;
         end else begin
-            arm     <= shot;
-            ramp_en <= ramp_next;
+            arm      <= shot;
+            ramp_run <= ramp_next;
         end
+
+    // ramp_en drives 128 gates in the ramp. A dfrtp_1 on that load rose
+    // too late at ss_cold for its own feedback to hold it, so the load is
+    // taken by a buffer and the register keeps a light output.
+    sky130_fd_sc_hd__buf_4 ramp_drive (
+        .A (ramp_run),
+        .X (ramp_en)
+    );
 
     // log_end sits on gclk directly, ahead of any clock buffering, because
     // ramp_next depends on it and must reach gate_step within one period.
@@ -90,7 +99,7 @@ module tac_seq (
             log_end <= 1'b1;
 
     // thermometer
-    // The stages are held clear outside track_run and ramp_en, which releases
+    // The stages are held clear outside track_run and ramp_run, which releases
     // them at start and clears them one clock after log_end.
     always_ff @(posedge step_clk or negedge stage_run)
         if (!stage_run)
