@@ -7,7 +7,11 @@ include rtl/seq.mk
 
 test: seq
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/tac.toml
+	signoff run signoff/tac.toml; status=$$?; $(PYTHON) scripts/bench_times.py; exit $$status
+
+# one miss frame and two detection frames of the whole converter at tt
+frame: seq
+	signoff sim signoff/tac.toml frame --corner tt
 
 signoff: seq
 	signoff run signoff/tac.toml

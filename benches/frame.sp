@@ -43,7 +43,6 @@ xadc out sample vdda 0 adc_input
 
 .control
 run
-rusage totiter
 
 meas tran vsup find v(vdda) at=10n
 let vh = vsup / 2
@@ -179,5 +178,6 @@ echo "power_vddd_uw = $&power_vddd_uw"
 echo "power_uw = $&power_uw"
 
 echo "errors = $&errors"
+rusage totalcputime
 .endc
 .end
