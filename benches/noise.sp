@@ -73,19 +73,23 @@ set wr_singlescale
 wrdata linear.txt all
 destroy all
 
-* hold capacitance in the linear phase
+* hold capacitance and follower gain in the linear phase
 * pretrack falls at 2 ns and the linear current alone charges the hold node with the dummy on
-save xcore.hold
+save xcore.hold out
 tran 1n 250n
 meas tran hold_start find v(xcore.hold) at=50n
 meas tran hold_end find v(xcore.hold) at=250n
+meas tran out_start find v(out) at=50n
+meas tran out_end find v(out) at=250n
 let slope = (hold_end - hold_start) / 200n
+let out_slope = (out_end - out_start) / 200n
 
 echo "hold_full_v = $hold_full" > scalars.txt
 echo "hold_floor_v = $hold_floor" >> scalars.txt
 echo "linear_current_a = $linear_current" >> scalars.txt
 echo "hold_impedance_ohm = $hold_impedance" >> scalars.txt
 echo "linear_slope_v_s = $&slope" >> scalars.txt
+echo "output_slope_v_s = $&out_slope" >> scalars.txt
 echo "end of run" >> scalars.txt
 .endc
 .end

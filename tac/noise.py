@@ -20,7 +20,7 @@ HELD_DEVICES = ("xcore.xfol", "xcore.xfsink", "xbias.xref", "xadc.")
 LINEAR_DEVICES = ("xcore.xlin", "xcore.xsh")
 
 SCALARS = ("hold_full_v", "hold_floor_v", "linear_current_a",
-           "hold_impedance_ohm", "linear_slope_v_s")
+           "hold_impedance_ohm", "linear_slope_v_s", "output_slope_v_s")
 
 _LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 _TOTAL = "onoise_total.m."
@@ -117,14 +117,15 @@ def integrated_charge(frequency, density, time):
     return math.sqrt(inside + below + above)
 
 
-def combine(hold_full, hold_floor, held, shot):
-    """Log, linear and worst figures in volts.
+def combine(hold_full, hold_floor, held, shot, gain):
+    """Log, linear and worst figures at the adc capacitor, in volts.
 
     A log detection freezes the tracked hold node at any ramp level. A linear
     detection starts from the value frozen at full ramp and adds the charge noise.
+    Both reach the output through the follower's gain.
     """
-    log = math.sqrt(max(hold_full, hold_floor) ** 2 + held ** 2)
-    linear = math.sqrt(shot ** 2 + hold_full ** 2 + held ** 2)
+    log = math.hypot(gain * max(hold_full, hold_floor), held)
+    linear = math.hypot(gain * math.hypot(shot, hold_full), held)
     return log, linear, max(log, linear)
 
 
@@ -146,15 +147,19 @@ def figures(folder):
     slope = scalars["linear_slope_v_s"]
     if not (current > 0 and slope > 0):
         raise MeasureError("the linear current and its slope must be positive")
+    gain = scalars["output_slope_v_s"] / slope
+    if not 0.5 < gain < 1.05:
+        raise MeasureError(f"the follower gain {gain:.3g} is not that of a follower")
     capacitance = current / slope
     shot = charge / capacitance
     full_shot = math.sqrt(ELEMENTARY_CHARGE * current * LINEAR_TIME) / capacitance
 
-    log, linear, worst = combine(scalars["hold_full_v"], scalars["hold_floor_v"], held, shot)
+    log, linear, worst = combine(scalars["hold_full_v"], scalars["hold_floor_v"], held, shot, gain)
     return {
         "hold_full_mv": 1e3 * scalars["hold_full_v"],
         "hold_floor_mv": 1e3 * scalars["hold_floor_v"],
         "held_mv": 1e3 * held,
+        "follower_gain": gain,
         "linear_cap_ff": 1e15 * capacitance,
         "linear_current_na": 1e9 * current,
         "shot_mv": 1e3 * shot,

@@ -112,17 +112,17 @@ def test_integration_refuses_bad_density():
 
 
 def test_combine_takes_the_worse_ramp_level_in_both_orders():
-    log, linear, worst = noise.combine(0.5e-3, 0.3e-3, 0.2e-3, 0.8e-3)
-    assert log == pytest.approx(math.sqrt(0.5**2 + 0.2**2) * 1e-3)
-    assert linear == pytest.approx(math.sqrt(0.8**2 + 0.5**2 + 0.2**2) * 1e-3)
+    log, linear, worst = noise.combine(0.5e-3, 0.3e-3, 0.2e-3, 0.8e-3, 0.9)
+    assert log == pytest.approx(math.sqrt((0.9 * 0.5)**2 + 0.2**2) * 1e-3)
+    assert linear == pytest.approx(math.sqrt(0.81 * (0.8**2 + 0.5**2) + 0.2**2) * 1e-3)
     assert worst == linear
-    log, linear, worst = noise.combine(0.3e-3, 0.5e-3, 0.2e-3, 0.1e-3)
-    assert log == pytest.approx(math.sqrt(0.5**2 + 0.2**2) * 1e-3)
-    assert linear == pytest.approx(math.sqrt(0.1**2 + 0.3**2 + 0.2**2) * 1e-3)
+    log, linear, worst = noise.combine(0.3e-3, 0.5e-3, 0.2e-3, 0.1e-3, 0.9)
+    assert log == pytest.approx(math.sqrt((0.9 * 0.5)**2 + 0.2**2) * 1e-3)
+    assert linear == pytest.approx(math.sqrt(0.81 * (0.1**2 + 0.3**2) + 0.2**2) * 1e-3)
     assert worst == log
 
 
-def write_run(folder, slope=2e5, end=True, swap=False):
+def write_run(folder, slope=2e5, gain=0.9, end=True, swap=False):
     current = 5e-9
     impedance = 2e4
     scalars = [
@@ -131,6 +131,7 @@ def write_run(folder, slope=2e5, end=True, swap=False):
         f"linear_current_a = {current}",
         f"hold_impedance_ohm = {impedance}",
         f"linear_slope_v_s = {slope}",
+        f"output_slope_v_s = {gain * slope}",
     ]
     if end:
         scalars.append("end of run")
@@ -155,11 +156,13 @@ def test_figures_of_a_known_run(tmp_path, swap):
     shot = math.sqrt(noise.ELEMENTARY_CHARGE * 5e-9 * noise.LINEAR_TIME) / capacitance
     held = math.sqrt(100**2 + 80**2 + 90**2) * 1e-6
     assert values["linear_cap_ff"] == pytest.approx(25.0)
+    assert values["follower_gain"] == pytest.approx(0.9)
     assert values["shot_ratio"] == pytest.approx(1.0, rel=0.01)
     assert values["shot_mv"] == pytest.approx(1e3 * shot, rel=0.01)
     assert values["held_mv"] == pytest.approx(1e3 * held, rel=1e-5)
-    assert values["log_mv"] == pytest.approx(1e3 * math.sqrt(0.5e-3**2 + held**2), rel=1e-5)
-    assert values["lin_mv"] == pytest.approx(1e3 * math.sqrt(shot**2 + 0.5e-3**2 + held**2), rel=0.01)
+    assert values["log_mv"] == pytest.approx(1e3 * math.hypot(0.9 * 0.5e-3, held), rel=1e-5)
+    assert values["lin_mv"] == pytest.approx(
+        1e3 * math.sqrt(0.81 * (shot**2 + 0.5e-3**2) + held**2), rel=0.01)
     assert values["out_mv"] == values["lin_mv"]
 
 
@@ -174,7 +177,8 @@ def test_run_cut_short_or_missing_fails(tmp_path):
         noise.figures(tmp_path)
 
 
-def test_falling_slope_fails(tmp_path):
-    write_run(tmp_path, slope=-2e5)
+@pytest.mark.parametrize("slope, gain", [(-2e5, 0.9), (2e5, 0.0), (2e5, 1.5)])
+def test_bad_slopes_fail(tmp_path, slope, gain):
+    write_run(tmp_path, slope=slope, gain=gain)
     with pytest.raises(MeasureError):
         noise.figures(tmp_path)
