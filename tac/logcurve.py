@@ -1,0 +1,117 @@
+"""Figures of the logcurve bench from the held values it writes."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tac import measure
+
+STEPS = 32
+STEP_TIME = 2e-9
+HISTORY_STEPS = 4
+PEDESTAL_STEPS = (1, 16, 32)
+
+
+def read_table(path, width):
+    """Rows of numbers under a header line, each of the given width."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    rows = []
+    for line in lines[1:]:
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != width:
+            raise measure.MeasureError(f"{path}: garbled row {line!r}")
+        rows.append(fields)
+    return rows
+
+
+def number(text):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise measure.MeasureError(f"not a number: {text!r}") from error
+    if not np.isfinite(value):
+        raise measure.MeasureError(f"not a number: {text!r}")
+    return value
+
+
+def held_table(rows):
+    """Held values by step: out, hold, tracked log node, early hold."""
+    steps = [int(number(row[0])) for row in rows]
+    if steps != list(range(1, STEPS + 1)):
+        raise measure.MeasureError(f"need steps 1 to {STEPS} in order, got {steps}")
+    values = np.array([[number(field) for field in row[2:]] for row in rows])
+    return {"out": values[:, 0], "hold": values[:, 1],
+            "log_open": values[:, 2], "hold_early": values[:, 3]}
+
+
+def held_figures(table):
+    times = STEP_TIME * np.arange(1, STEPS + 1)
+    out = table["out"]
+    hold = table["hold"]
+    figures = {
+        "dev_pct": measure.log_fit(times, out)[3],
+        "swing_mv": 1e3 * measure.swing(out),
+        "min_step_mv": 1e3 * measure.min_step(out),
+    }
+
+    # an earlier photon moves the hold node by what it tracked in that time,
+    # and the follower passes it on with its own local gain
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gain = np.gradient(out, hold)
+    if not np.all(np.isfinite(gain)):
+        raise measure.MeasureError("held values repeat, so the follower gain is unknown")
+    out_early = out - gain * (hold - table["hold_early"])
+    figures["dev_early_pct"] = measure.log_fit(times, out_early)[3]
+
+    for step in PEDESTAL_STEPS:
+        pedestal = hold[step - 1] - table["log_open"][step - 1]
+        figures[f"ped_{step}_mv"] = 1e3 * pedestal
+    return figures
+
+
+def history_figure(rows):
+    """Largest change of a held value with the previous frame's level."""
+    held = {}
+    for row in rows:
+        key = (int(number(row[0])), row[1])
+        if key in held:
+            raise measure.MeasureError(f"step {key[0]} {key[1]} written twice")
+        held[key] = number(row[2])
+    worst = 0.0
+    for step in range(1, HISTORY_STEPS + 1):
+        try:
+            change = abs(held[(step, "miss")] - held[(step, "step1")])
+        except KeyError as error:
+            raise measure.MeasureError(f"history run missing: {error}") from error
+        worst = max(worst, change)
+    return 1e3 * worst
+
+
+def figures(folder):
+    folder = Path(folder)
+    result = held_figures(held_table(read_table(folder / "logcurve_held.txt", 6)))
+    result["history_mv"] = history_figure(read_table(folder / "logcurve_history.txt", 3))
+    return result
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        result = figures(folder)
+    except measure.MeasureError as error:
+        print(f"logcurve: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
