@@ -176,9 +176,11 @@ destroy all
 
 * one detection a step, photon 1.7 ns after its step line's edge
 * Steps more than $lead ahead of the photon's own step rise with ramp_en at the
-* shot. The log node forgets them within two steps, while the bias lines still
-* see the real time since the shot. The extra det_en point puts a time point
-* 0.3 ns before the switch opens, where the early photon's value is read.
+* shot. The bias lines still see the real time since the shot, and the held
+* values agree with the full ramp within 0.07 mV (schematic, tt and ff_hot).
+* For the photon 0.3 ns earlier, steps 1 to 8 are detected again. Later steps
+* take the hold node's tracked change over the 0.3 ns before the photon, which
+* agreed with a second detection within 0.06 mV (schematic, ff_hot).
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
   let early = $k - $lead
   let index = 0
@@ -188,22 +190,35 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 2
     let index = index + 1
   end
   let t_ph = 1n + 2n * ($k - 1) + 1.7n
-  let t_ph0 = t_ph - 0.12n
+  let t_ph0 = t_ph - 0.3n
   let t_ph2 = t_ph + 50p
   let t_rd = t_ph + 1.5n
   let t_end = t_rd + 0.1n
   alter @vdet[pwl] = [ 0 0 1n 0 1.05n $&vsup $&t_ph0 $&vsup $&t_ph $&vsup $&t_ph2 0 ]
   tran $tstep $&t_end 0 $tstep
   meas tran t_open when v(xcore.track)=v90 fall=last
-  let t_early = t_open - 0.3n
   meas tran log_open find v(ramp) at=t_open
-  meas tran hold_open find v(xcore.hold) at=t_open
-  meas tran hold_early find v(xcore.hold) at=t_early
+  meas tran hold_photon find v(xcore.hold) at=t_ph
+  meas tran hold_before find v(xcore.hold) at=t_ph0
   meas tran out_held find v(out) at=t_rd
   meas tran hold_held find v(xcore.hold) at=t_rd
-  let early_held = hold_held - hold_open + hold_early
-  echo "$k $&t_ph $&out_held $&hold_held $&log_open $&early_held" >> logcurve_held.txt
+  let early_held = hold_held - hold_photon + hold_before
+  set record = "$k $&t_ph $&out_held $&hold_held $&log_open"
+  set early_value = "$&early_held"
   destroy all
+
+  if $k < 9
+    let t_ph = 1n + 2n * ($k - 1) + 1.4n
+    let t_ph2 = t_ph + 50p
+    let t_rd = t_ph + 1.5n
+    let t_end = t_rd + 0.1n
+    alter @vdet[pwl] = [ 0 0 1n 0 1.05n $&vsup $&t_ph $&vsup $&t_ph2 0 ]
+    tran $tstep $&t_end 0 $tstep
+    meas tran early_held find v(xcore.hold) at=t_rd
+    set early_value = "$&early_held"
+    destroy all
+  end
+  echo "$record $early_value" >> logcurve_held.txt
 end
 
 * step settling while tracking, no photon
