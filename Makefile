@@ -27,6 +27,7 @@ records: seq
 	$(call RECORD,cascode,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ff_cold)
 	$(call RECORD,follower,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ff_cold)
 	$(call RECORD,seq_check,tt)
+	$(call RECORD,frame_reset,tt$(COMMA)ss_cold$(COMMA)ff_hot)
 
 COMMA := ,
 

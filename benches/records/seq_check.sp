@@ -63,7 +63,7 @@ cl_step30 step30 vss 10f
 cl_step31 step31 vss 10f
 
 .save v(clk) v(start) v(rst_n) v(ramp_en) v(log_end) v(pretrack) v(arm) v(step0) v(step31)
-+ v(xdut.gclk) v(xdut.step_clk) i(vdd)
++ v(xdut.gclk) v(xdut.step_clk) v(vdd) i(vdd)
 
 .option klu
 
@@ -156,5 +156,6 @@ echo "rst_log_end_min_v = $&rst_log_end_min"
 echo "rst_ramp_en_max_v = $&rst_ramp_en_max"
 echo "rst_step0_max_v = $&rst_step0_max"
 echo "rst_gclk_max_v = $&rst_gclk_max"
+rusage totalcputime
 .endc
 .end
