@@ -92,7 +92,8 @@ xbs29 step29_in 0 0 vdrv vdrv step29 sky130_fd_sc_hd__buf_2
 xbs30 step30_in 0 0 vdrv vdrv step30 sky130_fd_sc_hd__buf_2
 xbs31 step31_in 0 0 vdrv vdrv step31 sky130_fd_sc_hd__buf_2
 
-.option klu method=gear
+* the charge tolerance is set far below the default, which is half the charge on the hold node and lets held values drift with the step size
+.option klu method=gear chgtol=1e-17
 
 .control
 op
