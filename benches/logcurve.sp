@@ -259,5 +259,6 @@ foreach k 2 1
   destroy all
 end
 echo "step_settle_ns = $worst"
+rusage totalcputime
 .endc
 .end
