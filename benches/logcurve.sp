@@ -121,6 +121,9 @@ let v90 = 0.9 * vsup
 * the full ramp simulated (schematic, tt and ff_hot).
 set tstep = 2n
 set tfine = 0.25n
+
+* held values are read 2.5 ns after the photon, within 0.04 mV of their value
+* 1 ns later (schematic, ss_cold)
 set lead = 2
 echo "k frame out" > logcurve_history.txt
 echo "k t_photon out hold log_open hold_early" > logcurve_held.txt
@@ -129,7 +132,7 @@ echo "k t_photon out hold log_open hold_early" > logcurve_held.txt
 foreach k 1 2 3 4
   let t_ph = 30.5n + 2n * ($k - 1) + 1.7n
   let t_ph2 = t_ph + 50p
-  let t_rd = t_ph + 1.5n
+  let t_rd = t_ph + 2.5n
   let t_end = t_rd + 0.1n
   alter @vdet[pwl] = [ 0 0 30.5n 0 30.55n $&vsup $&t_ph $&vsup $&t_ph2 0 ]
   tran $tstep $&t_end 0 $tstep
@@ -145,12 +148,13 @@ foreach k 1 2 3 4
 end
 
 * history after a frame with its photon in step 1
+* ngspice reads .ic only with the netlist, so each new hold level costs a reset.
 alterparam hold_prev = $hold_step1
 reset
 foreach k 1 2 3 4
   let t_ph = 30.5n + 2n * ($k - 1) + 1.7n
   let t_ph2 = t_ph + 50p
-  let t_rd = t_ph + 1.5n
+  let t_rd = t_ph + 2.5n
   let t_end = t_rd + 0.1n
   alter @vdet[pwl] = [ 0 0 30.5n 0 30.55n $&vsup $&t_ph $&vsup $&t_ph2 0 ]
   tran $tstep $&t_end 0 $tstep
@@ -192,7 +196,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 2
   let t_ph = 1n + 2n * ($k - 1) + 1.7n
   let t_ph0 = t_ph - 0.3n
   let t_ph2 = t_ph + 50p
-  let t_rd = t_ph + 1.5n
+  let t_rd = t_ph + 2.5n
   let t_end = t_rd + 0.1n
   alter @vdet[pwl] = [ 0 0 1n 0 1.05n $&vsup $&t_ph0 $&vsup $&t_ph $&vsup $&t_ph2 0 ]
   tran $tstep $&t_end 0 $tstep
@@ -210,7 +214,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 2
   if $k < 9
     let t_ph = 1n + 2n * ($k - 1) + 1.4n
     let t_ph2 = t_ph + 50p
-    let t_rd = t_ph + 1.5n
+    let t_rd = t_ph + 2.5n
     let t_end = t_rd + 0.1n
     alter @vdet[pwl] = [ 0 0 1n 0 1.05n $&vsup $&t_ph $&vsup $&t_ph2 0 ]
     tran $tstep $&t_end 0 $tstep
