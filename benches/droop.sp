@@ -120,5 +120,6 @@ foreach photon 4 1000
   meas tran held_end find v(out) at=$tlast
   echo "$photon $&held_start $&held_end" >> droop_held.txt
 end
+rusage totalcputime
 .endc
 .end

@@ -118,5 +118,6 @@ foreach photon 63.8 65 66 68 72 100 200 500 1000 1500 1990
   meas tran held find v(out) at=$tread
   echo "$photon $&held" >> linear_held.txt
 end
+rusage totalcputime
 .endc
 .end

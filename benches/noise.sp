@@ -91,5 +91,6 @@ echo "hold_impedance_ohm = $hold_impedance" >> scalars.txt
 echo "linear_slope_v_s = $&slope" >> scalars.txt
 echo "output_slope_v_s = $&out_slope" >> scalars.txt
 echo "end of run" >> scalars.txt
+rusage totalcputime
 .endc
 .end
