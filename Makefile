@@ -23,9 +23,7 @@ RECORD = mkdir -p records/results; signoff sim records/sweeps.toml $(1) --corner
 
 records: seq
 	$(call RECORD,sweep_log,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ff_cold)
-	$(call RECORD,survey,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ff_cold)
-	$(call RECORD,cascode,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ff_cold)
-	$(call RECORD,follower,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ff_cold)
+	$(call RECORD,follower,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ff_cold$(COMMA)ss_cold_caplow)
 	$(call RECORD,seq_check,tt)
 	$(call RECORD,frame_reset,tt$(COMMA)ss_cold$(COMMA)ff_hot)
 
