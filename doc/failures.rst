@@ -59,3 +59,76 @@ Check messages that voided a run
 The frame bench first printed its failed checks with the word that ngspice
 uses for its own errors, and signoff voided the whole run instead of counting
 the errors. The messages now begin with "check failed".
+
+Linear source switched at its cascode gate
+------------------------------------------
+
+The first linear source was turned on and off at its cascode gate. While it
+was off, the series stack behind the cascode charged toward vdd, and when it
+was turned on that charge ran into the hold node for microseconds. Held values
+at tt rose 744 mV from 64 ns to 2 us with 14.7 % INL. The current now stays on
+for the whole frame, and its cascode output is steered to the hold node or to
+the follower output. The linear bench gives 371 mV and 0.49 % INL at tt.
+
+Steering gate pedestal
+----------------------
+
+A first steering gate of low-threshold devices with unequal duties left a
+13.5 mV pedestal that changed with the held level. It was replaced by a
+regular transmission gate with half-size dummies on the opposite phase.
+
+Slow break-before-make chain
+----------------------------
+
+The chain that keeps the hold and dump gates from conducting together had
+four long-channel inverters, so the hold gate closed 0.9 ns after log_end and
+a photon at 64.5 ns held only part of the steering step. Two minimum inverters
+replaced it. The handover still takes 0.5 ns at tt and longer at ss_cold, so
+the first linear photon of the linear bench is placed at 65 ns.
+
+Hold gate closed while the log stage still drove the node
+---------------------------------------------------------
+
+Delaying log_end into track so that the hold gate closed while the switch
+still conducted froze a log-node transient, added 6 mV and made the start of
+the linear segment non-monotonic. The change was reverted.
+
+Held values that moved with the time step
+-----------------------------------------
+
+With ngspice's default charge tolerance (1e-14 C, about half the charge on
+the hold node) held values moved by 2 to 4 mV with the time step, and a 1 mV
+step appeared at 65 ns. The linear and droop benches set chgtol to 1e-17 and
+use Gear integration, which matches a 0.05 ns reference within 0.06 mV at a
+10 ns step.
+
+ADC input read before the follower settled
+------------------------------------------
+
+The follower charges the 250 fF ADC capacitor with a time constant of about
+12 ns, so a held value read 8 ns after the photon with the ADC gate closing
+was not settled. The benches keep the ADC gate open during the hold, as it is
+until the ADC samples after stop. The model's transmission gate was also
+widened, because at ss_cold with out near 0.8 V it settled with a 110 ns time
+constant, under two time constants of the 200 ns sampling window.
+
+Linear bench started from the end of the ramp
+---------------------------------------------
+
+To save time, a variant of the linear bench started each run from the
+operating point with 31 steps on, 2 ns before step 32. Its swing and INL
+agreed with the whole-frame bench (371.5 mV and 0.54 % against 371.0 mV and
+0.49 % at tt), but every held value was about 22 mV lower. The state of the
+converter at the end of a real log window is therefore not the operating point
+at full ramp, and the cause was not traced further. The linear bench keeps the
+whole log window in every run.
+
+Bias lines after power-up
+-------------------------
+
+In the reset record, a frame started 100 ns after power-up held 0.60 V at the
+end of a miss frame at tt, against 1.27 V in a settled frame. The linear
+current's bias lines charge from 0.1 uA and were still moving 3.6 us after
+power-up. The record now starts its first frame 8 us after power-up and prints
+how far the linear bias line is from its final level at 2 and 5 us. The
+datasheet must state the wait after power-up.

@@ -7,14 +7,16 @@ vdrv vdrv 0 pwl(0 0 20n {vdd})
 ibias vdda ibias 1u
 
 * a start pulse at 30 ns arrives while rst_n is still low and must do nothing
+* The first frame starts 8 us after power-up, because the linear current's
+* bias lines charge from 0.1 uA and were still settling 3.6 us after it.
 vclk1 clk_a 0 pulse(0 {vdd} 24.975n 50p 50p 0.95n 2n 20)
-vclk2 clk_b clk_a pulse(0 {vdd} 94.975n 50p 50p 0.95n 2n 70)
-vclk3 clk_src clk_b pulse(0 {vdd} 2564.975n 50p 50p 0.95n 2n 70)
+vclk2 clk_b clk_a pulse(0 {vdd} 7994.975n 50p 50p 0.95n 2n 70)
+vclk3 clk_src clk_b pulse(0 {vdd} 10464.975n 50p 50p 0.95n 2n 70)
 vstart start_src 0 pwl(0 0 29.975n 0 30.025n {vdd} 31.975n {vdd} 32.025n 0
-+ 99.975n 0 100.025n {vdd} 101.975n {vdd} 102.025n 0
-+ 2569.975n 0 2570.025n {vdd} 2571.975n {vdd} 2572.025n 0)
-vstop stop_src 0 pwl(0 0 2128.975n 0 2129.025n {vdd} 2132.975n {vdd} 2133.025n 0)
-vrst rst_src 0 pwl(0 0 60n 0 60.05n {vdd} 3599n {vdd} 3599.05n 0 3604n 0 3604.05n {vdd})
++ 7999.975n 0 8000.025n {vdd} 8001.975n {vdd} 8002.025n 0
++ 10469.975n 0 10470.025n {vdd} 10471.975n {vdd} 10472.025n 0)
+vstop stop_src 0 pwl(0 0 10028.975n 0 10029.025n {vdd} 10032.975n {vdd} 10033.025n 0)
+vrst rst_src 0 pwl(0 0 60n 0 60.05n {vdd} 11499n {vdd} 11499.05n 0 11504n 0 11504.05n {vdd})
 
 xbclk clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 xbstart start_src 0 0 vdrv vdrv start sky130_fd_sc_hd__buf_2
@@ -45,14 +47,23 @@ xseq vddd 0 clk rst_n start stop ramp_en log_end pretrack arm
 xadc out 0 vdda 0 adc_input
 
 .option klu
-.save v(clk) v(vdda) v(out) v(stop) v(stop_fe) v(rst_n) v(det_en) v(log_end) v(xcore.track)
-.tran 2n 3720n
+.save v(clk) v(vdda) v(out) v(stop) v(stop_fe) v(rst_n) v(det_en) v(log_end) v(xcore.track) v(plin)
+.tran 2n 11620n
 
 .control
 run
 meas tran vsup find v(vdda) at=50n
 let vh = vsup / 2
 let errors = 0
+
+* linear bias settling after power-up
+meas tran plin_2u find v(plin) at=2u
+meas tran plin_5u find v(plin) at=5u
+meas tran plin_end find v(plin) at=7.9u
+let plin_gap_2u_mv = (plin_2u - plin_end) * 1e3
+let plin_gap_5u_mv = (plin_5u - plin_end) * 1e3
+echo "plin_gap_2u_mv = $&plin_gap_2u_mv"
+echo "plin_gap_5u_mv = $&plin_gap_5u_mv"
 
 * power-up and the start pulse under reset
 meas tran det_powerup max v(det_en) from=20n to=95n
@@ -73,18 +84,21 @@ if log_end_powerup < vh
   echo "check failed: log_end is low under reset"
 end
 
-* miss frame, shot at 129 ns and stop at 2129 ns, with the slow stop path
-meas tran t_stop when v(stop)=vh rise=1 from=2000n
-meas tran t_stop_fe when v(stop_fe)=vh rise=1 from=2000n
-meas tran t_det_fall when v(det_en)=vh fall=1 from=2000n
-meas tran track_stop max v(xcore.track) from=2120n to=2150n
-meas tran out_top find v(out) at=2131n
-meas tran out_kept find v(out) at=2200n
+* miss frame, shot at 8029 ns and stop at 10029 ns, with the slow stop path
+meas tran t_stop when v(stop)=vh rise=1 from=9900n
+meas tran t_stop_fe when v(stop_fe)=vh rise=1 from=9900n
+meas tran t_det_fall when v(det_en)=vh fall=1 from=9900n
+meas tran track_stop max v(xcore.track) from=10020n to=10050n
+meas tran out_top find v(out) at=10029n
+meas tran out_kept find v(out) at=10038n
+meas tran out_late find v(out) at=10460n
 let stop_path_ns = (t_stop_fe - t_stop) * 1e9
 let stop_to_det_ns = (t_det_fall - t_stop) * 1e9
-let miss_kept_mv = (out_kept - out_top) * 1e3
+let stop_step_mv = (out_kept - out_top) * 1e3
+let miss_kept_mv = (out_late - out_kept) * 1e3
 echo "stop_path_ns = $&stop_path_ns"
 echo "stop_to_det_ns = $&stop_to_det_ns"
+echo "stop_step_mv = $&stop_step_mv"
 echo "miss_kept_mv = $&miss_kept_mv"
 if track_stop > vh
   let errors = errors + 1
@@ -95,12 +109,12 @@ if abs(miss_kept_mv) > 1
   echo "check failed: the miss frame does not keep its top with a slow stop"
 end
 
-* reset 1 us after the second shot at 2599 ns
-meas tran det_after_reset max v(det_en) from=3605n to=3720n
-meas tran track_reset max v(xcore.track) from=3590n to=3720n
-meas tran log_end_reset min v(log_end) from=3590n to=3720n
-meas tran out_reset find v(out) at=3606n
-meas tran out_after find v(out) at=3720n
+* reset 1 us after the second shot at 10499 ns
+meas tran det_after_reset max v(det_en) from=11505n to=11620n
+meas tran track_reset max v(xcore.track) from=11490n to=11620n
+meas tran log_end_reset min v(log_end) from=11490n to=11620n
+meas tran out_reset find v(out) at=11506n
+meas tran out_after find v(out) at=11620n
 let reset_kept_mv = (out_after - out_reset) * 1e3
 echo "reset_kept_mv = $&reset_kept_mv"
 if det_after_reset > vh
