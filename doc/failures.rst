@@ -118,10 +118,9 @@ Linear bench started from the end of the ramp
 To save time, a variant of the linear bench started each run from the
 operating point with 31 steps on, 2 ns before step 32. Its swing and INL
 agreed with the whole-frame bench (371.5 mV and 0.54 % against 371.0 mV and
-0.49 % at tt), but every held value was about 22 mV lower. The state of the
-converter at the end of a real log window is therefore not the operating point
-at full ramp, and the cause was not traced further. The linear bench keeps the
-whole log window in every run.
+0.49 % at tt), but every held value was about 22 mV lower. The cause is the
+kick on pbias described below, which is still recovering at 64 ns. The linear
+bench keeps the whole log window in every run.
 
 Bias lines after power-up
 -------------------------
@@ -132,3 +131,39 @@ current's bias lines charge from 0.1 uA and were still moving 3.6 us after
 power-up. The record now starts its first frame 8 us after power-up and prints
 how far the linear bias line is from its final level at 2 and 5 us. The
 datasheet must state the wait after power-up.
+
+Ramp bias line kicked at the shot (open)
+----------------------------------------
+
+While ramp_en is low both cascodes of every ramp step are off, so each step's
+pfet mirror sits in triode with its drain at vdd. When ramp_en rises at the
+shot, all 32 mirrors enter saturation together and their channel charge pulls
+pbias down by 68 mV at tt (0.7037 V before the shot, 0.6354 V just after).
+pbias carries about 1.1 pF of gate and is restored only by the 0.6 uA diode in
+tac_bias, a time constant near 90 ns. The step and floor currents run about 1.9
+times nominal at the start of the log window and relax through it, and the
+first step's own drain charge (about 2 fC) raises the log node by about 11 mV
+2 ns after the shot. No row fails: the logcurve bench gives 1.1 % deviation at
+tt and 1.5 % at ss_cold against 4 %, because every detection simulates the real
+time since the shot. It is not fixed yet. The candidates are a low-impedance
+pbias in tac_bias (about 25 pF to vdd for a 3 mV kick), keeping the steps
+dumping between frames (about 35 uW, over the power budget), and a
+long-channel replica switched the opposite way.
+
+Early photons derived from the hold node
+----------------------------------------
+
+The logcurve bench first derived the held value of a photon 0.3 ns earlier
+from the hold node's slope at the switch opening, and was 5 mV off because the
+falling track edge had already moved the hold node. Measured from the
+photon's edge it was still 0.84 mV off at step 1 (ff_hot), so steps 1 to 8 are
+detected again 0.3 ns earlier and only steps 9 to 32 use the slope.
+
+Hold pedestal across the log range
+----------------------------------
+
+Balancing the switch's overlap (R12) cut the pedestal from 7.8 mV to 5.7 mV at
+5 ns, but it still moves by 1.1 to 2.2 mV across the log range (logcurve,
+ped_1_mv to ped_32_mv: 6.3 to 4.8 mV at tt, 1.5 to 3.6 mV at ss_cold, 7.7 to
+6.6 mV at ff_hot), against the 0.3 mV that a fit would absorb. The deviation row still holds, and the
+model's pedestal term must carry the slope.
