@@ -26,6 +26,7 @@ records: seq
 	$(call RECORD,follower,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ff_cold$(COMMA)ss_cold_caplow)
 	$(call RECORD,seq_check,tt)
 	$(call RECORD,frame_reset,tt$(COMMA)ss_cold$(COMMA)ff_hot)
+	$(call RECORD,linear,ss_cold_caplow)
 
 COMMA := ,
 

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it,
 and the first blocks were reviewed again once they had run on the schematic.
 Each finding below has a failing case, a fix and the bench or run that covers
 it. Bench names refer to ``signoff/tac.toml`` and ``records/sweeps.toml``.
-Where no run covers a finding yet, the row says so.
+Where no run covers a finding yet, the row says so. Every figure is from the
+schematic, at tt, ss_cold and ff_hot in that order unless a corner is named.
 
 Review of the plan
 ------------------
@@ -23,61 +24,77 @@ Review of the plan
      - A pfet_01v8 follower needs 0.9 to 1.0 V of gate drive at ss_cold and
        compresses the linear segment after about 220 mV.
      - serious
-     - Follower that keeps its sink in saturation over the held range at
-       ss_cold and ff_hot (see case F3 below).
-     - ``follower`` record at four corners; ``linear`` at every corner.
+     - A native nfet_03v3_nvt follower with a 2 uA sink, whose output sits
+       above the hold node and clear of both rails at every corner.
+     - ``follower`` record: sink current within 4 % over 0.4 to 1.2 V, so in
+       saturation, but a gain of only 0.86 to 0.90 against the 0.95 asked,
+       because the native device's body is the substrate. The linear current
+       is sized for that gain, and ``linear`` meets its rows at the output.
+       The gain stays open in ``signoff/pending``.
    * - R2
      - stop clears log_end before det_en falls, so track pulses and joins
        the held linear top to the log node.
      - serious
      - log_end is set at 64 ns, by stop and by rst_n, and cleared only by
        the shot. rst_n also clears det_en.
-     - ``frame``: no track pulse at stop and the miss frame keeps its top
-       within 1 mV. The slowed stop path, the rst_n pulse at 1 us and the
-       power-up with rst_n low are not run yet.
+     - ``frame`` at every corner: no track pulse at stop, and the miss
+       frame's held top stays within 1 mV until the next start.
+       ``frame_reset`` record: the same with the front end's stop delayed by
+       two kit delay cells, a power-up with rst_n low and a start pulse, and
+       rst_n pulsed 1 us into a frame.
    * - R3
      - A flip-flop and the clock gate on the free 500 MHz clock push the
        total over 90 uW.
      - serious
      - One dlclkp on the free clock, start sets its enable asynchronously,
        a second gate clocks the shift register.
-     - ``frame`` prints power_uw with vdda and vddd apart, and the free
-       clock's own cost.
+     - ``frame``: 34.5 uW at tt (vdda 12.9 uW, vddd 21.6 uW with the free
+       clock's 6.4 uW). The ``seq_check`` record, the sequencer alone with a
+       free-running clock for a whole frame, draws the same 21.6 uW.
    * - R4
      - The log node carries 62 to 68 fF, and log_deviation fails at ff_hot.
      - serious
      - Switch 0.42/0.5 with half-size dummies, narrow cascode, node held to
        55 fF, If = Is = 0.6 uA.
-     - ``logcurve`` prints cap_log_ff and the deviation with the photon
-       0.3 ns earlier.
+     - ``logcurve``: cap_log_ff 54.5, 52.3 and 51.8 fF. Deviation 1.14,
+       1.51 and 0.62 %, and 1.27, 1.60 and 0.71 % with every photon 0.3 ns
+       earlier.
    * - R5
      - The previous frame's held value leaks into the first steps.
      - serious
      - Floor always on, 30 ns pre-track before the shot with the SPAD
        disarmed.
-     - ``frame``: the same step-2 photon after a miss frame and after a
-       detection frame agrees within 0.5 mV. ``logcurve`` prints
-       history_mv for steps 1 to 4.
+     - ``frame``: the same early photon after a miss frame and after a
+       detection frame agrees within 0.5 mV (0.003, 0.21 and 0.09 mV).
+       ``logcurve`` history_mv over steps 1 to 4: 0.05, 0.03 and 0.10 mV.
    * - R6
      - The linear current sized on 20 fF gives 265 to 300 mV on the real
        26 to 30 fF hold node.
      - serious
      - Current sized on the hold node at cap high with the dummy on.
-     - ``linear`` prints the slope at both ends at every corner.
+     - ``linear``: swing 371, 325 and 434 mV. The slope at the end is 0.19,
+       0.17 and 0.22 mV/ns.
    * - R7
      - The log_end loop through the clock gate misses 2 ns at the slow
        corner.
      - serious
      - log_end is clocked from the gate output ahead of the tree, 2 ns
        budget from clock to step current.
-     - ``frame`` prints clk_to_step0_ns and log_end_ns. The flow's slack
-       rows are not built yet.
+     - ``frame``: log_end 64.5, 64.9 and 64.4 ns after the shot edge,
+       stage 1 0.92, 1.61 and 0.77 ns after it. ``logcurve`` step_settle_ns,
+       from the step line's edge to 90 % of the log node's change: 2.01, 2.45
+       and 1.85 ns, over the 2 ns budget at ss_cold because it includes the
+       log node's own settling. No row fails. The flow's slack rows are not
+       built yet.
    * - R8
      - The linear current's shot noise exceeds the 1 mV stretch row.
      - moderate
      - None in the circuit. The noise bench reports log and linear
        detections apart.
-     - ``noise``.
+     - ``noise``: 0.48, 0.39 and 0.60 mV for log detections, 0.92, 0.75
+       and 1.12 mV for linear ones, so the stretch row misses at ff_hot.
+       The kit's noise model gives the linear stack about 0.6 of full shot
+       noise, which would give 1.4 to 1.6 mV.
    * - R9
      - CI runs over 30 minutes on two cores.
      - moderate
@@ -87,7 +104,8 @@ Review of the plan
      - Log swing at ff and -40 C is marginal.
      - moderate
      - None beyond the 0.6 uA floor.
-     - Crossing run of ``logcurve`` at ff_cold, not run yet.
+     - Crossing run of ``logcurve`` at ff_cold, not run yet. Listed in
+       ``signoff/pending``.
 
 Review of the first blocks
 --------------------------
@@ -108,13 +126,16 @@ Review of the first blocks
      - serious
      - The linear current stays on and is steered between the hold node
        and a dump node.
-     - ``linear`` from held values of photons between 64 ns and 2 us.
+     - ``linear`` from held values of eleven photons between 63.8 ns and
+       1990 ns: INL 0.49, 0.15 and 0.52 %.
    * - R12
      - The hold-side dummy's overlap leaves a 7 to 9 mV pedestal that
        depends on the held level.
      - moderate
-     - Switch and dummy overlap balanced.
-     - ``logcurve`` prints the pedestal at steps 1, 16 and 32.
+     - Switch of twice the dummy's width at the same length, so channel
+       charge and overlap are both balanced.
+     - ``logcurve`` ped_1_mv to ped_32_mv: 6.3 to 4.8, 1.5 to 3.6 and 7.7 to
+       6.6 mV. The slope across the range remains for the model.
    * - R13
      - tac_bias left the ramp mirror gate undriven.
      - serious
@@ -126,7 +147,7 @@ Review of the first blocks
      - serious
      - 0.1 ns step and KLU, the supply read as a vector, and the run moved
        to the records.
-     - ``seq_check`` record.
+     - ``seq_check`` record, 1750 s of CPU at tt.
    * - R15
      - tac_ramp repeated one step's devices 32 times by hand.
      - minor
@@ -135,9 +156,11 @@ Review of the first blocks
    * - R16
      - pretrack outlasted the shot by one clock.
      - minor
-     - pretrack falls with ramp_en, 1.4 ns after the shot edge at tt.
-     - ``frame`` prints pretrack_fall_ns and fails beyond 2 ns.
-       ``logcurve`` holds a photon in the first step.
+     - The pretrack output is the pre-track register gated by the ramp
+       register, so it falls with the shot.
+     - ``frame``: pretrack falls 0.54, 0.83 and 0.43 ns after the shot edge,
+       and the check fails beyond 2 ns. ``logcurve`` holds a photon in the
+       first step at every corner.
 
 Cases from a second reading of the plan
 ---------------------------------------
@@ -157,8 +180,8 @@ Cases from a second reading of the plan
      - serious
      - Already ordered: ramp_en falls one clock after log_end, 2.2 ns
        later at tt, and the switch opens within 0.3 ns of log_end.
-     - ``frame`` prints ramp_off_ns. ``linear`` prints first_gap_mv, which
-       must be positive.
+     - ``frame``: ramp_en falls 2.16, 2.19 and 2.16 ns after log_end.
+       ``linear`` first_gap_mv: 16.8, 7.2 and 30.5 mV above log step 32.
    * - F2
      - Linear rows taken from the charging waveform miss the pedestal at
        the photon, which can put early linear detections below step 32.
@@ -169,5 +192,7 @@ Cases from a second reading of the plan
      - At ss, -40 C, 1.62 V and low MIM the linear top runs the follower
        out of headroom.
      - serious
-     - Follower sized for that crossing.
-     - ``linear`` run once at ss_cold_caplow.
+     - The native follower fits the crossing, with its output 0.39 V below
+       vdd at the top of the range.
+     - ``linear`` at ss_cold_caplow, kept as a record: swing 410 mV, INL
+       0.14 %, output top 1.227 V at 1.62 V.
