@@ -16,7 +16,7 @@ frame: seq
 signoff: seq
 	signoff run signoff/tac.toml
 
-# device sweeps, crossings and the sequencer alone, recorded outside ci
+# device sweeps, corner crossings and the sequencer alone, recorded outside ci
 # every result is kept in records/results, failures too
 RECORD = mkdir -p records/results; signoff sim records/sweeps.toml $(1) --corner $(2) \
 	> records/results/$(1).txt 2>&1; status=$$?; cat records/results/$(1).txt; exit $$status
@@ -27,6 +27,8 @@ records: seq
 	$(call RECORD,seq_check,tt)
 	$(call RECORD,frame_reset,tt$(COMMA)ss_cold$(COMMA)ff_hot)
 	$(call RECORD,linear,ss_cold_caplow)
+	$(call RECORD,logcurve,ff_cold$(COMMA)ss_cold_caplow$(COMMA)ff_hot_lowvdd)
+	$(call RECORD,spadfe_check,ss_cold$(COMMA)ff_cold$(COMMA)ss_cold_caplow$(COMMA)ff_hot_lowvdd)
 
 COMMA := ,
 

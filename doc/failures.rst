@@ -167,3 +167,19 @@ Balancing the switch's overlap (R12) cut the pedestal from 7.8 mV to 5.7 mV at
 ped_1_mv to ped_32_mv: 6.3 to 4.8 mV at tt, 1.5 to 3.6 mV at ss_cold, 7.7 to
 6.6 mV at ff_hot), against the 0.3 mV that a fit would absorb. The deviation row still holds, and the
 model's pedestal term must carry the slope.
+
+First frame after the operating point
+-------------------------------------
+
+In the frame bench at ff_hot the miss frame's held top was about 100 mV above
+that of a settled frame, and the step at stop was 42 mV instead of 5 mV. Under
+reset the hold node floats, and at 105 C the operating point leaves it, the
+follower output and the steering node near vdd. When the pre-track pulls the
+hold node down to the log node, the output swings by about 1.2 V and kicks
+plin through the linear stack, 23 mV at ff_hot, which then recovers over
+microseconds and raises the linear current through the whole first frame. The
+frame bench's checks do not depend on that top, and its detection frames start
+after the miss frame. The reset record starts its first frame 8 us after
+power-up and holds 1.449 V at ff_hot. Whether a miss frame's top, which also
+swings the output by about 0.7 V at the next pre-track, moves the linear
+current of the frame after it has not been measured.

@@ -1,0 +1,125 @@
+# tutela-tac
+
+tutela-tac is a compressive time-to-amplitude converter for one SPAD column of a
+flash-LiDAR receiver in SKY130. It turns the time from the laser shot to the
+first photon into one held voltage, logarithmic in time over the first 64 ns and
+linear from 64 ns to 2 us, on a single hold capacitor. It runs from 1.62 to
+1.98 V over -40 to 105 C, from a 1 uA bias reference and a 500 MHz clock.
+
+- Stepped current ramp of 32 cascoded 0.6 uA mirror pairs above an always-on
+  floor, clocked through a gated thermometer shift register
+- Subthreshold log stage sampled onto a 20 fF MIM capacitor by a long switch
+  with half-size dummies
+- Cascoded linear current steered onto the same capacitor after 64 ns, so one
+  node carries the whole curve
+- SPAD front end with passive quench, active recharge and an enable latch
+- Sequencer in SystemVerilog, mapped to sky130_fd_sc_hd
+
+```
+  spad_an        arm stop rst_n            clk rst_n start stop
+     |            |   |    |                        |
+  +-------------------------+  det_en   +-----------------------------+
+  |      tac_spad_fe        |---------->|  tac_core                   |
+  | quench, recharge,       |           |  log stage, sample switch,  |--- out ---> ADC input
+  | enable latch            |     +---->|  dummies, hold cap, linear  |
+  +-------------------------+     |  +->|  TAC, follower              |
+                                  |  |  +-----------------------------+
+  +-------------------------+     |  |         ^ ramp (current)
+  |       tac_seq           |-log_end  |  +-----------------------------+
+  | pre-track count, clock  |-pretrack-+  |  tac_ramp                   |
+  | gates, shift register,  |--step[31:0]>|  floor + 32 cascoded pairs  |
+  | log_end, arm            |           +-----------------------------+
+  +-------------------------+
+  ibias --> tac_bias --> bias lines to tac_ramp, tac_core, tac_spad_fe
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdda | supply | analog blocks and front end, 1.62 to 1.98 V |
+| vddd | supply | sequencer, at the same voltage as vdda |
+| vss | supply | common ground |
+| ibias | input | 1.0 uA bias reference into the pin |
+| clk | input | 500 MHz clock |
+| rst_n | input | asynchronous reset, low active |
+| start | input | one clock period wide, opens a frame 15 clocks before the shot |
+| stop | input | ends the linear window 2 us after the shot |
+| spad_an | inout | SPAD anode |
+| out | output | held voltage, drives the column ADC input |
+
+## Results
+
+Every figure is from the schematic, in the `.ci/run` of commit 8a6bcdc
+(signoff 1.6c, corners tt, ss_cold and ff_hot of the specification). The
+sequencer runs as sky130_fd_sc_hd cells in the frame bench, and every other
+block as kit transistors. Rows not built yet are listed in `signoff/pending`.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Log deviation from a + b ln(t + t0), 2 to 64 ns | at most 4 % | 1.507 % | ss_cold | met |
+| Log swing, 2 to 64 ns | at least 70 mV | 110.4 mV | ss_cold | met |
+| Smallest log step | at least 0.5 mV | 1.075 mV | ss_cold | met |
+| Smallest log step, 20 mismatch samples | at least 0.5 mV | 1.096 mV | tt sample 2 | met |
+| Linear swing, 64 ns to 2 us | at least 300 mV | 324.88 mV | ss_cold | met |
+| Linear INL, share of the swing | at most 1 % | 0.51856 % | ff_hot | met |
+| Droop over 2 us at 105 C | at most 8 mV | 0.39 mV | ff_hot temp=105 | met |
+| Failed frame checks, tt | at most 0 | 0 | tt | met |
+| Failed frame checks, every corner | at most 0 | 0 | tt | met |
+| Power over a frame with one detection, tt | at most 90 uW | 34.554 uW | tt | met |
+| Model against transistors | at most 3 mV |  |  | not built yet |
+| Sequencer bench failures | at most 0 |  |  | not built yet |
+| Sequencer unknowns after reset | at most 0 |  |  | not built yet |
+| Sequencer flow violations | at most 0 |  |  | not built yet |
+| Sequencer slack, slow corner | at least 0 ns |  |  | not built yet |
+| Sequencer slack, fast corner | at least 0 ns |  |  | not built yet |
+| Held-output noise, .noise estimate (stretch) | at most 1 mV | 1.1111 mV | ff_hot | missed (stretch) |
+| Range resolution at 1 m (stretch) | at most 0.35 m |  |  | not built yet (stretch) |
+
+## Use
+
+The whole converter runs one miss frame and two detection frames at the
+typical corner, printing its held output (held_mv, the output after a photon
+3 ns into the frame), the top of the miss frame and its checks:
+
+    make frame
+
+Decoding the held output into a range needs the transfer model, which is not
+built yet.
+
+The tests build the sequencer netlist, run the measurement code's unit tests
+and the project's sign-off:
+
+    make test
+
+The sign-off run takes about 120 CPU-minutes (7405 s in the simulators),
+18 minutes on 8 cores. `make records` runs the device sweeps, the corner
+crossings, the sequencer alone over a frame and the reset cases, and keeps
+their output in records/results.
+
+Both need ngspice, yosys, the SKY130 PDK under `$PDK_ROOT` and `signoff`, the
+sign-off tool that the project needs and does not contain. Only a last line of
+`SIGNOFF PASS` from `signoff run signoff/tac.toml` means signed off.
+`SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`,
+which CI prints. Python needs numpy, scipy and pytest.
+
+## Operating notes
+
+The linear current's bias lines charge from 0.1 uA. After power-up they are
+within 7 mV of their final level at 2 us and within 0.02 mV at 5 us
+(frame_reset record), so the first frame must start at least 5 us after
+power-up. A start pulse while rst_n is low does nothing, and rst_n in
+mid-frame leaves the held value where it was.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| spice/ | one subcircuit a block, and tac_top.spice above them |
+| rtl/ | the sequencer, and the make rules that map it to kit cells |
+| benches/ | ngspice testbenches, the bench SPAD and the ADC input model |
+| tac/ | measurement code for the benches |
+| tests/ | unit tests of the measurement code, with their inputs in tests/cases |
+| signoff/ | the sign-off configuration, the specification limits and the open rows |
+| records/ | device sweeps and long runs kept outside CI, with their results |
+| doc/ | design review and design failures |
