@@ -122,4 +122,4 @@ mid-frame leaves the held value where it was.
 | tests/ | unit tests of the measurement code, with their inputs in tests/cases |
 | signoff/ | the sign-off configuration, the specification limits and the open rows |
 | records/ | device sweeps and long runs kept outside CI, with their results |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures and the voltage range |
