@@ -14,23 +14,6 @@ HISTORY_STEPS = 4
 PEDESTAL_STEPS = (1, 16, 32)
 
 
-def read_table(path, width):
-    """Rows of numbers under a header line, each of the given width."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from error
-    rows = []
-    for line in lines[1:]:
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != width:
-            raise measure.MeasureError(f"{path}: garbled row {line!r}")
-        rows.append(fields)
-    return rows
-
-
 def number(text):
     try:
         value = float(text)
@@ -96,21 +79,14 @@ def history_figure(rows):
 
 def figures(folder):
     folder = Path(folder)
-    result = held_figures(held_table(read_table(folder / "logcurve_held.txt", 6)))
-    result["history_mv"] = history_figure(read_table(folder / "logcurve_history.txt", 3))
+    result = held_figures(held_table(measure.read_table(folder / "logcurve_held.txt", 6)))
+    result["history_mv"] = history_figure(measure.read_table(folder / "logcurve_history.txt", 3))
     return result
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        result = figures(folder)
-    except measure.MeasureError as error:
-        print(f"logcurve: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return measure.report("logcurve", lambda: figures(folder))
 
 
 if __name__ == "__main__":

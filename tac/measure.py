@@ -2,6 +2,8 @@
 
 import math
 import re
+import sys
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import curve_fit, linprog
@@ -123,3 +125,32 @@ def read_figures(text, names):
     if missing:
         raise MeasureError("missing figures: " + ", ".join(missing))
     return {name: found[name] for name in names}
+
+
+def read_table(path, width):
+    """Rows of fields under a header line, each row exactly width fields wide."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    rows = []
+    for line in lines[1:]:
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != width:
+            raise MeasureError(f"{path}: garbled row {line!r}")
+        rows.append(fields)
+    return rows
+
+
+def report(tag, compute):
+    """Print the figures that compute returns, or the reason and exit status 1."""
+    try:
+        figures = compute()
+    except MeasureError as error:
+        print(f"{tag}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

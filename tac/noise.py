@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tac.measure import MeasureError, read_figures
+from tac.measure import MeasureError, read_figures, report
 
 LINEAR_TIME = 1.936e-6
 ELEMENTARY_CHARGE = 1.602176634e-19
@@ -172,14 +172,7 @@ def figures(folder):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        values = figures(folder)
-    except MeasureError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("noise", lambda: figures(folder))
 
 
 if __name__ == "__main__":

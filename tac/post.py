@@ -10,24 +10,12 @@ from tac import measure
 
 
 def read_table(name, columns):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = Path(folder) / name
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / name
+    rows = measure.read_table(path, columns)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from error
-    rows = []
-    for line in lines[1:]:
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != columns:
-            raise measure.MeasureError(f"garbled line in {name}: {line!r}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise measure.MeasureError(f"garbled line in {name}: {line!r}") from error
-    table = np.array(rows, dtype=float).reshape(-1, columns)
+        table = np.array(rows, dtype=float).reshape(-1, columns)
+    except ValueError as error:
+        raise measure.MeasureError(f"garbled value in {name}") from error
     if not np.all(np.isfinite(table)):
         raise measure.MeasureError(f"{name} holds a value that is not a number")
     return table
@@ -64,14 +52,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in commands:
         print("usage: python3 -m tac.post linear|droop", file=sys.stderr)
         return 2
-    try:
-        figures = commands[argv[1]]()
-    except measure.MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.report(argv[1], commands[argv[1]])
 
 
 if __name__ == "__main__":

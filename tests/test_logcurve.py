@@ -10,11 +10,11 @@ CASES = Path(__file__).parent / "cases"
 
 
 def held_case():
-    return logcurve.held_table(logcurve.read_table(CASES / "logcurve_held.txt", 6))
+    return logcurve.held_table(measure.read_table(CASES / "logcurve_held.txt", 6))
 
 
 def history_case():
-    return logcurve.read_table(CASES / "logcurve_history.txt", 3)
+    return measure.read_table(CASES / "logcurve_history.txt", 3)
 
 
 def write_held(folder, table):
