@@ -25,6 +25,7 @@ records: seq
 	$(call RECORD,sweep_log,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ff_cold)
 	$(call RECORD,follower,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ff_cold$(COMMA)ss_cold_caplow)
 	$(call RECORD,seq_check,tt)
+	$(call RECORD,seq_window,ss_cold$(COMMA)ff_cold$(COMMA)ff_hot_lowvdd)
 	$(call RECORD,frame_reset,tt$(COMMA)ss_cold$(COMMA)ff_hot)
 	$(call RECORD,linear,ss_cold_caplow)
 	$(call RECORD,logcurve,ff_cold$(COMMA)ss_cold_caplow$(COMMA)ff_hot_lowvdd)

@@ -52,3 +52,35 @@ clear of ground at the ff_hot floor. At the top of the range at ss_cold with a
 low MIM the output is 1.23 V, which leaves the follower 0.39 V from drain to
 source at 1.62 V. Its gain is held near 0.89 by the body effect of a device
 whose body is the substrate, and the linear current is sized for that gain.
+
+Corner crossings
+----------------
+
+Each block's shortest bench was run once outside CI at the crossings of the
+specification's ranges that the signoff corners leave out. Every result is in
+records/results, made by ``make records``, and every figure is from the
+schematic. Nothing failed, so no crossing became a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Result
+   * - ``logcurve`` (bias, ramp, core)
+     - ff_cold, ss_cold with low MIM, ff_hot at 1.62 V
+     - deviation 0.56, 1.71 and 1.17 %, swing 113, 107 and 150 mV, smallest
+       step 1.00, 1.07 and 1.48 mV
+   * - ``linear`` (core)
+     - ss_cold with low MIM
+     - swing 410 mV, INL 0.14 %, first linear value 8.9 mV above step 32
+   * - ``spadfe_check`` (front end)
+     - ss_cold, ff_cold, ss_cold with low MIM, ff_hot at 1.62 V
+     - no state error, photon to det_en 0.25 to 0.35 ns
+   * - ``seq_window`` (sequencer with the ramp_en load)
+     - ss_cold, ff_cold, ff_hot at 1.62 V
+     - log_end 64.4 to 64.9 ns after the shot edge, ramp_en off 2.2 ns
+       after it, stages clear
+
+The fast process with high-value passives was not run, because the records
+configuration has no such corner. It stays listed in ``signoff/pending``.
