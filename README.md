@@ -54,6 +54,10 @@ Every figure is from the schematic, in the `.ci/run` of commit 8a6bcdc
 (signoff 1.6c, corners tt, ss_cold and ff_hot of the specification). The
 sequencer runs as sky130_fd_sc_hd cells in the frame bench, and every other
 block as kit transistors. Rows not built yet are listed in `signoff/pending`.
+Power is the supply energy of one detection frame over its 2470 ns period at
+400 kHz, with the free-running clock's cost on the first clock gate measured
+and added over the part of the frame where the bench stops its clock. The
+same energy over 2 us is 42.7 uW.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
