@@ -183,3 +183,13 @@ after the miss frame. The reset record starts its first frame 8 us after
 power-up and holds 1.449 V at ff_hot. Whether a miss frame's top, which also
 swings the output by about 0.7 V at the next pre-track, moves the linear
 current of the frame after it has not been measured.
+
+Series stacks written as subcircuits
+------------------------------------
+
+Writing tac_bias's two ten-unit series stacks as two tac_bias_fifth
+instances in series, topologically the same circuit, moved plin from 0.7630 V
+to 0.7556 V and plinc from 0.5935 V to 0.5799 V in a standalone operating
+point at tt, while pbias and vbnc did not move. The cause was not found, so
+the stacks stay written out device by device, and the pbias stacks, which
+have always been fifths, were not compared against a flat netlist.
