@@ -7,7 +7,8 @@ include rtl/seq.mk
 
 test: seq
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/tac.toml; status=$$?; $(PYTHON) scripts/bench_times.py; exit $$status
+	signoff run signoff/tac.toml; status=$$?; $(PYTHON) scripts/bench_times.py; \
+	signoff run signoff/tac_core.toml || status=1; exit $$status
 
 # one miss frame and two detection frames of the whole converter at tt
 frame: seq
@@ -15,6 +16,7 @@ frame: seq
 
 signoff: seq
 	signoff run signoff/tac.toml
+	signoff run signoff/tac_core.toml
 
 # device sweeps, corner crossings and the sequencer alone, recorded outside ci
 # every result is kept in records/results, failures too
