@@ -11,7 +11,8 @@ xramp vdd 0 pbias ramp_en
 + step16 step17 step18 step19 step20 step21 step22 step23
 + step24 step25 step26 step27 step28 step29 step30 step31
 + ramp tac_ramp
-xcore vdd 0 vbnc plin plinc ibias ramp pretrack det_en log_end out tac_core
+xcore vdd 0 vbnc plin ibias ramp track trackb ghold gdump out tac_core
+xphase vdd 0 plinc pretrack det_en log_end track trackb ghold gdump tac_phase
 
 * adc gate open, as it stays until the held value is sampled after stop
 xadc out 0 vdd 0 adc_input

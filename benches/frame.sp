@@ -38,7 +38,7 @@ xadc out sample vdda 0 adc_input
 .option klu
 .save v(clk) v(vdda) v(out) v(photon) v(spad_an) v(stop)
 + v(xtop.det_en) v(xtop.log_end) v(xtop.arm) v(xtop.pretrack) v(xtop.ramp_en)
-+ v(xtop.step0) v(xtop.step31) v(xtop.xcore.track) i(vdda) i(vddd)
++ v(xtop.step0) v(xtop.step31) v(xtop.track) i(vdda) i(vddd)
 .tran 2n 5010n
 
 .control
@@ -60,7 +60,7 @@ meas tran t_stop1 when v(stop)=vh rise=1 from=1000n
 meas tran t_det_fall1 when v(xtop.det_en)=vh fall=1 from=1000n
 meas tran v_step0_after1 find v(xtop.step0) at=130n
 meas tran v_step31_after1 find v(xtop.step31) at=130n
-meas tran track_at_stop1 max v(xtop.xcore.track) from=2040n to=2060n
+meas tran track_at_stop1 max v(xtop.track) from=2040n to=2060n
 * stop steers the linear current off the hold node exactly as a photon does,
 * so the held top carries the same steering step as a linear detection. The
 * step is printed, and the check is that the top then stays put.

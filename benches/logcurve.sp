@@ -98,7 +98,8 @@ xramp vdda 0 pbias ramp_en
 + step16 step17 step18 step19 step20 step21 step22 step23
 + step24 step25 step26 step27 step28 step29 step30 step31
 + ramp tac_ramp
-xcore vdda 0 vbnc plin plinc ibias ramp pretrack det_en log_end out tac_core
+xcore vdda 0 vbnc plin ibias ramp track trackb ghold gdump out tac_core
+xphase vdda 0 plinc pretrack det_en log_end track trackb ghold gdump tac_phase
 xadc out sample vdda 0 adc_input
 
 * small-signal probe of the log node, open in every transient
@@ -110,7 +111,7 @@ iprobe 0 ramp dc 0 ac 1
 .ic v(xcore.hold)={hold_prev}
 
 .option klu
-.save v(ramp) v(out) v(xcore.hold) v(xcore.track)
+.save v(ramp) v(out) v(xcore.hold) v(track)
 
 .control
 let vsup = @vdda[dc]
@@ -200,7 +201,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 2
   let t_end = t_rd + 0.1n
   alter @vdet[pwl] = [ 0 0 1n 0 1.05n $&vsup $&t_ph0 $&vsup $&t_ph $&vsup $&t_ph2 0 ]
   tran $tstep $&t_end 0 $tstep
-  meas tran t_open when v(xcore.track)=v90 fall=last
+  meas tran t_open when v(track)=v90 fall=last
   meas tran log_open find v(ramp) at=t_open
   meas tran hold_photon find v(xcore.hold) at=t_ph
   meas tran hold_before find v(xcore.hold) at=t_ph0

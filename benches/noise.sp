@@ -29,7 +29,8 @@ xramp vdd 0 pbias ramp_en
 + steps steps steps steps steps steps steps steps
 + steps steps steps steps steps steps steps steps
 + ramp tac_ramp
-xcore vdd 0 vbnc plin plinc ibias ramp pretrack det_en log_end out tac_core
+xcore vdd 0 vbnc plin ibias ramp track trackb ghold gdump out tac_core
+xphase vdd 0 plinc pretrack det_en log_end track trackb ghold gdump tac_phase
 xadc out sample vdd 0 adc_input
 
 .control
@@ -61,7 +62,7 @@ destroy all
 alter vramp_en dc = $supply
 alter vlog_end dc = $supply
 op
-let linear_current = abs(@m.xcore.xlinc.msky130_fd_pr__pfet_01v8[id])
+let linear_current = abs(@m.xcore.xlch.msky130_fd_pr__pfet_01v8[id])
 set linear_current = "$&linear_current"
 tf v(xcore.hold) ibias
 let hold_impedance = output_impedance_at_v(xcore.hold)

@@ -17,7 +17,7 @@ ELEMENTARY_CHARGE = 1.602176634e-19
 # current, so its noise is counted here in full, although part of it also reaches out through the
 # hold node and is then counted twice.
 HELD_DEVICES = ("xcore.xfol", "xcore.xfsink", "xbias.xref", "xadc.")
-LINEAR_DEVICES = ("xcore.xlin", "xcore.xsh")
+LINEAR_DEVICES = ("xcore.xlin", "xcore.xlch")
 
 SCALARS = ("hold_full_v", "hold_floor_v", "linear_current_a",
            "hold_impedance_ohm", "linear_slope_v_s", "output_slope_v_s")

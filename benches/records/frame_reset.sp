@@ -34,7 +34,8 @@ xramp vdda 0 pbias ramp_en
 + step16 step17 step18 step19 step20 step21 step22 step23
 + step24 step25 step26 step27 step28 step29 step30 step31
 + ramp tac_ramp
-xcore vdda 0 vbnc plin plinc ibias ramp pretrack det_en log_end out tac_core
+xcore vdda 0 vbnc plin ibias ramp track trackb ghold gdump out tac_core
+xphase vdda 0 plinc pretrack det_en log_end track trackb ghold gdump tac_phase
 xslow1 stop 0 0 vdda vdda stop_mid sky130_fd_sc_hd__dlygate4sd3_1
 xslow2 stop_mid 0 0 vdda vdda stop_fe sky130_fd_sc_hd__dlygate4sd3_1
 xfe vdda 0 ibias spad_an arm stop_fe rst_n det_en tac_spad_fe
@@ -47,7 +48,7 @@ xseq vddd 0 clk rst_n start stop ramp_en log_end pretrack arm
 xadc out 0 vdda 0 adc_input
 
 .option klu
-.save v(clk) v(vdda) v(out) v(stop) v(stop_fe) v(rst_n) v(det_en) v(log_end) v(xcore.track) v(plin)
+.save v(clk) v(vdda) v(out) v(stop) v(stop_fe) v(rst_n) v(det_en) v(log_end) v(track) v(plin)
 .tran 2n 11620n
 
 .control
@@ -67,7 +68,7 @@ echo "plin_gap_5u_mv = $&plin_gap_5u_mv"
 
 * power-up and the start pulse under reset
 meas tran det_powerup max v(det_en) from=20n to=95n
-meas tran track_powerup max v(xcore.track) from=20n to=95n
+meas tran track_powerup max v(track) from=20n to=95n
 meas tran log_end_powerup min v(log_end) from=20n to=95n
 echo "det_powerup_v = $&det_powerup"
 echo "track_powerup_v = $&track_powerup"
@@ -88,7 +89,7 @@ end
 meas tran t_stop when v(stop)=vh rise=1 from=9900n
 meas tran t_stop_fe when v(stop_fe)=vh rise=1 from=9900n
 meas tran t_det_fall when v(det_en)=vh fall=1 from=9900n
-meas tran track_stop max v(xcore.track) from=10020n to=10050n
+meas tran track_stop max v(track) from=10020n to=10050n
 meas tran out_top find v(out) at=10029n
 meas tran out_kept find v(out) at=10038n
 meas tran out_late find v(out) at=10460n
@@ -111,7 +112,7 @@ end
 
 * reset 1 us after the second shot at 10499 ns
 meas tran det_after_reset max v(det_en) from=11505n to=11620n
-meas tran track_reset max v(xcore.track) from=11490n to=11620n
+meas tran track_reset max v(track) from=11490n to=11620n
 meas tran log_end_reset min v(log_end) from=11490n to=11620n
 meas tran out_reset find v(out) at=11506n
 meas tran out_after find v(out) at=11620n
