@@ -36,7 +36,7 @@ xadc out sample vdda 0 adc_input
 .include $ROOT/spice/tac_top.spice
 
 .option klu
-.save v(clk) v(vdda) v(out) v(photon) v(spad_an) v(stop)
+.save v(clk) v(vdda) v(out) v(photon) v(spad_an) v(stop) v(start)
 + v(xtop.det_en) v(xtop.log_end) v(xtop.arm) v(xtop.pretrack) v(xtop.ramp_en)
 + v(xtop.step0) v(xtop.step31) v(xtop.track) i(vdda) i(vddd)
 .tran 2n 5010n
@@ -165,20 +165,32 @@ if abs(history_mv) > 0.5
   echo "check failed: the held value depends on the previous frame"
 end
 
-* power over the detection frame, start to start
-meas tran q_vdda integ i(vdda) from=2489n to=4959n
-meas tran q_vddd integ i(vddd) from=2489n to=4959n
+* power over the detection frame
+* The figure is the supply energy from start to stop divided by that time. The free clock's cost on
+* the first clock gate is added wherever the bench stops its clock, which is all but the burst.
+meas tran t_start2 when v(start)=vh rise=1 from=2480n
+meas tran t_stop2 when v(stop)=vh rise=1 from=4400n
+meas tran q_vdda integ i(vdda) from=t_start2 to=t_stop2
+meas tran q_vddd integ i(vddd) from=t_start2 to=t_stop2
+meas tran q_vdda_period integ i(vdda) from=2489n to=4959n
+meas tran q_vddd_period integ i(vddd) from=2489n to=4959n
 meas tran q_clocked integ i(vddd) from=130n to=150n
 meas tran q_quiet integ i(vddd) from=250n to=270n
-* free clock extra over the 2470 ns period, less the 108 ns it ran in the bursts
+let burst_end = 2594.975n
+let frame_time = t_stop2 - t_start2
 let clock_idle_uw = -(q_clocked - q_quiet) / 20n * vsup * 1e6
-let power_vdda_uw = -q_vdda / 2470n * vsup * 1e6
-let power_vddd_uw = -q_vddd / 2470n * vsup * 1e6 + clock_idle_uw * 2362 / 2470
+let power_vdda_uw = -q_vdda / frame_time * vsup * 1e6
+let power_vddd_uw = -q_vddd / frame_time * vsup * 1e6 + clock_idle_uw * (t_stop2 - burst_end) / frame_time
 let power_uw = power_vdda_uw + power_vddd_uw
+let frame_ns = frame_time * 1e9
+* the same over the whole 2470 ns period, start to start, less the 108 ns of the burst
+let power_period_uw = -(q_vdda_period + q_vddd_period) / 2470n * vsup * 1e6 + clock_idle_uw * 2362 / 2470
+echo "frame_ns = $&frame_ns"
 echo "clock_idle_uw = $&clock_idle_uw"
 echo "power_vdda_uw = $&power_vdda_uw"
 echo "power_vddd_uw = $&power_vddd_uw"
 echo "power_uw = $&power_uw"
+echo "power_period_uw = $&power_period_uw"
 
 echo "errors = $&errors"
 rusage totalcputime

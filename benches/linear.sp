@@ -41,8 +41,8 @@ set vsup = "$&supply"
 echo "photon_ns held_v" > linear_held.txt
 save out
 
-* 63.8 ns is in log step 32, the rest are linear
-foreach photon 63.8 65 66 68 72 100 200 500 1000 1500 1990
+* 63.5 ns is in log step 32, 64.0 meets log_end, the rest are linear
+foreach photon 63.5 64 64.5 65 72 100 200 500 1000 1500 1990
   let fall = ($photon + 30) * 1e-9
   let edge = fall + 300e-12
   let read = fall + 8e-9

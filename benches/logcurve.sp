@@ -111,7 +111,7 @@ iprobe 0 ramp dc 0 ac 1
 .ic v(xcore.hold)={hold_prev}
 
 .option klu
-.save v(ramp) v(out) v(xcore.hold) v(track)
+.save v(ramp) v(out) v(xcore.hold) v(track) v(pbias)
 
 .control
 let vsup = @vdda[dc]
@@ -128,6 +128,7 @@ set tfine = 0.25n
 set lead = 2
 echo "k frame out" > logcurve_history.txt
 echo "k t_photon out hold log_open hold_early" > logcurve_held.txt
+echo "k out_early" > logcurve_sag.txt
 
 * history after a miss frame, pre-track from 0.5 ns to the shot at 30.5 ns
 foreach k 1 2 3 4
@@ -212,6 +213,19 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 2
   set early_value = "$&early_held"
   destroy all
 
+  * same step, photon 1 ns after the edge, for the fall within a step
+  if ($k = 2) | ($k = 16) | ($k = 32)
+    let t_ph = 1n + 2n * ($k - 1) + 1n
+    let t_ph2 = t_ph + 50p
+    let t_rd = t_ph + 2.5n
+    let t_end = t_rd + 0.1n
+    alter @vdet[pwl] = [ 0 0 1n 0 1.05n $&vsup $&t_ph $&vsup $&t_ph2 0 ]
+    tran $tstep $&t_end 0 $tstep
+    meas tran sag_held find v(out) at=t_rd
+    echo "$k $&sag_held" >> logcurve_sag.txt
+    destroy all
+  end
+
   if $k < 9
     let t_ph = 1n + 2n * ($k - 1) + 1.4n
     let t_ph2 = t_ph + 50p
@@ -225,6 +239,24 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 2
   end
   echo "$record $early_value" >> logcurve_held.txt
 end
+
+* ramp bias over the whole log window, every step on time and no photon
+let index = 0
+while index < 32
+  set line = "$&index"
+  let t_edge = 1n + 2n * index
+  let t_edge2 = t_edge + 50p
+  alter @vstep{$line}[pwl] = [ 0 0 $&t_edge 0 $&t_edge2 $&vsup ]
+  let index = index + 1
+end
+alter @vdet[pwl] = [ 0 0 1n 0 1.05n $&vsup ]
+tran $tstep 65.1n 0 $tstep
+meas tran pbias_before find v(pbias) at=0
+meas tran pbias_high max v(pbias) from=0 to=65n
+meas tran pbias_low min v(pbias) from=0 to=65n
+let kick = 1e3 * max(abs(pbias_high - pbias_before), abs(pbias_low - pbias_before))
+echo "bias_kick_mv = $&kick"
+destroy all
 
 * step settling while tracking, no photon
 * The first steps carry the least current and settle slowest. Step 1 rises with

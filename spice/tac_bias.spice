@@ -39,19 +39,13 @@ xln10 ln9 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 xld plin plin vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * unit of the core's series mirror
 
-* linear cascode gate
-xlc1 plinc ibias lc1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlc2 lc1 ibias lc2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlc3 lc2 ibias lc3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlc4 lc3 ibias lc4 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlc5 lc4 ibias lc5 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlc6 lc5 ibias lc6 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlc7 lc6 ibias lc7 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlc8 lc7 ibias lc8 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlc9 lc8 ibias lc9 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlc10 lc9 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlcd plinc plinc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* weaker diode sits lower, so the core mirror keeps about 0.2 V across it
+* steering cascode gate, a full reference unit
+* The core switches both steering gates onto this line at every log_end and photon. At 1 uA the
+* line recovers from that charge within a few nanoseconds, so lsrc returns to its level and the
+* hold node gets its full charge.
+xlc plinc ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlcd plinc plinc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* same current density as a 0.42/16 diode at 0.1 uA, so the steering pair keeps about 0.2 V across the stack
 .ends tac_bias
 
 .subckt tac_bias_fifth drain gate vss

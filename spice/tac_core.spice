@@ -35,12 +35,11 @@ xlinm12 ls12 plin ls11 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd
 xlinm13 lsrc plin ls12 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * steering cascodes, to the hold node or dumped into the log node
-* The pair is matched and switched at once between plinc and vdd, so lsrc and the channel charge stay put.
-* The dump sits at the hold level whenever the switch is closed. The dummy on the opposite phase
-* has half the width with both ends on hold, so it cancels the hold cascode's drain overlap.
+* The pair is matched, so lsrc and the stack stay put whichever side conducts. The dump sits at the
+* hold level whenever the switch is closed. The hold cascode turns off at every photon and stop in
+* the same way, so its drain overlap gives one fixed pedestal, log or linear.
 xlch hold ghold lsrc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.12 pd=2.26 ps=0.71
 xlcd ramp gdump lsrc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.12 pd=2.26 ps=0.71
-xlchd hold gdump hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.06 as=0.06 pd=0.71 ps=0.71
 
 * follower to the adc input
 * native device, so the output stays near the hold node and clear of both rails at every corner

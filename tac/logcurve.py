@@ -12,6 +12,7 @@ STEPS = 32
 STEP_TIME = 2e-9
 HISTORY_STEPS = 4
 PEDESTAL_STEPS = (1, 16, 32)
+SAG_STEPS = (2, 16, 32)
 
 
 def number(text):
@@ -77,10 +78,26 @@ def history_figure(rows):
     return 1e3 * worst
 
 
+def sag_figure(rows, late):
+    """Largest fall of the held output from a photon early in a step to the usual late one."""
+    early = {}
+    for row in rows:
+        step = int(number(row[0]))
+        if step in early:
+            raise measure.MeasureError(f"step {step} early photon written twice")
+        early[step] = number(row[1])
+    if sorted(early) != list(SAG_STEPS):
+        raise measure.MeasureError(f"need early photons in steps {SAG_STEPS}, got {sorted(early)}")
+    fall = max(early[step] - late[step - 1] for step in SAG_STEPS)
+    return 1e3 * max(0.0, fall)
+
+
 def figures(folder):
     folder = Path(folder)
-    result = held_figures(held_table(measure.read_table(folder / "logcurve_held.txt", 6)))
+    held = held_table(measure.read_table(folder / "logcurve_held.txt", 6))
+    result = held_figures(held)
     result["history_mv"] = history_figure(measure.read_table(folder / "logcurve_history.txt", 3))
+    result["step_sag_mv"] = sag_figure(measure.read_table(folder / "logcurve_sag.txt", 2), held["out"])
     return result
 
 

@@ -21,13 +21,27 @@ def read_table(name, columns):
     return table
 
 
+LOG_END_NS = 64.0
+JOIN_END_NS = 65.0
+
+
 def linear():
     table = read_table("linear_held.txt", 2)
-    if table.shape[0] < 4:
+    times = table[:, 0]
+    held = table[:, 1]
+    if np.any(np.diff(times) <= 0):
+        raise measure.MeasureError("photon times must rise")
+    log_rows = times < LOG_END_NS
+    linear_rows = times > LOG_END_NS
+    if not np.any(log_rows) or np.count_nonzero(linear_rows) < 3:
         raise measure.MeasureError("need one log photon and at least three linear ones")
-    log_held = table[0, 1]
-    times = table[1:, 0]
-    volts = table[1:, 1]
+    log_held = held[log_rows][-1]
+    times = times[linear_rows]
+    volts = held[linear_rows]
+
+    # photons around log_end, where the transfer must not fall
+    join = held[table[:, 0] <= JOIN_END_NS]
+    join_fall = max(0.0, -float(np.min(np.diff(join)))) if join.size > 1 else 0.0
 
     # times in ns, volts in V
     slopes = np.diff(volts) / np.diff(times)
@@ -37,6 +51,7 @@ def linear():
         "slope_start_mv_ns": 1e3 * slopes[0],
         "slope_end_mv_ns": 1e3 * slopes[-1],
         "first_gap_mv": 1e3 * (volts[0] - log_held),
+        "join_fall_mv": 1e3 * join_fall,
     }
 
 

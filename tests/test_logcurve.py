@@ -102,10 +102,38 @@ def test_missing_file_exits_non_zero(tmp_path, monkeypatch, capsys):
 def test_complete_run_prints_every_figure(tmp_path, monkeypatch, capsys):
     write_held(tmp_path, held_case())
     (tmp_path / "logcurve_history.txt").write_text((CASES / "logcurve_history.txt").read_text())
+    (tmp_path / "logcurve_sag.txt").write_text("k out_early\n2 0\n16 0\n32 0\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logcurve.main() == 0
     printed = measure.read_figures(capsys.readouterr().out + "end of run\n",
                                    ["dev_pct", "swing_mv", "min_step_mv", "dev_early_pct",
-                                    "ped_1_mv", "ped_16_mv", "ped_32_mv", "history_mv"])
+                                    "ped_1_mv", "ped_16_mv", "ped_32_mv", "history_mv",
+                                    "step_sag_mv"])
     assert printed["swing_mv"] == pytest.approx(45 * math.log(64.5 / 2.5), rel=1e-3)
     assert np.isfinite(list(printed.values())).all()
+
+
+def sag_rows(early):
+    return [[str(step), f"{value:.9f}"] for step, value in early.items()]
+
+
+def test_sag_picks_the_largest_fall_in_both_orders():
+    late = np.linspace(0.7, 0.8, logcurve.STEPS)
+    early = {2: late[1] + 0.2e-3, 16: late[15] + 0.5e-3, 32: late[31] - 1e-3}
+    assert logcurve.sag_figure(sag_rows(early), late) == pytest.approx(0.5, abs=1e-6)
+    early = {2: late[1] + 0.5e-3, 16: late[15] + 0.2e-3, 32: late[31] - 1e-3}
+    assert logcurve.sag_figure(sag_rows(early), late) == pytest.approx(0.5, abs=1e-6)
+
+
+def test_sag_is_zero_when_every_step_still_rises():
+    late = np.linspace(0.7, 0.8, logcurve.STEPS)
+    early = {2: late[1] - 1e-3, 16: late[15] - 2e-3, 32: late[31] - 1e-4}
+    assert logcurve.sag_figure(sag_rows(early), late) == 0.0
+
+
+def test_sag_missing_step_fails():
+    late = np.linspace(0.7, 0.8, logcurve.STEPS)
+    with pytest.raises(measure.MeasureError):
+        logcurve.sag_figure(sag_rows({2: 0.7, 16: 0.75}), late)
+    with pytest.raises(measure.MeasureError):
+        logcurve.sag_figure([["2", "0.7"], ["16", "0.75"], ["32", "0.8x"]], late)

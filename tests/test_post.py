@@ -22,6 +22,36 @@ def test_linear_figures_known_line(tmp_path, monkeypatch):
     assert figures["first_gap_mv"] == pytest.approx(10.0, abs=0.01)
 
 
+def test_linear_join_fall_in_both_orders(tmp_path, monkeypatch):
+    # a fall of 2 mV between 64.0 and 64.5 ns, then one of 1 mV placed first
+    base = ["photon_ns held_v", "63.5 0.800", "64 0.801", "64.5 0.799", "65 0.8005",
+            "500 0.90", "1990 1.20"]
+    write(tmp_path, "linear_held.txt", "\n".join(base) + "\n", monkeypatch)
+    figures = post.linear()
+    assert figures["join_fall_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["first_gap_mv"] == pytest.approx(-1.0, abs=1e-6)
+    swapped = ["photon_ns held_v", "63.5 0.801", "64 0.800", "64.5 0.802", "65 0.8025",
+               "500 0.90", "1990 1.20"]
+    write(tmp_path, "linear_held.txt", "\n".join(swapped) + "\n", monkeypatch)
+    figures = post.linear()
+    assert figures["join_fall_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["first_gap_mv"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_linear_rising_join_has_no_fall(tmp_path, monkeypatch):
+    rows = ["photon_ns held_v", "63.5 0.80", "64 0.8001", "64.5 0.8003", "65 0.8004",
+            "500 0.90", "1990 1.20"]
+    write(tmp_path, "linear_held.txt", "\n".join(rows) + "\n", monkeypatch)
+    assert post.linear()["join_fall_mv"] == 0.0
+
+
+def test_linear_photons_out_of_order_fail(tmp_path, monkeypatch):
+    rows = ["photon_ns held_v", "63.5 0.80", "500 0.90", "65 0.81", "1990 1.20"]
+    write(tmp_path, "linear_held.txt", "\n".join(rows) + "\n", monkeypatch)
+    with pytest.raises(measure.MeasureError):
+        post.linear()
+
+
 def test_linear_gap_sign_follows_the_log_step(tmp_path, monkeypatch):
     rows = ["photon_ns held_v", "63.8 0.82", "65 0.81", "500 0.90", "1990 1.20"]
     write(tmp_path, "linear_held.txt", "\n".join(rows) + "\n", monkeypatch)
