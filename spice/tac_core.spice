@@ -5,7 +5,6 @@
 xlog mid ramp vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * cascode wide enough to leave the log device 0.1 V of drain at full ramp
 xcas ramp vbnc mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cw_ramp ramp vss 1.5f
 
 * sample switch and dummies
 * the dummies have the switch's length at half its width, so each takes back half the channel charge and exactly the switch's overlap on its side
@@ -16,7 +15,6 @@ xdhold hold trackb hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.06 as=0.0
 * hold capacitor
 * 20 fF nominal, sets kT/C and the droop
 xhold hold vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-cw_hold hold vss 1f
 
 * linear current, on for the whole frame
 * thirteen copies of the bias diode in series give about 6 nA, sized for the hold node at cap high behind a follower gain of 0.88
