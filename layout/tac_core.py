@@ -1,0 +1,434 @@
+import os
+import sys
+
+import klayout.db as db
+
+# device sizes, um
+LOG_W, LOG_L = 16, 0.15
+CAS_W, CAS_L = 4, 0.15
+SWITCH_W, SWITCH_L = 0.84, 0.25
+DUMMY_W, DUMMY_L = 0.42, 0.25
+HOLD_W, HOLD_L = 3, 3
+LINEAR_W, LINEAR_L = 0.42, 4
+LINEAR_ROWS = (5, 4, 4)
+STEER_W, STEER_L = 0.84, 1
+STEER_DUMMY_W, STEER_DUMMY_L = 0.42, 1
+FOLLOWER_W, FOLLOWER_L = 8, 0.5
+SINK_W, SINK_L = 1, 2
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "li_label": (67, 5), "mcon": (67, 44), "met1": (68, 20), "met1_label": (68, 5),
+    "via": (68, 44), "met2": (69, 20), "met2_label": (69, 5), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
+    "npc": (95, 20), "hvi": (75, 20), "lvtn": (125, 44), "lvid": (81, 60),
+}
+
+# drawn spacings, um
+END = 0.29
+SHARED = 0.31
+PLAIN = 0.30
+CUT = 0.17
+HEAD_GAP = 0.30
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("tac_core")
+index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(index[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def label(layer, text, x, y):
+    top.shapes(index[layer]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def cuts(layer, xc, y0, y1, size, pitch):
+    """A column of square cuts centred on xc, filling y0..y1. Returns the centres."""
+    count = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+    start = (y0 + y1) / 2 - (count - 1) * pitch / 2
+    centres = [round(start + n * pitch, 3) for n in range(count)]
+    for yc in centres:
+        box(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
+    return centres
+
+
+def cuts_along(layer, yc, x0, x1, size, pitch):
+    count = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+    start = (x0 + x1) / 2 - (count - 1) * pitch / 2
+    for n in range(count):
+        xc = start + n * pitch
+        box(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
+
+
+class Mos:
+    """A straight transistor row: S/D nets (None for an uncontacted joint) between gate lengths."""
+
+    def __init__(self, x, y, w, pattern, implant):
+        self.y0, self.y1 = y, y + w
+        self.sd, self.gates = [], []
+        pos = x
+        for at, item in enumerate(pattern):
+            if at % 2:
+                self.gates.append((pos, pos + item))
+                box("poly", pos, y - 0.13, pos + item, y + w + 0.13)
+                pos += item
+                continue
+            length = END if at in (0, len(pattern) - 1) else SHARED if item else PLAIN
+            if item:
+                xc = pos + length / 2 if 0 < at < len(pattern) - 1 else pos + 0.06 + CUT / 2 if at == 0 else pos + length - 0.06 - CUT / 2
+                self.sd.append(self._contacts(round(xc, 3)))
+            else:
+                self.sd.append(None)
+            pos += length
+        self.x0, self.x1 = x, pos
+        box("diff", x, y, pos, y + w)
+        box(implant, x - 0.125, y - 0.125, pos + 0.125, y + w + 0.125)
+
+    def _contacts(self, xc):
+        rows = cuts("licon", xc, self.y0 + 0.06, self.y1 - 0.06, CUT, 0.34)
+        bottom, top_ = rows[0] - CUT / 2 - 0.08, rows[-1] + CUT / 2 + 0.08
+        box("li", xc - CUT / 2, bottom, xc + CUT / 2, top_)
+        return {"xc": xc, "y0": rows[0] - CUT / 2, "y1": rows[-1] + CUT / 2}
+
+    def gate_centre(self, n):
+        return round(sum(self.gates[n]) / 2, 3)
+
+
+def strap(sd, y0=None, y1=None):
+    """mcons on a contact column and a met1 strip over them, stretched to y0..y1."""
+    xc = sd["xc"]
+    rows = cuts("mcon", xc, sd["y0"], sd["y1"], CUT, 0.36)
+    low = rows[0] - CUT / 2 - 0.06
+    high = rows[-1] + CUT / 2 + 0.06
+    if high - low < 0.35:
+        low, high = (low + high) / 2 - 0.175, (low + high) / 2 + 0.175
+    low = min(low, y0) if y0 is not None else low
+    high = max(high, y1) if y1 is not None else high
+    box("met1", xc - 0.13, low, xc + 0.13, high)
+
+
+def head(xc, yc):
+    """A poly contact up to met1; the caller draws the poly that reaches it."""
+    box("poly", xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
+    box("licon", xc - CUT / 2, yc - CUT / 2, xc + CUT / 2, yc + CUT / 2)
+    box("npc", xc - 0.185, yc - 0.185, xc + 0.185, yc + 0.185)
+    box("li", xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
+    box("mcon", xc - CUT / 2, yc - CUT / 2, xc + CUT / 2, yc + CUT / 2)
+    box("met1", xc - 0.145, yc - 0.145, xc + 0.145, yc + 0.145)
+
+
+def head_below(device, n):
+    (x0, x1), yc = device.gates[n], device.y0 - HEAD_GAP - CUT / 2
+    box("poly", x0, yc, x1, device.y0)
+    head(device.gate_centre(n), yc)
+    return device.gate_centre(n), yc
+
+
+def joined_gates(device, yc):
+    """Gate fingers joined by a poly bar clear of the diffusion, with one contact in the middle."""
+    above = yc > device.y1
+    for x0, x1 in device.gates:
+        box("poly", x0, device.y1 if above else yc, x1, yc if above else device.y0)
+    box("poly", device.gates[0][0], yc - 0.165, device.gates[-1][1], yc + 0.165)
+    xc = round((device.gates[0][0] + device.gates[-1][1]) / 2, 3)
+    head(xc, yc)
+    return xc, yc
+
+
+def via(xc, yc):
+    box("via", xc - 0.075, yc - 0.075, xc + 0.075, yc + 0.075)
+    box("met1", xc - 0.13, yc - 0.16, xc + 0.13, yc + 0.16)
+    box("met2", xc - 0.13, yc - 0.16, xc + 0.13, yc + 0.16)
+
+
+def via2(xc, yc):
+    box("via2", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
+    box("met2", xc - 0.185, yc - 0.185, xc + 0.185, yc + 0.185)
+    box("met3", xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
+
+
+def via3(xc, yc):
+    box("via3", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
+    box("met3", xc - 0.19, yc - 0.19, xc + 0.19, yc + 0.19)
+    box("met4", xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
+
+
+def hline(layer, y, x0, x1, width):
+    box(layer, x0, y - width / 2, x1, y + width / 2)
+
+
+def vline(layer, x, y0, y1, width):
+    box(layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def tap_ring(x0, y0, x1, y1, width, metal_sides):
+    """p-tap ring on vss; metal_sides names the sides that also carry met1."""
+    region = db.DBox(x0, y0, x1, y1)
+    inner = db.DBox(x0 + width, y0 + width, x1 - width, y1 - width)
+    ring = db.Region(region.to_itype(layout.dbu)) - db.Region(inner.to_itype(layout.dbu))
+    top.shapes(index["tap"]).insert(ring)
+    top.shapes(index["psdm"]).insert(ring.sized(125))
+    half = width / 2
+    sides = {
+        "bottom": (x0, y0, x1, y0 + width, True), "top": (x0, y1 - width, x1, y1, True),
+        "left": (x0, y0 + width, x0 + width, y1 - width, False),
+        "right": (x1 - width, y0 + width, x1, y1 - width, False),
+    }
+    for name, (a, b, c, d, across) in sides.items():
+        if across:
+            cuts_along("licon", b + half, a + 0.2, c - 0.2, CUT, 0.34)
+            box("li", a, b + 0.07, c, d - 0.07)
+        else:
+            cuts("licon", a + half, b + 0.3, d - 0.3, CUT, 0.34)
+            box("li", a + 0.07, y0, c - 0.07, y1)
+        if name in metal_sides:
+            if across:
+                cuts_along("mcon", b + half, a + 0.3, c - 0.3, CUT, 0.36)
+            else:
+                cuts("mcon", a + half, b + 0.3, d - 0.3, CUT, 0.36)
+            box("met1", a, b, c, d)
+
+
+# steering trio and linear stack, one n-well row
+row_y = 13.0
+pair = Mos(5.0, row_y, STEER_W, ["ramp", STEER_L, "lsrc", STEER_L, "hold"], "psdm")
+steer_dummy = Mos(pair.x1 + 0.5, row_y + STEER_W - STEER_DUMMY_W, STEER_DUMMY_W, ["hold", STEER_DUMMY_L, "hold"], "psdm")
+
+bar_gap = 0.35
+strip_y = [row_y + STEER_W - LINEAR_W]
+for _ in LINEAR_ROWS[1:]:
+    strip_y.insert(0, strip_y[0] + LINEAR_W + 2 * bar_gap + 0.5)
+
+
+def stack(x, y, count, first, last):
+    pattern = [first]
+    for n in range(count):
+        pattern += [LINEAR_L, None if n < count - 1 else last]
+    return Mos(x, y, LINEAR_W, pattern, "psdm")
+
+
+strip_c = stack(steer_dummy.x1 + 0.5, strip_y[2], LINEAR_ROWS[2], "lsrc", "ls9")
+strip_b = stack(strip_c.x0, strip_y[1], LINEAR_ROWS[1], "ls5", "ls9")
+length_a = 2 * END + LINEAR_ROWS[0] * LINEAR_L + (LINEAR_ROWS[0] - 1) * PLAIN
+strip_a = stack(round(strip_c.x1 - length_a, 3), strip_y[0], LINEAR_ROWS[0], "ls5", "vdd")
+
+# gate bars between the strips
+bars = []
+for lower, upper in ((strip_c, strip_b), (strip_b, strip_a)):
+    y0, y1 = lower.y1 + bar_gap, upper.y0 - bar_gap
+    x0 = min(lower.gates[0][0], upper.gates[0][0])
+    x1 = max(lower.gates[-1][1], upper.gates[-1][1])
+    box("poly", x0, y0, x1, y1)
+    for gate in lower.gates:
+        box("poly", gate[0], lower.y1, gate[1], y0)
+    for gate in upper.gates:
+        box("poly", gate[0], y1, gate[1], upper.y0)
+    bars.append((x0, y0, x1, y1))
+
+plin_x = round(strip_c.gates[-1][1] - 0.6, 3)
+for x0, y0, x1, y1 in bars:
+    head(plin_x, round((y0 + y1) / 2, 3))
+vline("met1", plin_x, (bars[0][1] + bars[0][3]) / 2 - 0.145, (bars[1][1] + bars[1][3]) / 2 + 0.145, 0.26)
+plin_y = round((bars[0][1] + bars[0][3]) / 2, 3)
+edge_x = strip_c.x1 + 0.8
+hline("met1", plin_y, plin_x, edge_x, 0.26)
+label("met1_label", "plin", edge_x - 0.2, plin_y)
+
+# series links at the strip ends
+link = strip_c.sd[-1]
+box("li", link["xc"] - CUT / 2, link["y0"], link["xc"] + CUT / 2, strip_b.sd[-1]["y1"])
+strap(strip_b.sd[0], y1=bars[1][1] + 0.35)
+strap(strip_a.sd[0], y0=bars[1][1] + 0.09)
+hline("met1", bars[1][1] + 0.22, strip_a.sd[0]["xc"] - 0.13, strip_b.sd[0]["xc"] + 0.13, 0.26)
+
+# n-tap row on vdd
+tap_y = strip_a.y1 + 0.42
+tap_x0, tap_x1 = pair.x0, strip_a.x1
+box("tap", tap_x0, tap_y, tap_x1, tap_y + 0.41)
+box("nsdm", tap_x0 - 0.125, tap_y - 0.125, tap_x1 + 0.125, tap_y + 0.535)
+cuts_along("licon", tap_y + 0.205, tap_x0 + 0.12, tap_x1 - 0.12, CUT, 0.34)
+box("li", tap_x0 + 0.07, tap_y + 0.07, tap_x1 - 0.07, tap_y + 0.34)
+cuts_along("mcon", tap_y + 0.205, tap_x0 + 0.3, tap_x1 - 0.3, CUT, 0.36)
+box("met1", tap_x0, tap_y, tap_x1, tap_y + 0.41)
+label("met1_label", "vdd", tap_x0 + 0.3, tap_y + 0.2)
+vdd_end = strip_a.sd[-1]
+box("li", vdd_end["xc"] - CUT / 2, vdd_end["y0"], vdd_end["xc"] + CUT / 2, tap_y + 0.2)
+box("nwell", pair.x0 - 0.4, row_y - 0.3, strip_a.x1 + 0.4, tap_y + 0.7)
+
+# lsrc, pair centre to the stack
+lsrc_y = row_y + STEER_W + 0.26
+strap(pair.sd[1], y1=lsrc_y + 0.13)
+strap(strip_c.sd[0], y1=lsrc_y + 0.13)
+hline("met1", lsrc_y, pair.sd[1]["xc"] - 0.13, strip_c.sd[0]["xc"] + 0.13, 0.26)
+label("met1_label", "lsrc", (pair.sd[1]["xc"] + strip_c.sd[0]["xc"]) / 2, lsrc_y)
+
+# hold side of the pair and its dummy
+hold_x = steer_dummy.sd[1]["xc"]
+steer_hold_y = row_y + STEER_W - STEER_DUMMY_W / 2
+for sd in (pair.sd[2], *steer_dummy.sd):
+    strap(sd)
+hline("met1", steer_hold_y, pair.sd[2]["xc"] - 0.13, hold_x + 0.13, 0.3)
+
+# steering gates, gdump and ghold to the left edge
+gdump_pair = head_below(pair, 0)
+ghold_head = head_below(pair, 1)
+box("poly", steer_dummy.gates[0][0], gdump_pair[1], steer_dummy.gates[0][1], steer_dummy.y0)
+gdump_dummy = (steer_dummy.gate_centre(0), gdump_pair[1])
+head(*gdump_dummy)
+gdump_y = gdump_pair[1] - 0.55
+for xc, _ in (gdump_pair, gdump_dummy):
+    vline("met1", xc, gdump_y - 0.13, gdump_pair[1], 0.26)
+hline("met1", gdump_y, 0.8, gdump_dummy[0] + 0.13, 0.26)
+label("met1_label", "gdump", 1.0, gdump_y)
+ghold_y = gdump_y - 0.6
+via(*ghold_head)
+via(ghold_head[0], ghold_y)
+vline("met2", ghold_head[0], ghold_y, ghold_head[1], 0.26)
+hline("met1", ghold_y, 0.8, ghold_head[0] + 0.13, 0.26)
+label("met1_label", "ghold", 1.0, ghold_y)
+
+# sample switch between its dummies, ramp on the left and hold on the right
+switch_y = 10.6
+dummy_log = Mos(5.0, switch_y - DUMMY_W / 2, DUMMY_W, ["ramp", DUMMY_L, "ramp"], "nsdm")
+switch = Mos(dummy_log.x1 + 0.4, switch_y - SWITCH_W / 2, SWITCH_W, ["ramp", SWITCH_L, "hold"], "nsdm")
+dummy_hold = Mos(switch.x1 + 0.4, switch_y - DUMMY_W / 2, DUMMY_W, ["hold", DUMMY_L, "hold"], "nsdm")
+head_y = switch.y0 - HEAD_GAP - CUT / 2
+heads = []
+for device in (dummy_log, switch, dummy_hold):
+    xc = device.gate_centre(0)
+    box("poly", device.gates[0][0], head_y, device.gates[0][1], device.y0)
+    head(xc, head_y)
+    heads.append(xc)
+for sd in (*dummy_log.sd, switch.sd[0], switch.sd[1], *dummy_hold.sd):
+    strap(sd)
+
+# hold line: steering pair, switch, capacitor and follower
+hold_line_x = hold_x
+hold_bottom = 5.115
+hline("met1", switch_y, switch.sd[1]["xc"] - 0.13, hold_line_x + 0.13, 0.3)
+via(hold_line_x, steer_hold_y)
+via(hold_line_x, switch_y)
+vline("met2", hold_line_x, hold_bottom - 0.16, steer_hold_y + 0.16, 0.26)
+label("met2_label", "hold", hold_line_x, 8.0)
+
+# track and trackb down to the bottom of the block
+port_y = 1.2
+vline("met1", heads[1], port_y, head_y, 0.29)
+label("met1_label", "track", heads[1], port_y + 0.2)
+trackb_y = head_y - 0.7
+for xc in (heads[0], heads[2]):
+    via(xc, head_y)
+    vline("met2", xc, trackb_y - 0.13, head_y, 0.26)
+hline("met2", trackb_y, heads[0] - 0.13, heads[2] + 0.13, 0.26)
+vline("met2", heads[0], port_y, trackb_y, 0.26)
+label("met2_label", "trackb", heads[0], port_y + 0.2)
+
+# log device, two fingers sharing the drain, and its cascode
+log = Mos(1.2, 1.5, LOG_W / 2, ["vss", LOG_L, "mid", LOG_L, "vss"], "nsdm")
+cascode = Mos(log.x1 + 0.5, log.y1 - CAS_W, CAS_W, ["mid", CAS_L, "ramp"], "nsdm")
+log_head = joined_gates(log, log.y1 + HEAD_GAP + CUT / 2)
+ring_y = 0.2
+strap(log.sd[0], y0=ring_y)
+strap(log.sd[2], y0=ring_y)
+strap(log.sd[1])
+strap(cascode.sd[0])
+strap(cascode.sd[1], y1=switch_y + 0.15)
+mid_y = log.y1 - 2.0
+via(log.sd[1]["xc"], mid_y)
+via(cascode.sd[0]["xc"], mid_y)
+hline("met2", mid_y, log.sd[1]["xc"] - 0.13, cascode.sd[0]["xc"] + 0.13, 0.26)
+label("met1_label", "mid", log.sd[1]["xc"], log.y0 + 1.0)
+vline("met1", log_head[0], log_head[1], switch_y + 0.15, 0.29)
+hline("met1", switch_y, log_head[0] - 0.145, switch.sd[0]["xc"] + 0.13, 0.3)
+label("met1_label", "ramp", log_head[0] + 0.6, switch_y)
+vbnc = head_below(cascode, 0)
+vline("met1", vbnc[0], port_y, vbnc[1], 0.29)
+label("met1_label", "vbnc", vbnc[0], port_y + 0.2)
+
+# ramp from the dump side of the pair
+ramp_top = pair.sd[0]
+strap(ramp_top)
+via(ramp_top["xc"], ramp_top["y0"] + 0.2)
+via(ramp_top["xc"], switch_y)
+vline("met2", ramp_top["xc"], switch_y - 0.16, ramp_top["y0"] + 0.36, 0.26)
+
+# hold capacitor, bottom plate on met3 to vss
+cap_x, cap_y = 5.14, 4.2
+box("capm", cap_x, cap_y, cap_x + HOLD_W, cap_y + HOLD_L)
+box("met3", cap_x - 0.14, cap_y - 1.2, cap_x + HOLD_W + 0.14, cap_y + HOLD_L + 0.14)
+count_x = int((HOLD_W - 0.4) / 0.4) + 1
+count_y = int((HOLD_L - 0.4) / 0.4) + 1
+for i in range(count_x):
+    for j in range(count_y):
+        xc = cap_x + HOLD_W / 2 + (i - (count_x - 1) / 2) * 0.4
+        yc = cap_y + HOLD_L / 2 + (j - (count_y - 1) / 2) * 0.4
+        box("via3", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
+box("met4", cap_x, cap_y, cap_x + HOLD_W, cap_y + HOLD_L)
+for xc in (cap_x + HOLD_W - 0.64, cap_x + HOLD_W - 0.24):
+    for yc in (cap_y - 0.95, cap_y - 0.55):
+        via2(xc, yc)
+plate_x = cap_x + HOLD_W - 0.44
+box("met2", plate_x - 0.4, cap_y - 1.15, plate_x + 0.4, cap_y - 0.35)
+vline("met2", plate_x, ring_y, cap_y - 1.15, 0.6)
+for xc in (plate_x - 0.16, plate_x + 0.16):
+    box("via", xc - 0.075, ring_y + 0.13, xc + 0.075, ring_y + 0.28)
+
+# top plate out to a met3 island beside the plate, then down to met2
+island_x = cap_x + HOLD_W + 0.14 + 1.32 + 0.3
+box("met4", cap_x + HOLD_W, 5.4, island_x + 0.3, 6.4)
+box("met3", island_x - 0.3, 5.3, island_x + 0.3, 6.5)
+via3(island_x, 6.15)
+via2(island_x, 5.65)
+box("met2", hold_line_x - 0.13, 5.465, island_x + 0.185, 5.835)
+
+# native follower, drain on vdd, sources on out
+fol = Mos(11.3, 5.5, FOLLOWER_W / 2, ["out", FOLLOWER_L, "vdd", FOLLOWER_L, "out"], "nsdm")
+box("hvi", fol.x0 - 0.5, 4.5, fol.x1 + 0.5, fol.y1 + 0.5)
+box("lvtn", fol.x0 - 0.18, fol.y0 - 0.18, fol.x1 + 0.18, fol.y1 + 0.18)
+box("lvid", fol.x0 - 0.18, fol.y0 - 0.18, fol.x1 + 0.18, fol.y1 + 0.18)
+fol_head = joined_gates(fol, fol.y0 - HEAD_GAP - CUT / 2)
+via(hold_line_x, hold_bottom)
+hline("met1", hold_bottom, hold_line_x - 0.13, fol_head[0], 0.26)
+out_y = fol.y1 + 0.53
+strap(fol.sd[0], y1=out_y + 0.13)
+strap(fol.sd[2], y1=out_y + 0.13)
+strap(fol.sd[1])
+vdd_via_y = fol.y1 - 0.3
+via(fol.sd[1]["xc"], vdd_via_y)
+via(fol.sd[1]["xc"], tap_y + 0.2)
+vline("met2", fol.sd[1]["xc"], vdd_via_y - 0.16, tap_y + 0.36, 0.26)
+
+# current sinks, two nbias fingers sharing out
+sink = Mos(fol.x1 + 1.0, 7.0, SINK_W, ["vss", SINK_L, "out", SINK_L, "vss"], "nsdm")
+sink_head = joined_gates(sink, sink.y0 - HEAD_GAP - CUT / 2)
+vline("met1", sink_head[0], sink_head[1] - 1.2, sink_head[1], 0.29)
+label("met1_label", "nbias", sink_head[0], sink_head[1] - 1.0)
+strap(sink.sd[0], y0=ring_y)
+strap(sink.sd[2], y0=ring_y)
+strap(sink.sd[1], y1=out_y + 0.13)
+hline("met1", out_y, fol.sd[0]["xc"] - 0.13, sink.sd[1]["xc"] + 0.13, 0.26)
+label("met1_label", "out", sink.sd[1]["xc"] - 1.0, out_y)
+
+# substrate ring round the n-channel devices
+ring_x1 = sink.x1 + 0.5 + 0.41
+tap_ring(0.2, ring_y, ring_x1, switch.y1 + 0.33 + 0.41, 0.41, ("bottom", "left", "right"))
+label("met1_label", "vss", 1.0, ring_y + 0.2)
+
+
+def close(layer, gap):
+    """Merge shapes of one layer that stand closer than its spacing rule."""
+    half = int(gap * 500)
+    region = db.Region(top.shapes(index[layer])).merged()
+    top.shapes(index[layer]).clear()
+    top.shapes(index[layer]).insert(region.sized(half).sized(-half))
+
+
+for layer, gap in (("nsdm", 0.38), ("psdm", 0.38), ("npc", 0.27)):
+    close(layer, gap)
+
+output = sys.argv[1] if len(sys.argv) > 1 else "build/tac_core.gds"
+os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+layout.write(output)
