@@ -259,18 +259,22 @@ box("li", vdd_end["xc"] - CUT / 2, vdd_end["y0"], vdd_end["xc"] + CUT / 2, tap_y
 box("nwell", pair.x0 - 0.4, row_y - 0.3, strip_a.x1 + 0.4, tap_y + 0.7)
 
 # lsrc, pair centre to the stack
-lsrc_y = row_y + STEER_W + 0.26
-strap(pair.sd[1], y1=lsrc_y + 0.13)
-strap(strip_c.sd[0], y1=lsrc_y + 0.13)
-hline("met1", lsrc_y, pair.sd[1]["xc"] - 0.13, strip_c.sd[0]["xc"] + 0.13, 0.26)
-label("met1_label", "lsrc", (pair.sd[1]["xc"] + strip_c.sd[0]["xc"]) / 2, lsrc_y)
+# gdump and lsrc drift for the whole hold window, so the hold bar runs round the end of the
+# steering dummy's gate and lsrc jumps over it on met2, well above
+hold_bar_y = row_y + STEER_W + 0.3
+lsrc_y = hold_bar_y + 0.62
+for sd in (pair.sd[1], strip_c.sd[0]):
+    strap(sd, y1=lsrc_y + 0.16)
+    via(sd["xc"], lsrc_y)
+hline("met2", lsrc_y, pair.sd[1]["xc"] - 0.13, strip_c.sd[0]["xc"] + 0.13, 0.26)
+label("met2_label", "lsrc", (pair.sd[1]["xc"] + strip_c.sd[0]["xc"]) / 2, lsrc_y)
 
 # hold side of the pair and its dummy
 hold_x = steer_dummy.sd[1]["xc"]
-steer_hold_y = row_y + STEER_W - STEER_DUMMY_W / 2
+steer_hold_y = hold_bar_y
 for sd in (pair.sd[2], *steer_dummy.sd):
-    strap(sd)
-hline("met1", steer_hold_y, pair.sd[2]["xc"] - 0.13, hold_x + 0.13, 0.3)
+    strap(sd, y1=hold_bar_y + 0.13)
+hline("met1", hold_bar_y, pair.sd[2]["xc"] - 0.13, hold_x + 0.13, 0.26)
 
 # steering gates, gdump and ghold to the left edge
 gdump_pair = head_below(pair, 0)
