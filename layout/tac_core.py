@@ -46,7 +46,6 @@ def label(layer, text, x, y):
 
 
 def cuts(layer, xc, y0, y1, size, pitch):
-    """A column of square cuts centred on xc, filling y0..y1. Returns the centres."""
     count = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
     start = (y0 + y1) / 2 - (count - 1) * pitch / 2
     centres = [round(start + n * pitch, 3) for n in range(count)]
@@ -63,9 +62,8 @@ def cuts_along(layer, yc, x0, x1, size, pitch):
         box(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
 
 
+# pattern alternates S/D nets and gate lengths, None for a joint with no contact
 class Mos:
-    """A straight transistor row: S/D nets (None for an uncontacted joint) between gate lengths."""
-
     def __init__(self, x, y, w, pattern, implant):
         self.y0, self.y1 = y, y + w
         self.sd, self.gates = [], []
@@ -76,12 +74,16 @@ class Mos:
                 box("poly", pos, y - 0.13, pos + item, y + w + 0.13)
                 pos += item
                 continue
-            length = END if at in (0, len(pattern) - 1) else SHARED if item else PLAIN
-            if item:
-                xc = pos + length / 2 if 0 < at < len(pattern) - 1 else pos + 0.06 + CUT / 2 if at == 0 else pos + length - 0.06 - CUT / 2
-                self.sd.append(self._contacts(round(xc, 3)))
-            else:
+            outer = at in (0, len(pattern) - 1)
+            length = END if outer else SHARED if item else PLAIN
+            if not item:
                 self.sd.append(None)
+            elif not outer:
+                self.sd.append(self._contacts(round(pos + length / 2, 3)))
+            elif at == 0:
+                self.sd.append(self._contacts(round(pos + 0.06 + CUT / 2, 3)))
+            else:
+                self.sd.append(self._contacts(round(pos + length - 0.06 - CUT / 2, 3)))
             pos += length
         self.x0, self.x1 = x, pos
         box("diff", x, y, pos, y + w)
@@ -89,8 +91,7 @@ class Mos:
 
     def _contacts(self, xc):
         rows = cuts("licon", xc, self.y0 + 0.06, self.y1 - 0.06, CUT, 0.34)
-        bottom, top_ = rows[0] - CUT / 2 - 0.08, rows[-1] + CUT / 2 + 0.08
-        box("li", xc - CUT / 2, bottom, xc + CUT / 2, top_)
+        box("li", xc - CUT / 2, rows[0] - CUT / 2 - 0.08, xc + CUT / 2, rows[-1] + CUT / 2 + 0.08)
         return {"xc": xc, "y0": rows[0] - CUT / 2, "y1": rows[-1] + CUT / 2}
 
     def gate_centre(self, n):
@@ -98,7 +99,6 @@ class Mos:
 
 
 def strap(sd, y0=None, y1=None):
-    """mcons on a contact column and a met1 strip over them, stretched to y0..y1."""
     xc = sd["xc"]
     rows = cuts("mcon", xc, sd["y0"], sd["y1"], CUT, 0.36)
     low = rows[0] - CUT / 2 - 0.06
@@ -111,7 +111,6 @@ def strap(sd, y0=None, y1=None):
 
 
 def head(xc, yc):
-    """A poly contact up to met1; the caller draws the poly that reaches it."""
     box("poly", xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
     box("licon", xc - CUT / 2, yc - CUT / 2, xc + CUT / 2, yc + CUT / 2)
     box("npc", xc - 0.185, yc - 0.185, xc + 0.185, yc + 0.185)
@@ -128,7 +127,6 @@ def head_below(device, n):
 
 
 def joined_gates(device, yc):
-    """Gate fingers joined by a poly bar clear of the diffusion, with one contact in the middle."""
     above = yc > device.y1
     for x0, x1 in device.gates:
         box("poly", x0, device.y1 if above else yc, x1, yc if above else device.y0)
@@ -165,7 +163,6 @@ def vline(layer, x, y0, y1, width):
 
 
 def tap_ring(x0, y0, x1, y1, width, metal_sides):
-    """p-tap ring on vss; metal_sides names the sides that also carry met1."""
     region = db.DBox(x0, y0, x1, y1)
     inner = db.DBox(x0 + width, y0 + width, x1 - width, y1 - width)
     ring = db.Region(region.to_itype(layout.dbu)) - db.Region(inner.to_itype(layout.dbu))
@@ -190,6 +187,13 @@ def tap_ring(x0, y0, x1, y1, width, metal_sides):
             else:
                 cuts("mcon", a + half, b + 0.3, d - 0.3, CUT, 0.36)
             box("met1", a, b, c, d)
+
+
+def close(layer, gap):
+    half = int(gap * 500)
+    region = db.Region(top.shapes(index[layer])).merged()
+    top.shapes(index[layer]).clear()
+    top.shapes(index[layer]).insert(region.sized(half).sized(-half))
 
 
 # steering trio and linear stack, one n-well row
@@ -259,8 +263,8 @@ box("li", vdd_end["xc"] - CUT / 2, vdd_end["y0"], vdd_end["xc"] + CUT / 2, tap_y
 box("nwell", pair.x0 - 0.4, row_y - 0.3, strip_a.x1 + 0.4, tap_y + 0.7)
 
 # lsrc, pair centre to the stack
-# gdump and lsrc drift for the whole hold window, so the hold bar runs round the end of the
-# steering dummy's gate and lsrc jumps over it on met2, well above
+# hold runs round the end of the steering dummy's gate and lsrc crosses on met2 well above it,
+# because gdump and lsrc drift while a value is held
 hold_bar_y = row_y + STEER_W + 0.3
 lsrc_y = hold_bar_y + 0.62
 for sd in (pair.sd[1], strip_c.sd[0]):
@@ -271,12 +275,11 @@ label("met2_label", "lsrc", (pair.sd[1]["xc"] + strip_c.sd[0]["xc"]) / 2, lsrc_y
 
 # hold side of the pair and its dummy
 hold_x = steer_dummy.sd[1]["xc"]
-steer_hold_y = hold_bar_y
 for sd in (pair.sd[2], *steer_dummy.sd):
     strap(sd, y1=hold_bar_y + 0.13)
 hline("met1", hold_bar_y, pair.sd[2]["xc"] - 0.13, hold_x + 0.13, 0.26)
 
-# steering gates, gdump and ghold to the left edge
+# steering gates, gdump and ghold out to the left
 gdump_pair = head_below(pair, 0)
 ghold_head = head_below(pair, 1)
 box("poly", steer_dummy.gates[0][0], gdump_pair[1], steer_dummy.gates[0][1], steer_dummy.y0)
@@ -309,14 +312,13 @@ for device in (dummy_log, switch, dummy_hold):
 for sd in (*dummy_log.sd, switch.sd[0], switch.sd[1], *dummy_hold.sd):
     strap(sd)
 
-# hold line: steering pair, switch, capacitor and follower
-hold_line_x = hold_x
+# hold line down to the switch, capacitor and follower
 hold_bottom = 5.115
-hline("met1", switch_y, switch.sd[1]["xc"] - 0.13, hold_line_x + 0.13, 0.3)
-via(hold_line_x, steer_hold_y)
-via(hold_line_x, switch_y)
-vline("met2", hold_line_x, hold_bottom - 0.16, steer_hold_y + 0.16, 0.26)
-label("met2_label", "hold", hold_line_x, 8.0)
+hline("met1", switch_y, switch.sd[1]["xc"] - 0.13, hold_x + 0.13, 0.3)
+via(hold_x, hold_bar_y)
+via(hold_x, switch_y)
+vline("met2", hold_x, hold_bottom - 0.16, hold_bar_y + 0.16, 0.26)
+label("met2_label", "hold", hold_x, 8.0)
 
 # track and trackb down to the bottom of the block
 port_y = 1.2
@@ -380,40 +382,42 @@ vline("met2", plate_x, ring_y, cap_y - 1.15, 0.6)
 for xc in (plate_x - 0.16, plate_x + 0.16):
     box("via", xc - 0.075, ring_y + 0.13, xc + 0.075, ring_y + 0.28)
 
-# top plate out to a met3 island beside the plate, then down to met2
+# top plate out to a met3 island past the 1.34 um keep-out round capm, then down to met2
 island_x = cap_x + HOLD_W + 0.14 + 1.32 + 0.3
 box("met4", cap_x + HOLD_W, 5.4, island_x + 0.3, 6.4)
 box("met3", island_x - 0.3, 5.3, island_x + 0.3, 6.5)
 via3(island_x, 6.15)
 via2(island_x, 5.65)
-box("met2", hold_line_x - 0.13, 5.465, island_x + 0.185, 5.835)
+box("met2", hold_x - 0.13, 5.465, island_x + 0.185, 5.835)
 
 # native follower, drain on vdd, sources on out
-fol = Mos(11.3, 5.5, FOLLOWER_W / 2, ["out", FOLLOWER_L, "vdd", FOLLOWER_L, "out"], "nsdm")
-box("hvi", fol.x0 - 0.5, 4.5, fol.x1 + 0.5, fol.y1 + 0.5)
-box("lvtn", fol.x0 - 0.18, fol.y0 - 0.18, fol.x1 + 0.18, fol.y1 + 0.18)
-box("lvid", fol.x0 - 0.18, fol.y0 - 0.18, fol.x1 + 0.18, fol.y1 + 0.18)
-fol_head = joined_gates(fol, fol.y0 - HEAD_GAP - CUT / 2)
-via(hold_line_x, hold_bottom)
-hline("met1", hold_bottom, hold_line_x - 0.13, fol_head[0], 0.26)
-out_y = fol.y1 + 0.53
-strap(fol.sd[0], y1=out_y + 0.13)
-strap(fol.sd[2], y1=out_y + 0.13)
-strap(fol.sd[1])
-vdd_via_y = fol.y1 - 0.3
-via(fol.sd[1]["xc"], vdd_via_y)
-via(fol.sd[1]["xc"], tap_y + 0.2)
-vline("met2", fol.sd[1]["xc"], vdd_via_y - 0.16, tap_y + 0.36, 0.26)
+# two fingers of 4, because the kit bins nfet_03v3_nvt at w=4 and has no bin at w=8,
+# and lvtn with lvid inside hvi is what makes Magic read the device as native
+follower = Mos(11.3, 5.5, FOLLOWER_W / 2, ["out", FOLLOWER_L, "vdd", FOLLOWER_L, "out"], "nsdm")
+box("hvi", follower.x0 - 0.5, 4.5, follower.x1 + 0.5, follower.y1 + 0.5)
+box("lvtn", follower.x0 - 0.18, follower.y0 - 0.18, follower.x1 + 0.18, follower.y1 + 0.18)
+box("lvid", follower.x0 - 0.18, follower.y0 - 0.18, follower.x1 + 0.18, follower.y1 + 0.18)
+follower_head = joined_gates(follower, follower.y0 - HEAD_GAP - CUT / 2)
+via(hold_x, hold_bottom)
+hline("met1", hold_bottom, hold_x - 0.13, follower_head[0], 0.26)
+out_y = follower.y1 + 0.53
+strap(follower.sd[0], y1=out_y + 0.13)
+strap(follower.sd[2], y1=out_y + 0.13)
+strap(follower.sd[1])
+vdd_via_y = follower.y1 - 0.3
+via(follower.sd[1]["xc"], vdd_via_y)
+via(follower.sd[1]["xc"], tap_y + 0.2)
+vline("met2", follower.sd[1]["xc"], vdd_via_y - 0.16, tap_y + 0.36, 0.26)
 
 # current sinks, two nbias fingers sharing out
-sink = Mos(fol.x1 + 1.0, 7.0, SINK_W, ["vss", SINK_L, "out", SINK_L, "vss"], "nsdm")
+sink = Mos(follower.x1 + 1.0, 7.0, SINK_W, ["vss", SINK_L, "out", SINK_L, "vss"], "nsdm")
 sink_head = joined_gates(sink, sink.y0 - HEAD_GAP - CUT / 2)
 vline("met1", sink_head[0], sink_head[1] - 1.2, sink_head[1], 0.29)
 label("met1_label", "nbias", sink_head[0], sink_head[1] - 1.0)
 strap(sink.sd[0], y0=ring_y)
 strap(sink.sd[2], y0=ring_y)
 strap(sink.sd[1], y1=out_y + 0.13)
-hline("met1", out_y, fol.sd[0]["xc"] - 0.13, sink.sd[1]["xc"] + 0.13, 0.26)
+hline("met1", out_y, follower.sd[0]["xc"] - 0.13, sink.sd[1]["xc"] + 0.13, 0.26)
 label("met1_label", "out", sink.sd[1]["xc"] - 1.0, out_y)
 
 # substrate ring round the n-channel devices
@@ -421,15 +425,7 @@ ring_x1 = sink.x1 + 0.5 + 0.41
 tap_ring(0.2, ring_y, ring_x1, switch.y1 + 0.33 + 0.41, 0.41, ("bottom", "left", "right"))
 label("met1_label", "vss", 1.0, ring_y + 0.2)
 
-
-def close(layer, gap):
-    """Merge shapes of one layer that stand closer than its spacing rule."""
-    half = int(gap * 500)
-    region = db.Region(top.shapes(index[layer])).merged()
-    top.shapes(index[layer]).clear()
-    top.shapes(index[layer]).insert(region.sized(half).sized(-half))
-
-
+# implants and npc merged across gaps under their spacing
 for layer, gap in (("nsdm", 0.38), ("psdm", 0.38), ("npc", 0.27)):
     close(layer, gap)
 
