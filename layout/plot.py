@@ -14,11 +14,11 @@ view.set_config("text-visible", "true")
 view.load_layout(source, True)
 view.load_layer_props(colours)
 
-# fill and marker layers only hide the devices
+# implant and marker layers would hide the devices
 hidden = {(81, 60), (125, 44), (93, 44), (94, 20), (95, 20), (75, 20)}
 for layer in view.each_layer():
     if (layer.source_layer, layer.source_datatype) in hidden:
         layer.visible = False
 view.max_hier()
-view.zoom_fit()
+view.zoom_box(view.cellview(0).layout().top_cell().dbbox().enlarged(1.0, 1.0))
 view.save_image(target, 1000, 700)
