@@ -4,6 +4,7 @@ PYTHON ?= python3
 all: seq
 
 include rtl/seq.mk
+include layout/layout.mk
 
 test: seq
 	$(PYTHON) -m pytest -q tests
