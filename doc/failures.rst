@@ -132,23 +132,20 @@ power-up. The record now starts its first frame 8 us after power-up and prints
 how far the linear bias line is from its final level at 2 and 5 us. The
 datasheet must state the wait after power-up.
 
-Ramp bias line kicked at the shot (open)
-----------------------------------------
+Ramp bias line kicked at the shot
+---------------------------------
 
-While ramp_en is low both cascodes of every ramp step are off, so each step's
-pfet mirror sits in triode with its drain at vdd. When ramp_en rises at the
-shot, all 32 mirrors enter saturation together and their channel charge pulls
-pbias down by 68 mV at tt (0.7037 V before the shot, 0.6354 V just after).
-pbias carries about 1.1 pF of gate and is restored only by the 0.6 uA diode in
-tac_bias, a time constant near 90 ns. The step and floor currents run about 1.9
-times nominal at the start of the log window and relax through it, and the
-first step's own drain charge (about 2 fC) raises the log node by about 11 mV
-2 ns after the shot. No row fails: the logcurve bench gives 1.1 % deviation at
-tt and 1.5 % at ss_cold against 4 %, because every detection simulates the real
-time since the shot. It is not fixed yet. The candidates are a low-impedance
-pbias in tac_bias (about 25 pF to vdd for a 3 mV kick), keeping the steps
-dumping between frames (about 35 uW, over the power budget), and a
-long-channel replica switched the opposite way.
+While ramp_en was low both cascodes of every ramp step were off, so each step's
+pfet mirror sat in triode with its drain at vdd. When ramp_en rose at the
+shot, all 32 mirrors entered saturation together and their channel charge
+pulled pbias down by 68 mV at tt (0.7037 V before the shot, 0.6354 V just
+after), recovering through the 0.6 uA diode with a time constant near 90 ns.
+Step currents ran up to 1.9 times nominal at the start of the log window, and
+held values fell within each late step. Each step's dump cascode now conducts
+whenever its ramp cascode does not, ramp_en or not, so no mirror drain moves
+at the shot. The logcurve bench gives bias_kick_mv of 0.017, 0.018 and 0.017
+mV at tt, ss_cold and ff_hot, and no held value falls within steps 2, 16 and
+32 by more than 0.022 mV.
 
 Early photons derived from the hold node
 ----------------------------------------
@@ -193,3 +190,38 @@ to 0.7556 V and plinc from 0.5935 V to 0.5799 V in a standalone operating
 point at tt, while pbias and vbnc did not move. The cause was not found, so
 the stacks stay written out device by device, and the pbias stacks, which
 have always been fifths, were not compared against a flat netlist.
+
+Steering gates switched at log_end
+----------------------------------
+
+The first repair of the handover dumped the linear current into the log node
+and steered it with a matched pair of cascodes, whose gates were switched
+between plinc and vdd at log_end. Each switch moves the gate charge of one
+cascode (about 8 fC) onto plinc, which the 0.1 uA diode restored over about
+100 ns. plinc rose by 113 mV at tt, lsrc followed, and the stack's drain
+charge reached the hold node late. The first gap was 0.39 mV, but the slope
+from 65 to 100 ns was a quarter low and the hold node fell by 4 mV between 65
+and 70 ns after a 1 uA plinc diode and an nfet pass gate shortened the
+recovery to a few nanoseconds. The pfet that first passed plinc to the gate
+could not pull it below about 0.7 V quickly, and the hold cascode reached
+plinc only after 100 ns.
+
+The current is now steered into the hold node from the start of pre-track to
+the photon or stop. While the switch is closed the hold node is the log node,
+so the switching at the start of pre-track is absorbed there, and log_end
+only opens the sample switch. The linear bench gives first_gap_mv of 0.031,
+0.318 and 0.125 at tt, ss_cold and ff_hot and INL of 0.04 to 0.17 %.
+
+Steering dummy on gdump
+-----------------------
+
+A half-width dummy with both ends on hold and its gate on gdump cancelled the
+hold cascode's drain overlap at the photon. gdump reaches plinc only as plinc
+recovers from the charge it takes, a few nanoseconds after the photon, and the
+dummy carried that settling onto the hold node, which fell by 1.9 mV after the
+read at 2.5 ns. In the extracted core the same dummy coupled the slow drift of
+gdump while a value is held (0.24 fF), and droop_core reached 2.1 to 2.3 mV
+against 0.26 mV on the schematic. The dummy was removed. Since the hold cascode
+now turns off in the same way at every photon and stop, its overlap adds one
+fixed pedestal, log or linear, and the hold node is settled within 1 ns of
+the switch opening.
