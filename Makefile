@@ -28,13 +28,14 @@ records: seq
 	$(call RECORD,sweep_log,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ff_cold)
 	$(call RECORD,follower,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ff_cold$(COMMA)ss_cold_caplow)
 	$(call RECORD,seq_check,tt)
-	$(call RECORD,seq_window,ss_cold$(COMMA)ff_cold$(COMMA)ff_hot_lowvdd)
+	$(call RECORD,seq_window,ss_cold$(COMMA)ff_cold$(COMMA)ff_hot_lowvdd$(COMMA)ss_hot_lowvdd)
 	$(call RECORD,frame_reset,tt$(COMMA)ss_cold$(COMMA)ff_hot)
-	$(call RECORD,linear,ss_cold_caplow)
-	$(call RECORD,logcurve,ff_cold$(COMMA)ss_cold_caplow$(COMMA)ff_hot_lowvdd)
-	$(call RECORD,spadfe_check,ss_cold$(COMMA)ff_cold$(COMMA)ss_cold_caplow$(COMMA)ff_hot_lowvdd)
+	$(call RECORD,linear,$(CROSSINGS))
+	$(call RECORD,logcurve,ff_cold$(COMMA)$(CROSSINGS))
+	$(call RECORD,spadfe_check,ss_cold$(COMMA)ff_cold$(COMMA)$(CROSSINGS))
 
 COMMA := ,
+CROSSINGS := ss_cold_caplow$(COMMA)ss_hot_lowvdd$(COMMA)ff_hot_lowvdd$(COMMA)ff_hot_lowvdd_caphigh
 
 clean:
 	rm -rf build

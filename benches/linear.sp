@@ -56,6 +56,10 @@ foreach photon 63.5 64 64.5 65 72 100 200 500 1000 1500 1990
   meas tran held find v(out) at=$tread
   echo "$photon $&held" >> linear_held.txt
 end
+
+* drain to source of the follower at the top of the range
+let follower_top = (supply - held) * 1e3
+echo "follower_vds_top_mv = $&follower_top"
 rusage totalcputime
 .endc
 .end

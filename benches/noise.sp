@@ -33,6 +33,11 @@ xcore vdd 0 vbnc plin ibias ramp track trackb ghold gdump out tac_core
 xphase vdd 0 plinc pretrack det_en log_end track trackb ghold gdump tac_phase
 xadc out sample vdd 0 adc_input
 
+* known load on the hold node, 0.01 fF until the capacitance is measured
+* The core's devices are renumbered once it is extracted, so the linear current is taken from the
+* slope with and without this load rather than from a device by name.
+cprobe xcore.hold 0 0.01f
+
 .control
 op
 let supply = v(vdd)
@@ -62,8 +67,6 @@ destroy all
 alter vramp_en dc = $supply
 alter vlog_end dc = $supply
 op
-let linear_current = abs(@m.xcore.xlch.msky130_fd_pr__pfet_01v8[id])
-set linear_current = "$&linear_current"
 tf v(xcore.hold) ibias
 let hold_impedance = output_impedance_at_v(xcore.hold)
 set hold_impedance = "$&hold_impedance"
@@ -75,7 +78,8 @@ wrdata linear.txt all
 destroy all
 
 * hold capacitance and follower gain in the linear phase
-* pretrack falls at 2 ns and the linear current alone charges the hold node with the dummy on
+* pretrack falls at 2 ns and the linear current alone charges the hold node, once as it is and once
+* with 20 fF more
 save xcore.hold out
 tran 1n 250n
 meas tran hold_start find v(xcore.hold) at=50n
@@ -84,13 +88,22 @@ meas tran out_start find v(out) at=50n
 meas tran out_end find v(out) at=250n
 let slope = (hold_end - hold_start) / 200n
 let out_slope = (out_end - out_start) / 200n
+set slope = "$&slope"
+set out_slope = "$&out_slope"
+alter cprobe c = 20.01f
+tran 1n 250n
+meas tran loaded_start find v(xcore.hold) at=50n
+meas tran loaded_end find v(xcore.hold) at=250n
+let loaded_slope = (loaded_end - loaded_start) / 200e-9
+let hold_cap = 20e-15 * loaded_slope / ($slope - loaded_slope)
+let linear_current = $slope * hold_cap
 
 echo "hold_full_v = $hold_full" > scalars.txt
 echo "hold_floor_v = $hold_floor" >> scalars.txt
-echo "linear_current_a = $linear_current" >> scalars.txt
+echo "linear_current_a = $&linear_current" >> scalars.txt
 echo "hold_impedance_ohm = $hold_impedance" >> scalars.txt
-echo "linear_slope_v_s = $&slope" >> scalars.txt
-echo "output_slope_v_s = $&out_slope" >> scalars.txt
+echo "linear_slope_v_s = $slope" >> scalars.txt
+echo "output_slope_v_s = $out_slope" >> scalars.txt
 echo "end of run" >> scalars.txt
 rusage totalcputime
 .endc

@@ -13,11 +13,12 @@ from tac.measure import MeasureError, read_figures, report
 LINEAR_TIME = 1.936e-6
 ELEMENTARY_CHARGE = 1.602176634e-19
 
-# devices read at the adc capacitor while the value is held. xbias.xref sets the follower's sink
-# current, so its noise is counted here in full, although part of it also reaches out through the
-# hold node and is then counted twice.
-HELD_DEVICES = ("xcore.xfol", "xcore.xfsink", "xbias.xref", "xadc.")
-LINEAR_DEVICES = ("xcore.xlin", "xcore.xlch")
+# devices read at the adc capacitor while the value is held, besides the core's own ones on out.
+# xbias.xref sets the follower's sink current, so its noise is counted here in full, although part
+# of it also reaches out through the hold node and is then counted twice.
+HELD_OUTSIDE = ("xbias.xref.", "xadc.")
+CORE = "tac_core"
+CORE_INSTANCE = "xcore"
 
 SCALARS = ("hold_full_v", "hold_floor_v", "linear_current_a",
            "hold_impedance_ohm", "linear_slope_v_s", "output_slope_v_s")
@@ -25,6 +26,41 @@ SCALARS = ("hold_full_v", "hold_floor_v", "linear_current_a",
 _LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 _TOTAL = "onoise_total.m."
 _DENSITY = "onoise.m."
+
+
+def core_groups(netlist):
+    """Instance paths of the core's follower and sinks (on out) and of its linear source.
+
+    The core is taken from the netlist that was simulated, so the groups hold for the schematic and
+    for the extracted core, whose devices are renumbered. A kit device is written as a subcircuit
+    with its drain, gate, source and bulk first.
+    """
+    held, linear = set(), set()
+    inside = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == CORE
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or not keyword.startswith("x") or len(words) < 6:
+            continue
+        if not words[5].startswith("sky130_fd_pr__") or "fet" not in words[5]:
+            continue
+        drain, gate, source = words[1:4]
+        path = f"{CORE_INSTANCE}.{keyword}."
+        if "out" in (drain, source):
+            held.add(path)
+        if gate in ("plin", "ghold"):
+            linear.add(path)
+    if not held or not linear:
+        raise MeasureError(f"no follower or no linear source found in {CORE}")
+    return tuple(sorted(held)), tuple(sorted(linear))
 
 
 def read_listing(text):
@@ -132,6 +168,7 @@ def combine(hold_full, hold_floor, held, shot, gain):
 def figures(folder):
     folder = Path(folder)
     try:
+        core_held, core_linear = core_groups((folder / "cells.spice").read_text())
         scalars = read_figures((folder / "scalars.txt").read_text(), SCALARS)
         held_full = read_listing((folder / "held_full.txt").read_text())
         held_floor = read_listing((folder / "held_floor.txt").read_text())
@@ -139,8 +176,9 @@ def figures(folder):
     except OSError as error:
         raise MeasureError(f"missing bench output: {error}") from error
 
-    held = max(group_rms(held_full, HELD_DEVICES), group_rms(held_floor, HELD_DEVICES))
-    density = current_density(columns, scalars["hold_impedance_ohm"], LINEAR_DEVICES)
+    held_devices = core_held + HELD_OUTSIDE
+    held = max(group_rms(held_full, held_devices), group_rms(held_floor, held_devices))
+    density = current_density(columns, scalars["hold_impedance_ohm"], core_linear)
     charge = integrated_charge(frequency, density, LINEAR_TIME)
 
     current = scalars["linear_current_a"]

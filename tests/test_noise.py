@@ -122,6 +122,19 @@ def test_combine_takes_the_worse_ramp_level_in_both_orders():
     assert worst == log
 
 
+CORE_NETLIST = """.subckt tac_core vdd vss vbnc plin nbias ramp track trackb ghold gdump out
+xlog mid ramp vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15
+xsw ramp track hold vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25
+xlinm1 lsrc plin vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4
+xlch hold ghold lsrc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1
+xlcd ramp gdump lsrc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1
+xhold hold vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xfol vdd hold out vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5
+xfsink1 out nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
+.ends tac_core
+"""
+
+
 def write_run(folder, slope=2e5, gain=0.9, end=True, swap=False):
     current = 5e-9
     impedance = 2e4
@@ -136,6 +149,7 @@ def write_run(folder, slope=2e5, gain=0.9, end=True, swap=False):
     if end:
         scalars.append("end of run")
     (folder / "scalars.txt").write_text("\n".join(scalars) + "\n")
+    (folder / "cells.spice").write_text(CORE_NETLIST)
     quiet = listing(HELD)
     loud = listing({**HELD, "xadc.xgaten.msky130_fd_pr__nfet_01v8": 90e-6})
     (folder / "held_full.txt").write_text(loud if swap else quiet)
@@ -143,7 +157,7 @@ def write_run(folder, slope=2e5, gain=0.9, end=True, swap=False):
     frequency = np.logspace(1, 7, 31)
     # full shot noise of the current, seen across the impedance
     volts = np.full_like(frequency, math.sqrt(2 * noise.ELEMENTARY_CHARGE * current) * impedance)
-    columns = {"onoise.m.xcore.xlinc.msky130_fd_pr__pfet_01v8": volts,
+    columns = {"onoise.m.xcore.xlch.msky130_fd_pr__pfet_01v8": volts,
                "onoise.m.xcore.xlog.msky130_fd_pr__nfet_01v8": 10 * volts}
     (folder / "linear.txt").write_text(density_file(frequency, columns))
 
@@ -182,3 +196,29 @@ def test_bad_slopes_fail(tmp_path, slope, gain):
     write_run(tmp_path, slope=slope, gain=gain)
     with pytest.raises(MeasureError):
         noise.figures(tmp_path)
+
+
+def test_core_groups_follow_nets_not_names():
+    # an extracted core numbers its devices, and the nets still tell them apart
+    extracted = """* tac_core, extracted
+.subckt tac_core vdd vss vbnc plin nbias ramp track trackb ghold gdump out
+X0 ls9 plin ls10 vdd sky130_fd_pr__pfet_01v8 ad=0.12 pd=1.42 as=0.06 ps=0.72 w=0.42 l=4
+X5 out hold vdd vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5
+X10 hold track ramp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25
+X11 vss nbias out vss sky130_fd_pr__nfet_01v8 w=1 l=2
+X13 lsrc gdump ramp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1
+X21 hold ghold lsrc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1
+X24 hold vss sky130_fd_pr__cap_mim_m3_1 l=3 w=3
+Cw0 gdump ghold 4.4e-16
+.ends
+"""
+    held, linear = noise.core_groups(extracted)
+    assert held == ("xcore.x11.", "xcore.x5.")
+    assert linear == ("xcore.x0.", "xcore.x21.")
+
+
+def test_core_groups_need_the_core():
+    with pytest.raises(MeasureError):
+        noise.core_groups(CORE_NETLIST.replace("tac_core", "tac_other"))
+    with pytest.raises(MeasureError):
+        noise.core_groups(CORE_NETLIST.replace(" out ", " dump ").replace("tac_core vdd", "tac_core vdd"))
