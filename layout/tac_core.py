@@ -12,7 +12,6 @@ HOLD_W, HOLD_L = 3, 3
 LINEAR_W, LINEAR_L = 0.42, 4
 LINEAR_ROWS = (5, 4, 4)
 STEER_W, STEER_L = 0.84, 1
-STEER_DUMMY_W, STEER_DUMMY_L = 0.42, 1
 FOLLOWER_W, FOLLOWER_L = 8, 0.5
 SINK_W, SINK_L = 1, 2
 
@@ -196,10 +195,10 @@ def close(layer, gap):
     top.shapes(index[layer]).insert(region.sized(half).sized(-half))
 
 
-# steering trio and linear stack, one n-well row
+# steering pair, hold riser and linear stack, one n-well row
 row_y = 13.0
 pair = Mos(5.0, row_y, STEER_W, ["ramp", STEER_L, "lsrc", STEER_L, "hold"], "psdm")
-steer_dummy = Mos(pair.x1 + 0.5, row_y + STEER_W - STEER_DUMMY_W, STEER_DUMMY_W, ["hold", STEER_DUMMY_L, "hold"], "psdm")
+hold_x = round(pair.x1 + 0.5, 3)
 
 bar_gap = 0.35
 strip_y = [row_y + STEER_W - LINEAR_W]
@@ -214,7 +213,7 @@ def stack(x, y, count, first, last):
     return Mos(x, y, LINEAR_W, pattern, "psdm")
 
 
-strip_c = stack(steer_dummy.x1 + 0.5, strip_y[2], LINEAR_ROWS[2], "lsrc", "ls9")
+strip_c = stack(hold_x + 0.65, strip_y[2], LINEAR_ROWS[2], "lsrc", "ls9")
 strip_b = stack(strip_c.x0, strip_y[1], LINEAR_ROWS[1], "ls5", "ls9")
 length_a = 2 * END + LINEAR_ROWS[0] * LINEAR_L + (LINEAR_ROWS[0] - 1) * PLAIN
 strip_a = stack(round(strip_c.x1 - length_a, 3), strip_y[0], LINEAR_ROWS[0], "ls5", "vdd")
@@ -250,7 +249,7 @@ hline("met1", bars[1][1] + 0.22, strip_a.sd[0]["xc"] - 0.13, strip_b.sd[0]["xc"]
 
 # n-tap row on vdd
 tap_y = strip_a.y1 + 0.42
-tap_x0, tap_x1 = pair.x0, strip_a.x1
+tap_x0, tap_x1 = min(pair.x0, strip_a.x0), strip_a.x1
 box("tap", tap_x0, tap_y, tap_x1, tap_y + 0.41)
 box("nsdm", tap_x0 - 0.125, tap_y - 0.125, tap_x1 + 0.125, tap_y + 0.535)
 cuts_along("licon", tap_y + 0.205, tap_x0 + 0.12, tap_x1 - 0.12, CUT, 0.34)
@@ -260,10 +259,10 @@ box("met1", tap_x0, tap_y, tap_x1, tap_y + 0.41)
 label("met1_label", "vdd", tap_x0 + 0.3, tap_y + 0.2)
 vdd_end = strip_a.sd[-1]
 box("li", vdd_end["xc"] - CUT / 2, vdd_end["y0"], vdd_end["xc"] + CUT / 2, tap_y + 0.2)
-box("nwell", pair.x0 - 0.4, row_y - 0.3, strip_a.x1 + 0.4, tap_y + 0.7)
+box("nwell", tap_x0 - 0.4, row_y - 0.3, strip_a.x1 + 0.4, tap_y + 0.7)
 
 # lsrc, pair centre to the stack
-# hold runs round the end of the steering dummy's gate and lsrc crosses on met2 well above it,
+# lsrc crosses the hold bar on met2 well above it and gdump stays left of the pair,
 # because gdump and lsrc drift while a value is held
 hold_bar_y = row_y + STEER_W + 0.3
 lsrc_y = hold_bar_y + 0.62
@@ -273,22 +272,16 @@ for sd in (pair.sd[1], strip_c.sd[0]):
 hline("met2", lsrc_y, pair.sd[1]["xc"] - 0.13, strip_c.sd[0]["xc"] + 0.13, 0.26)
 label("met2_label", "lsrc", (pair.sd[1]["xc"] + strip_c.sd[0]["xc"]) / 2, lsrc_y)
 
-# hold side of the pair and its dummy
-hold_x = steer_dummy.sd[1]["xc"]
-for sd in (pair.sd[2], *steer_dummy.sd):
-    strap(sd, y1=hold_bar_y + 0.13)
+# hold side of the pair out to the riser
+strap(pair.sd[2], y1=hold_bar_y + 0.13)
 hline("met1", hold_bar_y, pair.sd[2]["xc"] - 0.13, hold_x + 0.13, 0.26)
 
 # steering gates, gdump and ghold out to the left
 gdump_pair = head_below(pair, 0)
 ghold_head = head_below(pair, 1)
-box("poly", steer_dummy.gates[0][0], gdump_pair[1], steer_dummy.gates[0][1], steer_dummy.y0)
-gdump_dummy = (steer_dummy.gate_centre(0), gdump_pair[1])
-head(*gdump_dummy)
 gdump_y = gdump_pair[1] - 0.55
-for xc, _ in (gdump_pair, gdump_dummy):
-    vline("met1", xc, gdump_y - 0.13, gdump_pair[1], 0.26)
-hline("met1", gdump_y, 0.8, gdump_dummy[0] + 0.13, 0.26)
+vline("met1", gdump_pair[0], gdump_y - 0.13, gdump_pair[1], 0.26)
+hline("met1", gdump_y, 0.8, gdump_pair[0] + 0.13, 0.26)
 label("met1_label", "gdump", 1.0, gdump_y)
 ghold_y = gdump_y - 0.6
 via(*ghold_head)
