@@ -6,16 +6,16 @@ all: seq
 include rtl/seq.mk
 include layout/layout.mk
 
-test: seq
+test: seq layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/tac.toml; status=$$?; $(PYTHON) scripts/bench_times.py; \
 	signoff run signoff/tac_core.toml || status=1; exit $$status
 
 # one miss frame and two detection frames of the whole converter at tt
-frame: seq
+frame: seq layout
 	signoff sim signoff/tac.toml frame --corner tt
 
-signoff: seq
+signoff: seq layout
 	signoff run signoff/tac.toml
 	signoff run signoff/tac_core.toml
 

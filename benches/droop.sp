@@ -26,6 +26,12 @@ xwindow vdrv pretrack log_end ramp_en
 + log_window
 .include $ROOT/benches/log_window.spice
 
+* the blocks around the core, read here where a configuration does not list them as cells
+.include $ROOT/spice/tac_bias.spice
+.include $ROOT/spice/tac_ramp.spice
+.include $ROOT/spice/tac_phase.spice
+.include $ROOT/benches/adc_input.spice
+
 * det_en, moved for each photon
 vdet det_en_in 0 pwl(0 0 30n 0 30.3n {vdd} 34n {vdd} 34.3n 0)
 xbdet det_en_in 0 0 vdrv vdrv det_en sky130_fd_sc_hd__buf_2

@@ -58,7 +58,7 @@ foreach photon 63.5 64 64.5 65 72 100 200 500 1000 1500 1990
 end
 
 * drain to source of the follower at the top of the range
-let follower_top = (supply - held) * 1e3
+let follower_top = ($vsup - held) * 1e3
 echo "follower_vds_top_mv = $&follower_top"
 rusage totalcputime
 .endc

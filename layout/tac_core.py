@@ -10,7 +10,7 @@ SWITCH_W, SWITCH_L = 0.84, 0.25
 DUMMY_W, DUMMY_L = 0.42, 0.25
 HOLD_W, HOLD_L = 3, 3
 LINEAR_W, LINEAR_L = 0.42, 4
-LINEAR_ROWS = (5, 4, 4)
+LINEAR_ROWS = (3, 4, 4)
 STEER_W, STEER_L = 0.84, 1
 FOLLOWER_W, FOLLOWER_L = 8, 0.5
 SINK_W, SINK_L = 1, 2
@@ -213,10 +213,10 @@ def stack(x, y, count, first, last):
     return Mos(x, y, LINEAR_W, pattern, "psdm")
 
 
-strip_c = stack(hold_x + 0.65, strip_y[2], LINEAR_ROWS[2], "lsrc", "ls9")
-strip_b = stack(strip_c.x0, strip_y[1], LINEAR_ROWS[1], "ls5", "ls9")
+strip_c = stack(hold_x + 0.65, strip_y[2], LINEAR_ROWS[2], "lsrc", "ls7")
+strip_b = stack(strip_c.x0, strip_y[1], LINEAR_ROWS[1], "ls3", "ls7")
 length_a = 2 * END + LINEAR_ROWS[0] * LINEAR_L + (LINEAR_ROWS[0] - 1) * PLAIN
-strip_a = stack(round(strip_c.x1 - length_a, 3), strip_y[0], LINEAR_ROWS[0], "ls5", "vdd")
+strip_a = stack(round(strip_c.x1 - length_a, 3), strip_y[0], LINEAR_ROWS[0], "ls3", "vdd")
 
 # gate bars between the strips
 bars = []
@@ -252,7 +252,7 @@ tap_y = strip_a.y1 + 0.42
 tap_x0, tap_x1 = min(pair.x0, strip_a.x0), strip_a.x1
 box("tap", tap_x0, tap_y, tap_x1, tap_y + 0.41)
 box("nsdm", tap_x0 - 0.125, tap_y - 0.125, tap_x1 + 0.125, tap_y + 0.535)
-cuts_along("licon", tap_y + 0.205, tap_x0 + 0.12, tap_x1 - 0.12, CUT, 0.34)
+cuts_along("licon", tap_y + 0.205, tap_x0 + 0.15, tap_x1 - 0.15, CUT, 0.34)
 box("li", tap_x0 + 0.07, tap_y + 0.07, tap_x1 - 0.07, tap_y + 0.34)
 cuts_along("mcon", tap_y + 0.205, tap_x0 + 0.3, tap_x1 - 0.3, CUT, 0.36)
 box("met1", tap_x0, tap_y, tap_x1, tap_y + 0.41)

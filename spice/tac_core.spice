@@ -17,7 +17,7 @@ xdhold hold trackb hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.06 as=0.0
 xhold hold vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * linear current, on for the whole frame
-* thirteen copies of the bias diode in series give about 6 nA, sized for the hold node at cap high behind a follower gain of 0.88
+* eleven copies of the bias diode in series give about 7.7 nA, sized on the extracted hold node (30 fF at tt, 34 fF at cap high)
 xlinm1 ls1 plin vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlinm2 ls2 plin ls1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlinm3 ls3 plin ls2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -28,9 +28,8 @@ xlinm7 ls7 plin ls6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.
 xlinm8 ls8 plin ls7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlinm9 ls9 plin ls8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlinm10 ls10 plin ls9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlinm11 ls11 plin ls10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlinm12 ls12 plin ls11 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlinm13 lsrc plin ls12 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlinm11 lsrc plin ls10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 
 * steering cascodes, to the hold node or dumped into the log node
 * The pair is matched, so lsrc and the stack stay put whichever side conducts. The dump sits at the
