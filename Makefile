@@ -8,8 +8,9 @@ include layout/layout.mk
 
 test: seq layout
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/tac.toml; status=$$?; $(PYTHON) scripts/bench_times.py; \
-	signoff run signoff/tac_core.toml || status=1; exit $$status
+	signoff run signoff/tac.toml; status=$$?; \
+	signoff run signoff/tac_core.toml || status=1; \
+	$(PYTHON) scripts/bench_times.py build/signoff/tac build/signoff/tac_core; exit $$status
 
 # one miss frame and two detection frames of the whole converter at tt
 frame: seq layout

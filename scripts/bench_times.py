@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Print the CPU time of every bench run that signoff left under build/signoff."""
+"""Print the CPU time of every simulation that signoff left under its run folders, faults too."""
 
 import re
 import sys
@@ -9,22 +9,27 @@ ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.MULT
 
 
 def main():
-    root = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tac")
-    logs = sorted(root.glob("spec/**/run.log"))
-    if not logs:
-        sys.exit(f"bench_times: no run.log under {root}")
-    total = 0.0
-    print(f"{'run':48s} {'cpu s':>8s}")
-    for log in logs:
-        name = str(log.parent.relative_to(root / "spec"))
-        found = ELAPSED.findall(log.read_text(errors="replace"))
-        if not found:
-            print(f"{name:48s} {'not printed':>8s}")
-            continue
-        seconds = float(found[-1])
-        total += seconds
-        print(f"{name:48s} {seconds:8.0f}")
-    print(f"{'total':48s} {total:8.0f}")
+    roots = [Path(arg) for arg in sys.argv[1:]] or [Path("build/signoff/tac")]
+    grand = 0.0
+    print(f"{'run':72s} {'cpu s':>8s}")
+    for root in roots:
+        logs = sorted(root.glob("**/run.log"))
+        if not logs:
+            sys.exit(f"bench_times: no run.log under {root}")
+        total = 0.0
+        for log in logs:
+            found = ELAPSED.findall(log.read_text(errors="replace"))
+            if not found:
+                # a fault's own log is no simulation, a bench's run is
+                if "spec" in log.relative_to(root).parts:
+                    print(f"{str(log.parent):72s} {'not printed':>8s}")
+                continue
+            seconds = float(found[-1])
+            total += seconds
+            print(f"{str(log.parent):72s} {seconds:8.0f}")
+        print(f"{'total under ' + str(root):72s} {total:8.0f}")
+        grand += total
+    print(f"{'total':72s} {grand:8.0f}")
 
 
 if __name__ == "__main__":
