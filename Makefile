@@ -9,6 +9,7 @@ include layout/layout.mk
 test: seq layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/tac.toml; status=$$?; \
+	$(PYTHON) -m tac.bounds build/signoff/tac || status=1; \
 	signoff run signoff/tac_core.toml || status=1; \
 	$(PYTHON) scripts/bench_times.py build/signoff/tac build/signoff/tac_core; exit $$status
 

@@ -12,7 +12,8 @@ ibias vdda ibias 1u
 * runs are done, the shot moves to 1 ns with pretrack high from the start, so
 * the later runs begin from the floor-settled operating point.
 vpre pre_src 0 pwl(0 {pre0*vdd} {tpre} {pre0*vdd} {tpre+edge} {vdd} {tshot} {vdd} {tshot+edge} 0)
-vren ren_src 0 pwl(0 0 {tshot} 0 {tshot+edge} {vdd} {tshot+64n} {vdd} {tshot+64n+edge} 0)
+* ramp_en falls one clock after log_end, as the sequencer drives it
+vren ren_src 0 pwl(0 0 {tshot} 0 {tshot+edge} {vdd} {tshot+66n} {vdd} {tshot+66n+edge} 0)
 vlend lend_src 0 pwl(0 {vdd} {tshot} {vdd} {tshot+edge} 0 {tshot+64n} 0 {tshot+64n+edge} {vdd})
 vdet det_src 0 pwl(0 0 {tshot} 0 {tshot+edge} {vdd} {tshot+1.7n} {vdd} {tshot+1.7n+edge} 0)
 vsample sample_src 0 0

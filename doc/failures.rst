@@ -225,3 +225,12 @@ against 0.26 mV on the schematic. The dummy was removed. Since the hold cascode
 now turns off in the same way at every photon and stop, its overlap adds one
 fixed pedestal, log or linear, and the hold node is settled within 1 ns of
 the switch opening.
+
+ramp_en falling with log_end in the logcurve bench
+--------------------------------------------------
+
+The logcurve bench dropped ramp_en at log_end, while the sequencer drops it
+one clock later. On the extracted core at ff_hot the photon late in step 32
+(64.7 ns after the shot) was caught by the falling ramp before the switch
+opened, so it held 0.085 mV below the photon 0.7 ns earlier and the smallest
+step fell from 2.0 to 1.2 mV. The bench now drops ramp_en 2 ns after log_end.

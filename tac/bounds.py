@@ -1,0 +1,79 @@
+"""Design-review bounds on bench figures that no specification row carries."""
+
+import re
+import sys
+from pathlib import Path
+
+from tac.measure import MeasureError
+
+# bench, figure: lowest and highest allowed value
+BOUNDS = {
+    ("logcurve", "bias_kick_mv"): (None, 3.0),
+    ("logcurve", "step_sag_mv"): (None, 0.05),
+    ("linear", "first_gap_mv"): (0.0, 3.85),
+    ("linear", "join_fall_mv"): (None, 0.05),
+}
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def run_figures(folder):
+    """Figures printed as 'name = number' in a run's simulator and post logs."""
+    found = {}
+    for name in ("run.log", "post.log"):
+        path = Path(folder) / name
+        if not path.exists():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            match = _FIGURE.match(line)
+            if not match:
+                continue
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return found
+
+
+def check(root):
+    """Every run of each bench, worst value of each figure against its bound."""
+    root = Path(root)
+    results = []
+    for (bench, figure), (low, high) in BOUNDS.items():
+        runs = sorted(path for path in (root / "spec" / bench).glob("*") if path.is_dir())
+        if not runs:
+            raise MeasureError(f"no run of {bench} under {root}")
+        values = {}
+        for run in runs:
+            figures = run_figures(run)
+            if figure not in figures:
+                raise MeasureError(f"{bench} {run.name} printed no {figure}")
+            values[run.name] = figures[figure]
+        worst_high = max(values, key=values.get)
+        worst_low = min(values, key=values.get)
+        met = (low is None or values[worst_low] >= low) and (high is None or values[worst_high] <= high)
+        if high is None or (low is not None and low - values[worst_low] > values[worst_high] - high):
+            where = worst_low
+        else:
+            where = worst_high
+        results.append((bench, figure, low, high, values[where], where, met))
+    return results
+
+
+def main(argv):
+    root = argv[1] if len(argv) > 1 else "build/signoff/tac"
+    try:
+        results = check(root)
+    except MeasureError as error:
+        print(f"review bounds: {error}", file=sys.stderr)
+        return 1
+    for bench, figure, low, high, value, where, met in results:
+        limits = f"{'' if low is None else low} to {'' if high is None else high}"
+        print(f"{bench}.{figure:16s} {value:10.4g} at {where:20s} ({limits}) {'met' if met else 'MISSED'}")
+    missed = sum(not result[-1] for result in results)
+    print(f"review bounds: {len(results) - missed} met, {missed} missed")
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
