@@ -5,8 +5,13 @@ The plan was reviewed before design work by reviewers who had no part in it,
 and the first blocks were reviewed again once they had run on the schematic.
 Each finding below has a failing case, a fix and the bench or run that covers
 it. Bench names refer to ``signoff/tac.toml`` and ``records/sweeps.toml``.
-Where no run covers a finding yet, the row says so. Every figure is from the
-schematic, at tt, ss_cold and ff_hot in that order unless a corner is named.
+Where no run covers a finding yet, the row says so. Figures are given at tt,
+ss_cold and ff_hot in that order unless a corner is named. The tables of the plan,
+the first blocks and the second reading quote the schematic runs that closed
+those findings, before the repairs of R17 to R22. The last table quotes the
+sign-off run of the repaired circuit, with tac_core extracted from its layout
+and the other blocks as schematics. The repaired circuit's figures for the
+earlier findings are in the README.
 
 Review of the plan
 ------------------
@@ -196,3 +201,86 @@ Cases from a second reading of the plan
        vdd at the top of the range.
      - ``linear`` at ss_cold_caplow, kept as a record: swing 410 mV, INL
        0.14 %, output top 1.227 V at 1.62 V.
+
+Review of the first whole circuit
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - Every ramp mirror sat in triode while ramp_en was low, and at the shot
+       their channel charge pulled pbias down by 68 mV, recovering over
+       about 90 ns, so held values fell within each late step.
+     - serious
+     - Each step's dump cascode conducts whenever its ramp cascode does not,
+       so every unit flows at all times and no mirror drain moves at the
+       shot. The supply power rises to 68.1 uW at tt.
+     - ``logcurve`` bias_kick_mv, the largest change of pbias from 1 ns
+       before the shot to 64 ns after it with every step on time: 0.028,
+       0.022 and 0.030 mV, and at most 0.073 mV over the mismatch samples.
+       step_sag_mv, photons 1.0 and 1.7 ns after the edge of steps 2, 16 and
+       32: 0 at every corner. Both are held to 3 mV and 0.05 mV by
+       ``python3 -m tac.bounds`` after the sign-off run.
+   * - R18
+     - The dumped linear current's steering node waited at the follower
+       output, and the held value jumped 17 to 31 mV at 64 ns.
+     - serious
+     - The current is dumped into the log node and steered by a matched
+       pair of cascodes. It feeds the hold node from the start of pre-track
+       to the photon or stop, so log_end only opens the sample switch.
+     - ``linear`` first_gap_mv: 0.097, 0.348 and 0.128 mV. join_fall_mv,
+       the largest fall among photons at 63.5, 64.0, 64.5 and 65 ns: 0, 0
+       and 0.031 mV (bound 0.05 mV, a race of the photon at 64.0 ns with
+       log_end). Crossings in ``doc/range.rst``: 0.11 to 0.36 mV.
+   * - R19
+     - The linear swing had 5 % margin at ss, 105 C, 1.62 V with cap high,
+       and the follower kept only 0.22 V at ff, 105 C, 1.62 V.
+     - moderate
+     - The linear stack went from thirteen to eleven units, sized on the
+       extracted hold node (30.5, 34.0 and 27.1 fF in the noise bench).
+     - ``linear`` record on the extracted core: 364 mV (21 % margin) at
+       ss_hot_lowvdd, and 212 mV across the follower at the top of the range
+       at ff_hot_lowvdd.
+   * - R20
+     - The floor at four times its ratio fails no row.
+     - serious
+     - The circuit faults are one ramp pair in stage 4 at four times its
+       mirror width, and the linear reference stack miscounted at thirteen
+       units instead of ten.
+     - ``[[fault]]`` ramp_pair_width fails log_deviation, and
+       linear_reference_count fails linear_swing. Both are caught in the
+       sign-off run.
+   * - R21
+     - Moving the dump alone left 7 to 8 mV at the join, from the hold
+       gate's own channel charge at log_end.
+     - moderate
+     - No gate in the linear path moves at log_end. At a photon the hold
+       cascode turns off only after the sample switch has opened (three slow
+       stages in tac_phase against two fast ones), and its overlap gives the
+       same pedestal to log and linear photons.
+     - R18's figures. doc/failures.rst keeps the two steering designs that
+       failed on the way.
+   * - R22
+     - The CI budget did not hold the model, the flow, the analog
+       configuration and the faults.
+     - moderate
+     - Every bench is timed. The repaired circuit runs faster (frame 168 s
+       at tt against about 300 s), so no bench was shortened with an early
+       operating point.
+     - ``scripts/bench_times.py`` after the sign-off run: 2495 CPU-seconds
+       for signoff/tac.toml with its two faults, 70 for signoff/tac_core.toml,
+       2565 in all, about 43 core-minutes against 100.
+   * - R23
+     - The model has no term for the step edge, which decides step 1 at
+       ff_hot.
+     - moderate
+     - The model takes each step's edge charge and delay from one ramp unit
+       driving a fixed node.
+     - Not covered yet: the model is not built (``signoff/pending``).

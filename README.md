@@ -7,11 +7,14 @@ linear from 64 ns to 2 us, on a single hold capacitor. It runs from 1.62 to
 1.98 V over -40 to 105 C, from a 1 uA bias reference and a 500 MHz clock.
 
 - Stepped current ramp of 32 cascoded 0.6 uA mirror pairs above an always-on
-  floor, clocked through a gated thermometer shift register
+  floor, clocked through a gated thermometer shift register. Every pair flows
+  at all times and is steered to the ramp or to a dump, so the mirror bias
+  does not move at the shot
 - Subthreshold log stage sampled onto a 20 fF MIM capacitor by a long switch
   with half-size dummies
-- Cascoded linear current steered onto the same capacitor after 64 ns, so one
-  node carries the whole curve
+- Cascoded linear current steered by a matched cascode pair onto the same
+  capacitor from pre-track to the photon, so one node carries the whole curve
+  and nothing in the linear path moves at 64 ns
 - SPAD front end with passive quench, active recharge and an enable latch
 - Sequencer in SystemVerilog, mapped to sky130_fd_sc_hd
 
@@ -19,10 +22,11 @@ linear from 64 ns to 2 us, on a single hold capacitor. It runs from 1.62 to
   spad_an        arm stop rst_n            clk rst_n start stop
      |            |   |    |                        |
   +-------------------------+  det_en   +-----------------------------+
-  |      tac_spad_fe        |---------->|  tac_core                   |
-  | quench, recharge,       |           |  log stage, sample switch,  |--- out ---> ADC input
-  | enable latch            |     +---->|  dummies, hold cap, linear  |
-  +-------------------------+     |  +->|  TAC, follower              |
+  |      tac_spad_fe        |---------->|  tac_phase, tac_core        |
+  | quench, recharge,       |           |  track and steering phases, |--- out ---> ADC input
+  | enable latch            |     +---->|  log stage, sample switch,  |
+  +-------------------------+     |  +->|  hold cap, linear TAC,      |
+                                  |  |  |  follower (drawn)           |
                                   |  |  +-----------------------------+
   +-------------------------+     |  |         ^ ramp (current)
   |       tac_seq           |-log_end  |  +-----------------------------+
@@ -30,7 +34,7 @@ linear from 64 ns to 2 us, on a single hold capacitor. It runs from 1.62 to
   | gates, shift register,  |--step[31:0]>|  floor + 32 cascoded pairs  |
   | log_end, arm            |           +-----------------------------+
   +-------------------------+
-  ibias --> tac_bias --> bias lines to tac_ramp, tac_core, tac_spad_fe
+  ibias --> tac_bias --> bias lines to tac_ramp, tac_core, tac_phase, tac_spad_fe
 ```
 
 ## Pins
@@ -91,8 +95,10 @@ typical corner, printing its held output (held_mv, the output after a photon
 Decoding the held output into a range needs the transfer model, which is not
 built yet.
 
-The tests build the sequencer netlist, run the measurement code's unit tests
-and the project's sign-off:
+The tests build the sequencer netlist and the core's GDS, run the measurement
+code's unit tests, the sign-off of the whole converter (signoff/tac.toml) with
+the design review's bounds on its bench figures (`python3 -m tac.bounds`), and
+the sign-off of the drawn core (signoff/tac_core.toml):
 
     make test
 
@@ -123,7 +129,8 @@ mid-frame leaves the held value where it was.
 | rtl/ | the sequencer, and the make rules that map it to kit cells |
 | benches/ | ngspice testbenches, the bench SPAD and the ADC input model |
 | tac/ | measurement code for the benches |
-| tests/ | unit tests of the measurement code, with their inputs in tests/cases |
-| signoff/ | the sign-off configuration, the specification limits and the open rows |
+| tests/ | unit tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
+| layout/ | the klayout.db script that draws tac_core, and the make rules for its GDS and picture |
+| signoff/ | the sign-off configurations, the specification limits and the open rows |
 | records/ | device sweeps and long runs kept outside CI, with their results |
-| doc/ | design review, design failures and the voltage range |
+| doc/ | design review, design failures, the voltage range and the picture of the drawn core |
