@@ -26,7 +26,7 @@ signoff: seq layout
 RECORD = mkdir -p records/results; signoff sim records/sweeps.toml $(1) --corner $(2) \
 	> records/results/$(1).txt 2>&1; status=$$?; cat records/results/$(1).txt; exit $$status
 
-records: seq
+records: seq layout
 	$(call RECORD,sweep_log,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ff_cold)
 	$(call RECORD,follower,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ff_cold$(COMMA)ss_cold_caplow)
 	$(call RECORD,seq_check,tt)
