@@ -27,7 +27,7 @@ xs2n steerb det_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 
 * steer delayed
 * at a photon in the log window the current must leave the hold node only once the switch is open,
-* so steer runs through three slow stages while track falls through two fast ones
+* so steer runs through the nor and three inverters, two of them long, while track falls through two gates
 xd1p steer1 steerb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd1n steer1 steerb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd2p steerdb steer1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
