@@ -153,6 +153,13 @@ def via3(xc, yc):
     box("met4", xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
 
 
+def via_stack(xc, yc):
+    via(xc, yc)
+    via2(xc, yc)
+    via3(xc, yc)
+    box("met3", xc - 0.25, yc - 0.25, xc + 0.25, yc + 0.25)
+
+
 def hline(layer, y, x0, x1, width):
     box(layer, x0, y - width / 2, x1, y + width / 2)
 
@@ -198,7 +205,7 @@ def close(layer, gap):
 # steering pair, hold riser and linear stack, one n-well row
 row_y = 13.0
 pair = Mos(5.0, row_y, STEER_W, ["ramp", STEER_L, "lsrc", STEER_L, "hold"], "psdm")
-hold_x = round(pair.x1 + 0.5, 3)
+hold_x = round(pair.x1 + 0.95, 3)
 
 bar_gap = 0.35
 strip_y = [row_y + STEER_W - LINEAR_W]
@@ -262,10 +269,9 @@ box("li", vdd_end["xc"] - CUT / 2, vdd_end["y0"], vdd_end["xc"] + CUT / 2, tap_y
 box("nwell", tap_x0 - 0.4, row_y - 0.3, strip_a.x1 + 0.4, tap_y + 0.7)
 
 # lsrc, pair centre to the stack
-# lsrc crosses the hold bar on met2 well above it and gdump stays left of the pair,
+# lsrc runs on met2 well above the pair's hold drain and gdump stays left of the pair,
 # because gdump and lsrc drift while a value is held
-hold_bar_y = row_y + STEER_W + 0.3
-lsrc_y = hold_bar_y + 0.62
+lsrc_y = row_y + STEER_W + 0.92
 for sd in (pair.sd[1], strip_c.sd[0]):
     strap(sd, y1=lsrc_y + 0.16)
     via(sd["xc"], lsrc_y)
@@ -273,20 +279,21 @@ hline("met2", lsrc_y, pair.sd[1]["xc"] - 0.13, strip_c.sd[0]["xc"] + 0.13, 0.26)
 label("met2_label", "lsrc", (pair.sd[1]["xc"] + strip_c.sd[0]["xc"]) / 2, lsrc_y)
 
 # hold side of the pair out to the riser
-strap(pair.sd[2], y1=hold_bar_y + 0.13)
-hline("met1", hold_bar_y, pair.sd[2]["xc"] - 0.13, hold_x + 0.13, 0.26)
+# the drain leaves sideways on li, so no met1 strap runs beside the ghold gate
+hold_top = pair.sd[2]
+riser_top = round((hold_top["y0"] + hold_top["y1"]) / 2, 3)
+hline("li", riser_top, hold_top["xc"], hold_x + 0.085, 0.17)
+box("mcon", hold_x - CUT / 2, riser_top - CUT / 2, hold_x + CUT / 2, riser_top + CUT / 2)
+via_stack(hold_x, riser_top)
 
 # steering gates, gdump and ghold out to the left
 gdump_pair = head_below(pair, 0)
 ghold_head = head_below(pair, 1)
-gdump_y = gdump_pair[1] - 0.55
-vline("met1", gdump_pair[0], gdump_y - 0.13, gdump_pair[1], 0.26)
-hline("met1", gdump_y, 0.8, gdump_pair[0] + 0.13, 0.26)
+gdump_y = gdump_pair[1]
+hline("met1", gdump_y, 0.8, gdump_pair[0], 0.26)
 label("met1_label", "gdump", 1.0, gdump_y)
-ghold_y = gdump_y - 0.6
-via(*ghold_head)
-via(ghold_head[0], ghold_y)
-vline("met2", ghold_head[0], ghold_y, ghold_head[1], 0.26)
+ghold_y = gdump_y - 0.45
+vline("met1", ghold_head[0], ghold_y - 0.13, ghold_head[1], 0.26)
 hline("met1", ghold_y, 0.8, ghold_head[0] + 0.13, 0.26)
 label("met1_label", "ghold", 1.0, ghold_y)
 
@@ -302,28 +309,39 @@ for device in (dummy_log, switch, dummy_hold):
     box("poly", device.gates[0][0], head_y, device.gates[0][1], device.y0)
     head(xc, head_y)
     heads.append(xc)
-for sd in (*dummy_log.sd, switch.sd[0], switch.sd[1], *dummy_hold.sd):
+over_y = round(dummy_hold.y1 + 0.33, 3)
+for sd in (*dummy_log.sd, switch.sd[0], switch.sd[1]):
     strap(sd)
+for sd in dummy_hold.sd:
+    strap(sd, y1=over_y + 0.13)
 
-# hold line down to the switch, capacitor and follower
-hold_bottom = 5.115
-hline("met1", switch_y, switch.sd[1]["xc"] - 0.13, hold_x + 0.13, 0.3)
-via(hold_x, hold_bar_y)
-via(hold_x, switch_y)
-vline("met2", hold_x, hold_bottom - 0.16, hold_bar_y + 0.16, 0.26)
-label("met2_label", "hold", hold_x, 8.0)
+# hold across the switch row and up to the pair on met4
+# the riser is on met4, where no other net runs, because on met2 it picked up trackb
+# and ramp through Magic's long sidewall halo
+# the dummy's two sides join above its gate end rather than across the gate
+hline("met1", switch_y, switch.sd[1]["xc"] - 0.13, dummy_hold.sd[0]["xc"] + 0.13, 0.3)
+hline("met1", over_y, dummy_hold.sd[0]["xc"] - 0.13, hold_x + 0.13, 0.26)
+via_stack(hold_x, over_y)
+vline("met4", hold_x, 5.4, riser_top + 0.165, 0.3)
 
 # track and trackb down to the bottom of the block
+# both drop to the ports left of the capacitor, because Magic counts the capm tile
+# as the top plate and reads any line under it as coupled to hold
 port_y = 1.2
-vline("met1", heads[1], port_y, head_y, 0.29)
-label("met1_label", "track", heads[1], port_y + 0.2)
+trackb_x = round(dummy_log.x0 - 0.45, 3)
+track_x = round(trackb_x - 0.5, 3)
 trackb_y = head_y - 0.7
+track_y = trackb_y - 0.6
+vline("met1", heads[1], track_y - 0.145, head_y, 0.29)
+hline("met1", track_y, track_x - 0.145, heads[1] + 0.145, 0.29)
+vline("met1", track_x, port_y, track_y, 0.29)
+label("met1_label", "track", track_x, port_y + 0.2)
 for xc in (heads[0], heads[2]):
     via(xc, head_y)
     vline("met2", xc, trackb_y - 0.13, head_y, 0.26)
-hline("met2", trackb_y, heads[0] - 0.13, heads[2] + 0.13, 0.26)
-vline("met2", heads[0], port_y, trackb_y, 0.26)
-label("met2_label", "trackb", heads[0], port_y + 0.2)
+hline("met2", trackb_y, trackb_x - 0.13, heads[2] + 0.13, 0.26)
+vline("met2", trackb_x, port_y, trackb_y, 0.26)
+label("met2_label", "trackb", trackb_x, port_y + 0.2)
 
 # log device, two fingers sharing the drain, and its cascode
 log = Mos(1.2, 1.5, LOG_W / 2, ["vss", LOG_L, "mid", LOG_L, "vss"], "nsdm")
@@ -375,13 +393,27 @@ vline("met2", plate_x, ring_y, cap_y - 1.15, 0.6)
 for xc in (plate_x - 0.16, plate_x + 0.16):
     box("via", xc - 0.075, ring_y + 0.13, xc + 0.075, ring_y + 0.28)
 
+# met2 guard on vss round the plate's left and top sides and up beside the hold riser
+# Magic spreads the plate's fringe over 8 um onto the nearest lower shapes, so this
+# keeps it off the track and trackb lines
+guard_x0 = trackb_x + 0.4
+guard_x1 = hold_x - 0.5
+guard_y = cap_y + HOLD_L + 0.4
+feed_y = cap_y - 1.45
+vline("met2", guard_x0, feed_y - 0.13, guard_y + 0.13, 0.26)
+hline("met2", guard_y, guard_x0 - 0.13, guard_x1 + 0.13, 0.26)
+vline("met2", guard_x1, guard_y - 0.13, head_y, 0.26)
+hline("met2", feed_y, guard_x0 - 0.13, plate_x, 0.26)
+
 # top plate out to a met3 island past the 1.34 um keep-out round capm, then down to met2
 island_x = cap_x + HOLD_W + 0.14 + 1.32 + 0.3
 box("met4", cap_x + HOLD_W, 5.4, island_x + 0.3, 6.4)
 box("met3", island_x - 0.3, 5.3, island_x + 0.3, 6.5)
 via3(island_x, 6.15)
 via2(island_x, 5.65)
-box("met2", hold_x - 0.13, 5.465, island_x + 0.185, 5.835)
+hold_bottom = 5.115
+vline("met2", island_x, hold_bottom, 5.65, 0.26)
+via(island_x, hold_bottom)
 
 # native follower, drain on vdd, sources on out
 # two fingers of 4, because the kit bins nfet_03v3_nvt at w=4 and has no bin at w=8,
@@ -391,8 +423,8 @@ box("hvi", follower.x0 - 0.5, 4.5, follower.x1 + 0.5, follower.y1 + 0.5)
 box("lvtn", follower.x0 - 0.18, follower.y0 - 0.18, follower.x1 + 0.18, follower.y1 + 0.18)
 box("lvid", follower.x0 - 0.18, follower.y0 - 0.18, follower.x1 + 0.18, follower.y1 + 0.18)
 follower_head = joined_gates(follower, follower.y0 - HEAD_GAP - CUT / 2)
-via(hold_x, hold_bottom)
-hline("met1", hold_bottom, hold_x - 0.13, follower_head[0], 0.26)
+hline("met1", hold_bottom, island_x - 0.13, follower_head[0], 0.26)
+label("met1_label", "hold", island_x + 0.6, hold_bottom)
 out_y = follower.y1 + 0.53
 strap(follower.sd[0], y1=out_y + 0.13)
 strap(follower.sd[2], y1=out_y + 0.13)
@@ -415,7 +447,7 @@ label("met1_label", "out", sink.sd[1]["xc"] - 1.0, out_y)
 
 # substrate ring round the n-channel devices
 ring_x1 = sink.x1 + 0.5 + 0.41
-tap_ring(0.2, ring_y, ring_x1, switch.y1 + 0.33 + 0.41, 0.41, ("bottom", "left", "right"))
+tap_ring(0.2, ring_y, ring_x1, switch.y1 + 0.45 + 0.41, 0.41, ("bottom", "top", "left", "right"))
 label("met1_label", "vss", 1.0, ring_y + 0.2)
 
 # implants and npc merged across gaps under their spacing
