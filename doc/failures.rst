@@ -234,3 +234,17 @@ one clock later. On the extracted core at ff_hot the photon late in step 32
 (64.7 ns after the shot) was caught by the falling ramp before the switch
 opened, so it held 0.085 mV below the photon 0.7 ns earlier and the smallest
 step fell from 2.0 to 1.2 mV. The bench now drops ramp_en 2 ns after log_end.
+
+Hold pedestal from the drawn wiring
+-----------------------------------
+
+The first drawing of tac_core raised the logcurve pedestal (held minus tracked
+hold node) from about 10 mV on the schematic to 28 mV at tt on the extracted
+core. Magic counts the capacitor's top plate as the hold net, and track and
+trackb ran under it, while the met2 hold riser sat within a micron of trackb.
+The hold wiring coupled 0.23 fF to trackb and 0.15 fF to ghold, which both
+rise at every photon. The hold riser now runs on met4, track and trackb leave
+the capacitor behind a met2 vss guard, and the hold cascode's drain leaves
+sideways on li. The couplings fell to 0.077 and 0.050 fF and the pedestal to
+17.7 mV at step 1. The rest is inside the devices themselves (the dummy's gate
+to its own contacts, the hold cascode's gate to its drain).
