@@ -9,8 +9,8 @@ Where no run covers a finding yet, the row says so. Figures are given at tt,
 ss_cold and ff_hot in that order unless a corner is named. The tables of the plan,
 the first blocks and the second reading quote the schematic runs that closed
 those findings, before the repairs of R17 to R22. The last table quotes the
-sign-off run of the repaired circuit, with tac_core extracted from its layout
-and the other blocks as schematics. The repaired circuit's figures for the
+sign-off run of the repaired circuit (commit 03cc27e), with tac_core extracted
+from its layout and the other blocks as schematics. The repaired circuit's figures for the
 earlier findings are in the README.
 
 Review of the plan
@@ -235,9 +235,9 @@ Review of the first whole circuit
      - The current is dumped into the log node and steered by a matched
        pair of cascodes. It feeds the hold node from the start of pre-track
        to the photon or stop, so log_end only opens the sample switch.
-     - ``linear`` first_gap_mv: 0.097, 0.348 and 0.128 mV. join_fall_mv,
-       the largest fall among photons at 63.5, 64.0, 64.5 and 65 ns: 0, 0
-       and 0.031 mV (bound 0.05 mV, a race of the photon at 64.0 ns with
+     - ``linear`` first_gap_mv: 0.069, 0.353 and 0.059 mV. join_fall_mv,
+       the largest fall among photons at 63.5, 64.0, 64.5 and 65 ns: 0 at
+       every corner (bound 0.05 mV, since the photon at 64.0 ns races
        log_end). Crossings in ``doc/range.rst``: 0.11 to 0.36 mV.
    * - R19
      - The linear swing had 5 % margin at ss, 105 C, 1.62 V with cap high,
@@ -274,9 +274,10 @@ Review of the first whole circuit
      - Every bench is timed. The repaired circuit runs faster (frame 168 s
        at tt against about 300 s), so no bench was shortened with an early
        operating point.
-     - ``scripts/bench_times.py`` after the sign-off run: 2495 CPU-seconds
-       for signoff/tac.toml with its two faults, 70 for signoff/tac_core.toml,
-       2565 in all, about 43 core-minutes against 100.
+     - ``scripts/bench_times.py`` after the sign-off run of commit 03cc27e:
+       2566 CPU-seconds for signoff/tac.toml with its two faults, 69 for
+       signoff/tac_core.toml, 2635 in all, about 44 core-minutes against 100
+       (8.5 minutes on 8 cores).
    * - R23
      - The model has no term for the step edge, which decides step 1 at
        ff_hot.

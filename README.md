@@ -54,35 +54,54 @@ linear from 64 ns to 2 us, on a single hold capacitor. It runs from 1.62 to
 
 ## Results
 
-Every figure is from the schematic, in the `.ci/run` of commit 8a6bcdc
-(signoff 1.6c, corners tt, ss_cold and ff_hot of the specification). The
-sequencer runs as sky130_fd_sc_hd cells in the frame bench, and every other
-block as kit transistors. Rows not built yet are listed in `signoff/pending`.
-Power is the supply energy of one detection frame over its 2470 ns period at
-400 kHz, with the free-running clock's cost on the first clock gate measured
-and added over the part of the frame where the bench stops its clock. The
-same energy over 2 us is 42.7 uW.
+Every figure is from the `.ci/run` of commit 03cc27e on a clean clone (signoff
+1.6c, corners tt, ss_cold and ff_hot of the specification). tac_core is
+simulated as extracted from its layout (capacitance only), and every other
+block as kit transistors from its schematic, with the sequencer as
+sky130_fd_sc_hd cells in the frame bench. signoff prints such rows as met on
+the schematic, because not every block is drawn. Rows not built yet are listed
+in `signoff/pending`. Power is the supply energy of one detection frame from
+start to stop (2029 ns), divided by that time, with the free-running clock's
+cost on the first clock gate measured and added where the bench stops its
+clock. Over the whole 2470 ns period it is 64.6 uW.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Log deviation from a + b ln(t + t0), 2 to 64 ns | at most 4 % | 1.507 % | ss_cold | met |
-| Log swing, 2 to 64 ns | at least 70 mV | 110.4 mV | ss_cold | met |
-| Smallest log step | at least 0.5 mV | 1.075 mV | ss_cold | met |
-| Smallest log step, 20 mismatch samples | at least 0.5 mV | 1.096 mV | tt sample 2 | met |
-| Linear swing, 64 ns to 2 us | at least 300 mV | 324.88 mV | ss_cold | met |
-| Linear INL, share of the swing | at most 1 % | 0.51856 % | ff_hot | met |
-| Droop over 2 us at 105 C | at most 8 mV | 0.39 mV | ff_hot temp=105 | met |
+| Log deviation from a + b ln(t + t0), 2 to 64 ns | at most 4 % | 1.830 % | ff_hot | met |
+| Log swing, 2 to 64 ns | at least 70 mV | 118.6 mV | ss_cold | met |
+| Smallest log step | at least 0.5 mV | 1.403 mV | ss_cold | met |
+| Smallest log step, 20 mismatch samples | at least 0.5 mV | 1.429 mV | tt sample 16 | met |
+| Linear swing, 64 ns to 2 us | at least 300 mV | 377.4 mV | ss_cold | met |
+| Linear INL, share of the swing | at most 1 % | 0.187 % | ff_hot | met |
+| Droop over 2 us at 105 C | at most 8 mV | 0.984 mV | ff_hot temp=105 | met |
+| Droop over 2 us at 105 C, tac_core drawn (signoff/tac_core.toml) | at most 8 mV | 0.984 mV | ff_hot temp=105 | met |
 | Failed frame checks, tt | at most 0 | 0 | tt | met |
 | Failed frame checks, every corner | at most 0 | 0 | tt | met |
-| Power over a frame with one detection, tt | at most 90 uW | 34.554 uW | tt | met |
+| Power over a frame with one detection, tt | at most 90 uW | 68.07 uW | tt | met |
 | Model against transistors | at most 3 mV |  |  | not built yet |
 | Sequencer bench failures | at most 0 |  |  | not built yet |
 | Sequencer unknowns after reset | at most 0 |  |  | not built yet |
 | Sequencer flow violations | at most 0 |  |  | not built yet |
 | Sequencer slack, slow corner | at least 0 ns |  |  | not built yet |
 | Sequencer slack, fast corner | at least 0 ns |  |  | not built yet |
-| Held-output noise, .noise estimate (stretch) | at most 1 mV | 1.1111 mV | ff_hot | missed (stretch) |
+| Held-output noise, .noise estimate (stretch) | at most 1 mV | 1.147 mV | ff_hot | missed (stretch) |
 | Range resolution at 1 m (stretch) | at most 0.35 m |  |  | not built yet (stretch) |
+
+The drawn core passes the kit's KLayout DRC deck and Magic's full rules with
+no error and matches its schematic in LVS (signoff/tac_core.toml, SIGNOFF
+PASS). The three planted faults (one ramp pair at four times its width, the
+linear reference stack miscounted, a dummy's gate on the switch phase in the
+layout) are caught. The same run gives these bench figures, which the design
+review bounds and `python3 -m tac.bounds` checks:
+
+| Figure | Bound | Worst | Where |
+|---|---|---|---|
+| Ramp bias change from the shot to 64 ns (logcurve.bias_kick_mv) | at most 3 mV | 0.073 mV | tt sample 10 |
+| Fall of a held value within a step (logcurve.step_sag_mv) | at most 0.05 mV | 0 | every corner |
+| First linear value above log step 32 (linear.first_gap_mv) | 0 to 3.85 mV | 0.059 mV | ff_hot |
+| Fall among photons at 63.5 to 65 ns (linear.join_fall_mv) | at most 0.05 mV | 0 | every corner |
+
+![tac_core as drawn](doc/tac_core_layout.png)
 
 ## Use
 
@@ -102,8 +121,8 @@ the sign-off of the drawn core (signoff/tac_core.toml):
 
     make test
 
-The sign-off run takes about 120 CPU-minutes (7405 s in the simulators),
-18 minutes on 8 cores. `make records` runs the device sweeps, the corner
+The sign-off runs take about 44 CPU-minutes (2635 s in the simulators, the
+faults included), 9 minutes on 8 cores. `make records` runs the device sweeps, the corner
 crossings, the sequencer alone over a frame and the reset cases, and keeps
 their output in records/results.
 
