@@ -15,17 +15,17 @@ from the extracted tac_core, the other columns from the schematic.
      - Follower gain, 0.4 to 1.2 V in
    * - tt, 1.8 V, 27 C
      - 0.482 to 0.626
-     - 0.874 to 1.306
+     - 0.863 to 1.296
      - 0.627 and 1.335
      - 0.89 to 0.87
    * - ss_cold, 1.62 V, -40 C
      - 0.585 to 0.716
-     - 0.811 to 1.188
+     - 0.802 to 1.179
      - 0.487 and 1.195
      - 0.89 to 0.87
    * - ff_hot, 1.98 V, 105 C
      - 0.379 to 0.538
-     - 0.967 to 1.459
+     - 0.953 to 1.447
      - 0.800 and 1.507
      - 0.89 to 0.86
    * - ff_cold, 1.98 V, -40 C
@@ -41,9 +41,10 @@ from the extracted tac_core, the other columns from the schematic.
 
 The log node columns come from the ``sweep_log`` record, a DC sweep of the
 16/0.15 log device through a cascode at the floor (0.6 uA) and at full ramp
-(19.8 uA). The held output comes from the ``linear`` bench, whose first photon
-lies in log step 32 and whose last lies at 1990 ns, and for the low MIM from
-the same bench run once at that crossing, each on the extracted core. The follower columns come from the
+(19.8 uA). The held output comes from the ``linear`` bench in the sign-off run of commit
+03cc27e, whose first photon lies in log step 32 and whose last lies at
+1990 ns, and for the low MIM from the same bench run once at that crossing on
+the core as first drawn. The follower columns come from the
 ``follower`` record, a DC sweep of the follower of tac_core with its two
 reference sinks.
 
@@ -61,7 +62,8 @@ specification's ranges that the signoff corners leave out: slow and hot at
 1.62 V with high-value passives, fast and hot at 1.62 V with low-value and
 with high-value passives, slow and cold with low-value passives, and fast and
 cold. Every result is in records/results, made by ``make records``. The
-``linear`` and ``logcurve`` records simulate the extracted tac_core with the
+``linear`` and ``logcurve`` records simulate tac_core as first drawn and
+extracted, before the hold wiring was moved off track and trackb, with the
 other blocks as schematics, and ``frame_reset`` ran before the linear stack
 went from thirteen to eleven units. Nothing failed, so no crossing became a
 row.
