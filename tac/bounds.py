@@ -1,10 +1,9 @@
 """Design-review bounds on bench figures that no specification row carries."""
 
-import re
 import sys
 from pathlib import Path
 
-from tac.measure import MeasureError
+from tac.measure import FIGURE, MeasureError
 
 # bench, figure: lowest and highest allowed value
 BOUNDS = {
@@ -14,9 +13,6 @@ BOUNDS = {
     ("linear", "join_fall_mv"): (None, 0.05),
 }
 
-_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
 def run_figures(folder):
     """Figures printed as 'name = number' in a run's simulator and post logs."""
     found = {}
@@ -25,7 +21,7 @@ def run_figures(folder):
         if not path.exists():
             continue
         for line in path.read_text(errors="replace").splitlines():
-            match = _FIGURE.match(line)
+            match = FIGURE.match(line)
             if not match:
                 continue
             try:
@@ -49,13 +45,15 @@ def check(root):
             if figure not in figures:
                 raise MeasureError(f"{bench} {run.name} printed no {figure}")
             values[run.name] = figures[figure]
-        worst_high = max(values, key=values.get)
-        worst_low = min(values, key=values.get)
-        met = (low is None or values[worst_low] >= low) and (high is None or values[worst_high] <= high)
-        if high is None or (low is not None and low - values[worst_low] > values[worst_high] - high):
-            where = worst_low
-        else:
-            where = worst_high
+
+        # the run nearest its bound, or furthest past it
+        def margin(name):
+            value = values[name]
+            return min(value - low if low is not None else float("inf"),
+                       high - value if high is not None else float("inf"))
+
+        where = min(values, key=margin)
+        met = margin(where) >= 0
         results.append((bench, figure, low, high, values[where], where, met))
     return results
 

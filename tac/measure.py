@@ -106,7 +106,7 @@ def droop(held_start, held_end):
     return float(np.max(np.abs(end - start)))
 
 
-_FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def read_figures(text, names):
@@ -115,7 +115,7 @@ def read_figures(text, names):
         raise MeasureError("the simulator output is cut short")
     found = {}
     for line in text.splitlines():
-        match = _FIGURE.match(line)
+        match = FIGURE.match(line)
         if match:
             try:
                 found[match.group(1)] = float(match.group(2))
