@@ -1,5 +1,6 @@
 SEQ_LIB   ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_YOSYS ?= yosys
+SEQ_BUILD ?= build
 
 # the lpflow cells need isolation supplies that the frame netlist lacks
 SEQ_SYNTH := read_liberty -lib $(SEQ_LIB);
@@ -9,15 +10,16 @@ SEQ_SYNTH += dfflibmap -liberty $(SEQ_LIB) -dont_use *lpflow*;
 SEQ_SYNTH += abc -liberty $(SEQ_LIB) -dont_use *lpflow*;
 SEQ_SYNTH += opt_clean;
 SEQ_SYNTH += stat -liberty $(SEQ_LIB);
-SEQ_SYNTH += write_json build/tac_seq.json
+SEQ_SYNTH += write_json $(SEQ_BUILD)/tac_seq.json;
+SEQ_SYNTH += write_verilog -noattr $(SEQ_BUILD)/tac_seq.v
 
 .PHONY: seq
-seq: build/tac_seq.spice
+seq: $(SEQ_BUILD)/tac_seq.spice
 
 # abc hangs when TMPDIR is long
-build/tac_seq.json: rtl/tac_seq.sv rtl/seq.mk
-	@mkdir -p build
-	TMPDIR=/tmp $(SEQ_YOSYS) -q -l build/tac_seq.yosys.log -p '$(SEQ_SYNTH)'
+$(SEQ_BUILD)/tac_seq.json $(SEQ_BUILD)/tac_seq.v &: rtl/tac_seq.sv rtl/seq.mk
+	@mkdir -p $(SEQ_BUILD)
+	TMPDIR=/tmp $(SEQ_YOSYS) -q -l $(SEQ_BUILD)/tac_seq.yosys.log -p '$(SEQ_SYNTH)'
 
-build/tac_seq.spice: build/tac_seq.json scripts/seq_netlist.py
+$(SEQ_BUILD)/tac_seq.spice: $(SEQ_BUILD)/tac_seq.json scripts/seq_netlist.py
 	python3 scripts/seq_netlist.py $< $@
