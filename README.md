@@ -114,6 +114,15 @@ typical corner, printing its held output (held_mv, the output after a photon
 Decoding the held output into a range needs the transfer model, which is not
 built yet.
 
+The sequencer's Icarus bench maps rtl/tac_seq.sv to kit cells and runs the
+same frames on the RTL and on the mapped netlist, with the kit's functional
+cell models. It compares every output with a reference model in each clock
+cycle and counts the edges of both gated clocks. Unknown outputs are counted
+from the first assertion of rst_n, at power-up with the other inputs still
+unknown, and rst_n is asserted again in pre-track and in the log window:
+
+    signoff sim signoff/tac.toml logic
+
 The tests build the sequencer netlist and the core's GDS, run the measurement
 code's unit tests, the sign-off of the whole converter (signoff/tac.toml) with
 the design review's bounds on its bench figures (`python3 -m tac.bounds`), and
@@ -126,11 +135,11 @@ faults included), 9 minutes on 8 cores. `make records` runs the device sweeps, t
 crossings, the sequencer alone over a frame and the reset cases, and keeps
 their output in records/results.
 
-Both need ngspice, yosys, the SKY130 PDK under `$PDK_ROOT` and `signoff`, the
-sign-off tool that the project needs and does not contain. Only a last line of
-`SIGNOFF PASS` from `signoff run signoff/tac.toml` means signed off.
-`SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`,
-which CI prints. Python needs numpy, scipy and pytest.
+Both need ngspice, yosys, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`
+and `signoff`, the sign-off tool that the project needs and does not contain.
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/tac.toml` means
+signed off. `SIGNOFF OPEN` means that every failing item is listed in
+`signoff/pending`, which CI prints. Python needs numpy, scipy and pytest.
 
 ## Operating notes
 
@@ -146,8 +155,8 @@ mid-frame leaves the held value where it was.
 |---|---|
 | spice/ | one subcircuit a block, and tac_top.spice above them |
 | rtl/ | the sequencer, and the make rules that map it to kit cells |
-| benches/ | ngspice testbenches, the bench SPAD and the ADC input model |
-| tac/ | measurement code for the benches |
+| benches/ | ngspice testbenches, the sequencer's Icarus testbench, the bench SPAD and the ADC input model |
+| tac/ | measurement code for the benches, and the script that runs the sequencer's bench |
 | tests/ | unit tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
 | layout/ | the klayout.db script that draws tac_core, and the make rules for its GDS and picture |
 | signoff/ | the sign-off configurations, the specification limits and the open rows |
