@@ -248,3 +248,19 @@ the capacitor behind a met2 vss guard, and the hold cascode's drain leaves
 sideways on li. The couplings fell to 0.077 and 0.050 fF and the pedestal to
 17.7 mV at step 1. The rest is inside the devices themselves (the dummy's gate
 to its own contacts, the hold cascode's gate to its drain).
+
+Model settled slower than the transistors
+-----------------------------------------
+
+The model's first cut took the log node's capacitance as the peak of Im(Y)/w
+(62.0 fF at tt), as the logcurve bench prints it, and gave each unit a delay
+to half its current and a separate edge charge. At tt the model held steps 2
+to 5 up to 4.35 mV low (``model`` bench, extracted tac_core), against the
+3 mV row. Below 40 MHz Im(Y)/w of the log node is flat at 47.8 fF, and it
+rises to the 62 fF peak only above 100 MHz, where the cascode's inner node
+leads. A settling of nanoseconds sees the flat value. The fixed-node edge run
+also showed a short bump and a dip of up to 2 uA within 0.3 ns of the edge,
+so a delay to half current picked the bump. The model now takes the
+capacitance from 1 to 10 MHz and drives the log node with each unit's whole
+edge waveform, scaled to the unit's own current. Its largest error fell to
+1.20, 1.32 and 1.68 mV at tt, ss_cold and ff_hot.

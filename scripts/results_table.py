@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""Write the table of results into README.md and doc/datasheet.rst from a signoff run.
+
+usage: scripts/results_table.py RUN_ROOT LABEL
+RUN_ROOT holds the run folders tac and tac_core (build/signoff), LABEL names the run.
+The table replaces what lies between the marker lines in both files, so the two always agree.
+"""
+
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGURATIONS = (("tac", "signoff/tac.limits.toml"), ("tac_core", "signoff/tac_core.limits.toml"))
+
+# what each row's figure is simulated on, where it is not the usual mix
+SOURCE = {
+    "model_agreement": "model against extracted core",
+    "resolution_1m": "model",
+    "logic_bench": "RTL and mapped gates, Icarus",
+    "logic_unknown": "RTL and mapped gates, Icarus",
+    "flow_violations": "routed sequencer, OpenROAD",
+    "flow_slack_slow": "routed sequencer, OpenROAD",
+    "flow_slack_fast": "routed sequencer, OpenROAD",
+    "droop_core": "extracted core, drawn alone",
+}
+USUAL = "extracted core, other blocks schematic"
+
+README_MARKS = ("<!-- results table: scripts/results_table.py -->", "<!-- end of results table -->")
+RST_MARKS = (".. results table: scripts/results_table.py", ".. end of results table")
+
+
+def number(text):
+    value = float(text)
+    return f"{value:.4g}" if value != 0 else "0"
+
+
+def rows(run_root):
+    table = []
+    for name, limits_path in CONFIGURATIONS:
+        limits = tomllib.loads((ROOT / limits_path).read_text())
+        values_path = Path(run_root) / name / "spec" / "values.csv"
+        try:
+            with open(values_path, newline="") as handle:
+                values = list(csv.DictReader(handle))
+        except OSError as error:
+            sys.exit(f"results_table: {error}")
+        for spec in limits["spec"]:
+            found = [row for row in values if row["row"] == spec["name"]]
+            unit = spec.get("unit", "")
+            if "max" in spec:
+                limit = f"at most {spec['max']:g} {unit}".strip()
+                worst = max(found, key=lambda row: float(row["value"]), default=None)
+                met = worst is not None and float(worst["value"]) <= spec["max"]
+            else:
+                limit = f"at least {spec['min']:g} {unit}".strip()
+                worst = min(found, key=lambda row: float(row["value"]), default=None)
+                met = worst is not None and float(worst["value"]) >= spec["min"]
+            if worst is None:
+                status = "not measured"
+                figure = where = ""
+            else:
+                status = "met" if met else "missed"
+                figure = f"{number(worst['value'])} {unit}".strip()
+                where = worst["where"]
+            if spec.get("stretch"):
+                status += " (stretch)"
+            table.append((spec["about"], limit, figure, where, SOURCE.get(spec["name"], USUAL), status))
+    return table
+
+
+def markdown(table):
+    lines = ["| Row | Limit | Worst | Where | Simulated on | Status |", "|---|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(row) + " |" for row in table]
+    return "\n".join(lines)
+
+
+def restructured(table):
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 40 12 12 12 16 8", ""]
+    for row in [("Row", "Limit", "Worst", "Where", "Simulated on", "Status")] + table:
+        lines.append("   * - " + row[0])
+        lines += [f"     - {field}" for field in row[1:]]
+    return "\n".join(lines)
+
+
+def replace(path, marks, body):
+    text = path.read_text()
+    pattern = re.compile(re.escape(marks[0]) + r".*?" + re.escape(marks[1]), re.DOTALL)
+    if not pattern.search(text):
+        sys.exit(f"results_table: no markers in {path}")
+    path.write_text(pattern.sub(lambda _: marks[0] + "\n\n" + body + "\n\n" + marks[1], text))
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    table = rows(sys.argv[1])
+    label = sys.argv[2]
+    replace(ROOT / "README.md", README_MARKS, f"Figures from {label}.\n\n" + markdown(table))
+    replace(ROOT / "doc" / "datasheet.rst", RST_MARKS, f"Figures from {label}.\n\n" + restructured(table))
+
+
+if __name__ == "__main__":
+    main()
