@@ -35,6 +35,7 @@ records: seq layout
 	$(call RECORD,linear,$(CROSSINGS))
 	$(call RECORD,logcurve,ff_cold$(COMMA)$(CROSSINGS))
 	$(call RECORD,spadfe_check,ss_cold$(COMMA)ff_cold$(COMMA)$(CROSSINGS))
+	$(call RECORD,model,ff_cold$(COMMA)$(CROSSINGS))
 
 COMMA := ,
 CROSSINGS := ss_cold_caplow$(COMMA)ss_hot_lowvdd$(COMMA)ff_hot_lowvdd$(COMMA)ff_hot_lowvdd_caphigh
