@@ -20,6 +20,7 @@ module tac_seq (
     logic       shot;
     logic       ramp_next;
     logic       log_end_set_n;
+    logic       log_end_n;
     logic [3:0] count;
 
     // clock gates
@@ -56,17 +57,20 @@ module tac_seq (
 
     assign pretrack = track_run & ~ramp_run;
 
-    // count[3:0] = n after the n-th gated edge, so the shot is decoded at 14
+    // count[3:0] = n after the n-th gated edge, so the shot is high at 14.
+    // shot is registered beside the count and decoded one count early, which
+    // keeps the decode out of the one-period path to the clock-gate enable.
     always_ff @(posedge gclk or negedge track_run)
-        if (!track_run)
+        if (!track_run) begin
             count <= '0;
-        else
+            shot  <= 1'b0;
+        end else begin
             count <= count + 4'd1;
-
-    assign shot = (count == 4'd14);
+            shot  <= (count == 4'd13);
+        end
 
     // shot and log window
-    assign ramp_next = shot | (ramp_run & ~log_end);
+    assign ramp_next = shot | (ramp_run & log_end_n);
     assign window_en = ramp_next;
 
     always_ff @(posedge gclk or negedge rst_n)
@@ -88,15 +92,19 @@ module tac_seq (
 
     // log_end sits on gclk directly, ahead of any clock buffering, because
     // ramp_next depends on it and must reach gate_step within one period.
+    // It is held inverted in a flop with a clear, whose output falls in
+    // time at the slow corner, where a flop with a set rises too late.
     assign log_end_set_n = rst_n & ~stop;
 
     always_ff @(posedge gclk or negedge log_end_set_n)
         if (!log_end_set_n)
-            log_end <= 1'b1;
+            log_end_n <= 1'b0;
         else if (shot)
-            log_end <= 1'b0;
+            log_end_n <= 1'b1;
         else if (step[31])
-            log_end <= 1'b1;
+            log_end_n <= 1'b0;
+
+    assign log_end = ~log_end_n;
 
     // thermometer
     // The stages are held clear outside track_run and ramp_run, which releases
