@@ -1,0 +1,76 @@
+current_design tac_seq
+source /opt/signoff/sdc.tcl
+
+set period 2.0
+create_clock -name clk -period $period [get_ports clk]
+
+# Time the set and clear pins by recovery and removal, and through their arcs
+# to Q, so that start reaches the registers that track_run feeds once set.
+set ::sta_recovery_removal_checks_enabled 1
+set ::sta_preset_clear_arcs_enabled 1
+
+set inputs  [get_ports {rst_n start stop}]
+set outputs [all_outputs]
+
+# drivers and loads
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
+set_load 0.010 $outputs
+# ramp_en drives the 32 ramp units, two gates each, along the ramp
+set_load 0.100 [get_ports ramp_en]
+
+# Inputs count from the clock pin, because gate_frame takes start right there.
+set_input_delay -clock clk -max [expr {0.2 * $period}] $inputs
+set_input_delay -clock clk -min 0.0 $inputs
+
+# The ramp and the core take the outputs without a clock of their own, so the
+# outputs settle within a fifth of the period either side of the mean clock
+# arrival at the registers.
+set outside [at_mean_arrival clk]
+set_output_delay {*}$outside -max [expr {0.2 * $period}] $outputs
+set_output_delay {*}$outside -min [expr {0.2 * $period}] $outputs
+
+# rst_n and stop change while both clock gates are closed, so no gated edge
+# comes near their release. Their recovery stays timed, their removal is not.
+set_false_path -hold -from [get_ports {rst_n stop}]
+
+# Asserting rst_n holds every register in reset or in clear through its set
+# or clear pin, so what the assertion passes on to data inputs and clock-gate
+# enables can't change any register.
+set_false_path -fall_from [get_ports rst_n]
+
+# track_run's data input is 1 for as long as start sets it, so the release of
+# the set can't change it.
+set_false_path -hold -from [get_ports start] -to [get_pins {track_run*/SET_B}]
+
+# ramp_run rises while track_run holds stage_run high, so its rise never
+# releases the stages' clear.
+set_false_path -hold -from [get_cells ramp_run*] -to [get_pins {step*/RESET_B}]
+
+# track_run is cleared only on the edge after arm. On that same edge count
+# wraps from 15 to 0 and shot stays low, ramp_run, already high, holds
+# frame_en and stage_run, and pretrack is already low, so the clocked fall of
+# track_run changes nothing downstream.
+set_false_path -from [get_cells track_run*]
+
+# start holds frame_en itself through the first gated edge, so track_run, once
+# set, has to hold it only from the second edge on.
+set through_track_run [get_pins {track_run*/Q}]
+set_multicycle_path 2 -setup -from [get_ports {rst_n start}] -through $through_track_run -to [get_pins gate_frame/GATE]
+set_multicycle_path 1 -hold -from [get_ports {rst_n start}] -through $through_track_run -to [get_pins gate_frame/GATE]
+
+# ramp_run falls one edge after log_end. On the edge after that every register
+# on gclk already holds its next value, so frame_en may take a second period to
+# close gate_frame.
+set_multicycle_path 2 -setup -from [get_cells ramp_run*] -to [get_pins gate_frame/GATE]
+set_multicycle_path 1 -hold -from [get_cells ramp_run*] -to [get_pins gate_frame/GATE]
+
+# The fall of ramp_run also clears the stages. ramp_en falls on the same edge,
+# so the ramp no longer takes the stages, and log_end, already set, keeps its
+# value when step[31] drops. The clear may take a second period.
+set through_clear [get_pins {step*/RESET_B}]
+set_multicycle_path 2 -setup -from [get_cells ramp_run*] -through $through_clear
+set_multicycle_path 1 -hold -from [get_cells ramp_run*] -through $through_clear
+
+# variation
+set_timing_derate -early -cell_delay -net_delay 0.95
+set_timing_derate -late -cell_delay -net_delay 1.05
