@@ -282,6 +282,14 @@ Review of the first whole circuit
      - The model has no term for the step edge, which decides step 1 at
        ff_hot.
      - moderate
-     - The model takes each step's edge charge and delay from one ramp unit
-       driving a fixed node.
-     - Not covered yet: the model is not built (``signoff/pending``).
+     - The model drives the log node with each unit's whole edge waveform,
+       taken from one ramp unit turning on into a fixed node (the first unit
+       with ramp_en at the shot, a middle one by its step line), takes the
+       node capacitance from Im(Y)/w at the floor, and takes the droop and
+       the pedestal at each corner.
+     - ``model`` bench, extracted tac_core: model_agreement 1.20, 1.32 and
+       1.68 mV, error at step 1 +1.20, -0.27 and -0.25 mV. The ``model``
+       record gives at most 1.58 mV at ff_cold and the four crossings. With
+       the ramp_pair_width patch applied to a copy (run once outside CI at
+       tt), the bench read that unit at 1.267 uA against 0.521 uA and the
+       model still agreed within 1.20 mV.
