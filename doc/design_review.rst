@@ -10,7 +10,8 @@ ss_cold and ff_hot in that order unless a corner is named. The tables of the pla
 the first blocks and the second reading quote the schematic runs that closed
 those findings, before the repairs of R17 to R22. The last table quotes the
 sign-off run of the repaired circuit (commit 03cc27e), with tac_core extracted
-from its layout and the other blocks as schematics. The repaired circuit's figures for the
+from its layout and the other blocks as schematics. R23's row quotes the run of commit
+320edd5, which added the model on the same circuit. The repaired circuit's figures for the
 earlier findings are in the README.
 
 Review of the plan
@@ -287,7 +288,8 @@ Review of the first whole circuit
        with ramp_en at the shot, a middle one by its step line), takes the
        node capacitance from Im(Y)/w at the floor, and takes the droop and
        the pedestal at each corner.
-     - ``model`` bench, extracted tac_core: model_agreement 1.20, 1.32 and
+     - ``model`` bench in the .ci/run of commit 320edd5, extracted tac_core:
+       model_agreement 1.20, 1.32 and
        1.68 mV, error at step 1 +1.20, -0.27 and -0.25 mV. The ``model``
        record gives at most 1.58 mV at ff_cold and the four crossings. With
        the ramp_pair_width patch applied to a copy (run once outside CI at

@@ -28,6 +28,15 @@ SOURCE = {
 }
 USUAL = "extracted core, other blocks schematic"
 
+# rows whose bench has no process corner, where signoff files the figure under tt
+WHERE = {
+    "logic_bench": "no corner",
+    "logic_unknown": "no corner",
+    "flow_violations": "routed layout",
+    "flow_slack_slow": "ss, 1.60 V, -40 C Liberty",
+    "flow_slack_fast": "ff, 1.95 V, 100 C Liberty",
+}
+
 README_MARKS = ("<!-- results table: scripts/results_table.py -->", "<!-- end of results table -->")
 RST_MARKS = (".. results table: scripts/results_table.py", ".. end of results table")
 
@@ -64,7 +73,7 @@ def rows(run_root):
             else:
                 status = "met" if met else "missed"
                 figure = f"{number(worst['value'])} {unit}".strip()
-                where = worst["where"]
+                where = WHERE.get(spec["name"], worst["where"])
             if spec.get("stretch"):
                 status += " (stretch)"
             table.append((spec["about"], limit, figure, where, SOURCE.get(spec["name"], USUAL), status))

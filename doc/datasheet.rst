@@ -1,0 +1,568 @@
+tutela-tac datasheet
+====================
+
+tutela-tac is a compressive time-to-amplitude converter for one SPAD column of
+a flash-LiDAR receiver in SKY130. It turns the time from the laser shot to the
+first photon into one held voltage for the column's 8-bit ADC. The voltage is
+logarithmic in time of flight over the first 64 ns and linear from 64 ns to
+2 us, so a near target is resolved to centimetres while the full scale reaches
+300 m. One MIM hold capacitor carries the whole curve.
+
+A stepped current ramp of 32 cascoded mirror units above an always-on floor
+feeds a cascoded, diode-connected nfet_01v8 in subthreshold, whose gate is
+therefore logarithmic in the ramp current and so in time. The gate is tracked
+onto the hold capacitor by a long switch with half-size dummies. At the first
+photon the switch opens and the capacitor keeps the value. If no photon comes
+within 64 ns, the switch opens at log_end and a cascoded current of about
+8 nA, which has fed the hold node since pre-track, goes on charging it alone
+until the photon or stop. A native nfet_03v3_nvt source follower drives the
+ADC input.
+
+Block diagram
+-------------
+
+::
+
+  spad_an        arm stop rst_n            clk rst_n start stop
+     |            |   |    |                        |
+  +-------------------------+  det_en   +-----------------------------+
+  |      tac_spad_fe        |---------->|  tac_phase, tac_core        |
+  | quench, recharge,       |           |  track and steering phases, |--- out ---> ADC input
+  | enable latch            |     +---->|  log stage, sample switch,  |
+  +-------------------------+     |  +->|  hold cap, linear TAC,      |
+                                  |  |  |  follower (drawn)           |
+                                  |  |  +-----------------------------+
+  +-------------------------+     |  |         ^ ramp (current)
+  |       tac_seq           |-log_end  |  +-----------------------------+
+  | pre-track count, clock  |-pretrack-+  |  tac_ramp                   |
+  | gates, shift register,  |--step[31:0]>|  floor + 32 cascoded pairs  |
+  | log_end, arm            |           +-----------------------------+
+  +-------------------------+
+  ibias --> tac_bias --> bias lines to tac_ramp, tac_core, tac_phase, tac_spad_fe
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Block
+     - Contents
+   * - tac_bias
+     - mirrors of the 1 uA reference: ramp mirror gate, log cascode gate,
+       linear reference stack, follower sink
+   * - tac_ramp
+     - floor source and 32 cascoded pfet_01v8 units, each flowing at all
+       times and steered to the ramp or to a dump by one stage
+   * - tac_core
+     - log device and cascode, sample switch with dummies, 3 x 3 um MIM hold
+       capacitor, linear source of 11 series pfets with a matched steering
+       pair, native follower with its sinks (drawn, 502 um2)
+   * - tac_phase
+     - track, trackb and the two steering gates from pretrack, det_en and
+       log_end
+   * - tac_spad_fe
+     - passive quench, active recharge, enable latch that drops det_en at the
+       first photon or at stop
+   * - tac_seq
+     - SystemVerilog mapped to sky130_fd_sc_hd: pre-track counter, two
+       latch-based clock gates, 32-stage thermometer shift register, log_end
+       and arm
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdda
+     - supply
+     - analog blocks and front end
+   * - vddd
+     - supply
+     - sequencer, at the same voltage as vdda
+   * - vss
+     - supply
+     - common ground
+   * - ibias
+     - input
+     - 1.0 uA bias reference into the pin
+   * - clk
+     - input
+     - 500 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, low active
+   * - start
+     - input
+     - one clock period wide, opens a frame 15 clocks before the shot
+   * - stop
+     - input
+     - ends the linear window 2 us after the shot
+   * - spad_an
+     - inout
+     - SPAD anode
+   * - out
+     - output
+     - held voltage into the column ADC input (kit transmission gate and
+       250 fF sampling capacitor)
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - Least
+     - Typical
+     - Greatest
+   * - Supply, vdda and vddd
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 105 C
+   * - Bias reference into ibias
+     -
+     - 1.0 uA
+     -
+   * - Clock
+     -
+     - 500 MHz
+     -
+   * - Frame period
+     - 2470 ns
+     -
+     -
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C, resistors and
+capacitors low).
+
+Frame timing
+------------
+
+The shot, time zero, is the 15th rising clock edge after start, and the laser
+is fired on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Time
+     - Event
+   * - -30 ns
+     - start opens the first clock gate. pretrack closes the sample switch
+       and steers the linear current onto the hold node, which settles to
+       the floor level of the log node.
+   * - 0
+     - arm raises det_en, log_end clears, ramp_en rises and stage 1 steers
+       its unit from the dump to the log node. pretrack falls.
+   * - 2(k-1) ns
+     - stage k steers its unit to the log node, for k = 1 to 32.
+   * - 64 ns
+     - log_end rises and opens the switch if it is still tracking. The
+       linear current now charges the hold node alone. ramp_en falls 2 ns
+       later, the stages clear and the clock gates close.
+   * - photon
+     - det_en falls. In the log window the switch opens, and the linear
+       current is steered to the log node once the switch is open.
+   * - 2000 ns
+     - stop lowers det_en if it is still high.
+   * - 2000 to 2200 ns
+     - the ADC input samples out.
+   * - 2470 ns
+     - next start (frame rate 400 kHz).
+
+After power-up the linear current's bias lines charge from 0.1 uA. They are
+within 0.02 mV of their final level 5 us after power-up (frame_reset record,
+schematic), so the first start must come at least 5 us after power-up with
+ibias flowing. A start while rst_n is low does nothing.
+
+Transfer
+--------
+
+The held output at the ADC input is one rising curve of time of flight. In
+the log segment a photon in step k holds the log node's level after k units,
+so out follows a + b ln(t + t0) within 1.8 % of its swing. From 64 ns the
+linear current raises the held level from the full-ramp value at a constant
+slope until the photon or stop. The figures below are from the transistors
+(``logcurve`` and ``linear`` benches, tac_core extracted, in the .ci/run of
+commit 320edd5 on a clean clone). The plot adds the model's curve from the
+same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - held output, photon in step 1 (V)
+     - 0.724
+     - 0.684
+     - 0.794
+   * - held output, photon in step 32 (V)
+     - 0.863
+     - 0.802
+     - 0.954
+   * - log swing, 2 to 64 ns (mV)
+     - 139.1
+     - 118.6
+     - 160.8
+   * - log fit b (mV) and t0 (ns)
+     - 46.7, 1.41
+     - 40.6, 1.59
+     - 55.9, 1.80
+   * - deviation from the fit (% of the swing)
+     - 1.70
+     - 1.51
+     - 1.83
+   * - held output, photon at 1990 ns (V)
+     - 1.296
+     - 1.179
+     - 1.447
+   * - linear swing, 64 ns to 2 us (mV)
+     - 433.4
+     - 377.4
+     - 493.6
+   * - linear INL (% of the swing)
+     - 0.09
+     - 0.06
+     - 0.19
+   * - first linear value above step 32 (mV)
+     - 0.07
+     - 0.35
+     - 0.06
+
+The transfer moves with the corner by more than its own log swing, so every
+die is decoded through its own transfer. Droop after the photon is below
+1 mV over 2 us at 105 C.
+
+.. image:: held_output.png
+
+Specification
+-------------
+
+.. results table: scripts/results_table.py
+
+Figures from the .ci/run of commit 320edd5 on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 16 8
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Simulated on
+     - Status
+   * - Deviation from a fitted a + b ln(t + t0), 2 to 64 ns, untrimmed, as a share of the log swing
+     - at most 4 %
+     - 1.83 %
+     - ff_hot
+     - extracted core, other blocks schematic
+     - met
+   * - Log swing from 2 to 64 ns
+     - at least 70 mV
+     - 118.6 mV
+     - ss_cold
+     - extracted core, other blocks schematic
+     - met
+   * - Smallest of the 31 steps between successive detections (monotonic transfer)
+     - at least 0.5 mV
+     - 1.403 mV
+     - ss_cold
+     - extracted core, other blocks schematic
+     - met
+   * - Smallest step in the fixed-seed mismatch run, every sample
+     - at least 0.5 mV
+     - 1.429 mV
+     - tt sample 16
+     - extracted core, other blocks schematic
+     - met
+   * - Linear segment swing, 64 ns to 2 us
+     - at least 300 mV
+     - 377.4 mV
+     - ss_cold
+     - extracted core, other blocks schematic
+     - met
+   * - Linear segment INL, as a share of its swing
+     - at most 1 %
+     - 0.187 %
+     - ff_hot
+     - extracted core, other blocks schematic
+     - met
+   * - Held-output droop over 2 us at 105 C
+     - at most 8 mV
+     - 0.984 mV
+     - ff_hot temp=105
+     - extracted core, other blocks schematic
+     - met
+   * - Whole-circuit frames that fail a functional check, typical corner
+     - at most 0
+     - 0
+     - tt
+     - extracted core, other blocks schematic
+     - met
+   * - Whole-circuit frames that fail a functional check, every corner
+     - at most 0
+     - 0
+     - tt
+     - extracted core, other blocks schematic
+     - met
+   * - Supply power averaged over a 2 us frame with one detection
+     - at most 90 uW
+     - 68.77 uW
+     - tt
+     - extracted core, other blocks schematic
+     - met
+   * - Largest difference between the model's held voltage and the transistors', over all 32 steps
+     - at most 3 mV
+     - 1.683 mV
+     - ff_hot
+     - model against extracted core
+     - met
+   * - Failed checks of the sequencer bench (log_end timing, reset)
+     - at most 0
+     - 0
+     - no corner
+     - RTL and mapped gates, Icarus
+     - met
+   * - Outputs of the sequencer that are unknown after reset
+     - at most 0
+     - 0
+     - no corner
+     - RTL and mapped gates, Icarus
+     - met
+   * - Routing and DRC violations left by the sequencer's OpenROAD flow
+     - at most 0
+     - 0
+     - routed layout
+     - routed sequencer, OpenROAD
+     - met
+   * - Worst setup or hold slack of the routed sequencer at the slow corner
+     - at least 0 ns
+     - 0.0598 ns
+     - ss, 1.60 V, -40 C Liberty
+     - routed sequencer, OpenROAD
+     - met
+   * - Worst setup or hold slack of the routed sequencer at the fast corner
+     - at least 0 ns
+     - 0.0126 ns
+     - ff, 1.95 V, 100 C Liberty
+     - routed sequencer, OpenROAD
+     - met
+   * - Held-output noise, rms, as a .noise estimate
+     - at most 1 mV
+     - 1.147 mV
+     - ff_hot
+     - extracted core, other blocks schematic
+     - missed (stretch)
+   * - Model range resolution at 1 m
+     - at most 0.35 m
+     - 0.1596 m
+     - tt
+     - model
+     - met (stretch)
+   * - Held-output droop over 2 us at 105 C, with tac_core drawn and extracted
+     - at most 8 mV
+     - 0.983 mV
+     - ff_hot temp=105
+     - extracted core, drawn alone
+     - met
+
+.. end of results table
+
+Transfer model
+--------------
+
+tac/model.py computes the held output from the circuit's equations, with every
+parameter simulated by the ``model`` bench at the same corner. None comes from
+the 32 held values that the model is compared with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Term
+     - Equation
+     - Parameter from
+   * - ramp current
+     - I(t) = If + sum of Is,j s(t - tj) over the units on, with s a unit's
+       share of its own current since its step line's edge
+     - operating points of tac_ramp into a fixed node, one unit added at a
+       time, and the transient of one unit turning on (the first unit with
+       ramp_en at the shot, a middle unit by its step line)
+   * - log stage
+     - Vg(I), interpolated in ln I
+     - DC sweep of tac_core's log node, 24 points a decade
+   * - settling
+     - C dVg/dt = I(t) - Id(Vg), with Id the inverse of Vg(I)
+     - C from Im(Y)/w of the log node at the floor, 1 to 10 MHz
+   * - sampling
+     - the node is held at the photon plus a sampling delay
+     - a detection on a node moving after a unit's step of current
+   * - pedestal
+     - held minus tracked, a constant and a slope in the level
+     - detections at four settled levels
+   * - follower
+     - out(Vhold) with the ADC input load
+     - DC sweep of the follower with the hold node forced
+   * - droop
+     - the hold node's leakage current over its capacitance
+     - the forcing source's current in the same sweep, at the corner
+   * - linear segment
+     - Vhold = Vg(full ramp) + offset + S (t - 64 ns), S = Ilin / Chold
+     - a linear run from the full-ramp level with a photon 200 ns after
+       log_end, and the linear current from the same sweep
+   * - noise
+     - rms held output, log and linear detections apart
+     - the ``noise`` deck's .noise estimate, run by the model bench
+   * - decode
+     - 8-bit quantiser of 7.7 mV on out, inverted through the transfer into
+       time and range (c t / 2)
+     - the transfer above, on a 5 ps grid in the log window and 0.2 ns after it
+
+The model's parameters and its error at the three corners, from the ``model``
+bench with tac_core extracted from its layout, in the .ci/run of commit
+320edd5 on a clean clone:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - floor current If, each unit Is (uA)
+     - 0.521
+     - 0.517
+     - 0.525
+   * - log law at the floor (mV a decade)
+     - 88.9
+     - 76.4
+     - 100.5
+   * - log node capacitance at the floor (fF)
+     - 47.8
+     - 51.3
+     - 46.1
+   * - equivalent delay of a unit's edge, first and later units (ps)
+     - 645, 514
+     - 875, 644
+     - 573, 456
+   * - sampling delay after the photon (ps)
+     - 139
+     - 85
+     - 108
+   * - pedestal at the floor level (mV)
+     - 10.2
+     - 9.5
+     - 10.6
+   * - hold node capacitance (fF)
+     - 30.0
+     - 33.9
+     - 26.7
+   * - linear slope on the hold node (mV/ns)
+     - 0.258
+     - 0.219
+     - 0.299
+   * - held-output noise, log and linear detections (mV rms, .noise
+       estimate)
+     - 0.46, 0.95
+     - 0.38, 0.78
+     - 0.57, 1.15
+   * - largest error over the 32 steps (mV)
+     - 1.20
+     - 1.32
+     - 1.68
+   * - error at step 1 (mV)
+     - +1.20
+     - -0.27
+     - -0.25
+
+The same bench at ff_cold and at the four corner crossings of
+``records/results/model.txt`` gives at most 1.58 mV. The equivalent delay is
+that of an ideal step carrying the same charge as the edge, so it includes the
+charge that the turning-on cascode gate pulls from the log node. The model
+drives the node with the whole edge waveform, not with this one number.
+
+.. image:: model_error.png
+
+Decode and range resolution
+---------------------------
+
+The column ADC is modelled as an 8-bit quantiser with a 7.7 mV LSB on out,
+code = floor(out / 7.7 mV), read after stop. The decode inverts a code
+through the model's transfer at the die's corner into the span of times of
+flight that give it, and returns the range c t / 2 at the middle of that span.
+The resolution at a distance is the range width of the code that a target
+there gives.
+
+In the log segment each 2 ns step holds one settled level, and a photon early
+in a step holds a level still settling towards it, so near targets get codes
+a few centimetres to a few decimetres wide. From about 10 m the transfer is
+the linear segment, where one code is 4.4 to 6.0 m wide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Distance
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.5 m
+     - 0.17 m
+     - 0.13 m
+     - 0.15 m
+   * - 1 m
+     - 0.16 m
+     - 0.20 m
+     - 0.24 m
+   * - 3 m
+     - 0.79 m
+     - 0.62 m
+     - 0.57 m
+   * - 30 m
+     - 5.0 m
+     - 5.9 m
+     - 4.4 m
+   * - 100 m
+     - 5.1 m
+     - 5.9 m
+     - 4.4 m
+   * - codes used, first to last
+     - 92 to 169
+     - 87 to 153
+     - 101 to 189
+
+The figures are from the model (``model`` bench of the same run). The
+resolution_1m row is the tt figure. A decode must use the transfer of its own
+die, because the held output at 2 ns moves from 0.685 V at ss_cold to 0.794 V
+at ff_hot.
+
+.. image:: resolution.png
+
+Layout
+------
+
+tac_core is drawn by layout/tac_core.py with klayout.db: the log device and
+its cascode, the sample switch between its two dummies in one row, the
+3 x 3 um MIM hold capacitor, the linear source's eleven pfets in one n-well
+row with the steering pair, and the follower with its sinks, in 502 um2. The
+hold node is routed on met4 away from the step and clock lines. make builds
+the GDS, which is never committed. signoff/tac_core.toml runs the kit's
+KLayout DRC deck and Magic's full rules (no error), LVS (match) and the droop
+bench on the extracted core.
+
+.. image:: tac_core_layout.png

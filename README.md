@@ -54,44 +54,51 @@ linear from 64 ns to 2 us, on a single hold capacitor. It runs from 1.62 to
 
 ## Results
 
-Every figure is from the `.ci/run` of commit 03cc27e on a clean clone (signoff
-1.6c, corners tt, ss_cold and ff_hot of the specification). tac_core is
+Every figure is from the `.ci/run` of commit 320edd5 on a clean clone (signoff
+1.6c, corners tt, ss_cold and ff_hot of the specification), where
+signoff/tac.toml and signoff/tac_core.toml both end SIGNOFF PASS. tac_core is
 simulated as extracted from its layout (capacitance only), and every other
 block as kit transistors from its schematic, with the sequencer as
 sky130_fd_sc_hd cells in the frame bench. signoff prints such rows as met on
-the schematic, because not every block is drawn. Rows not built yet are listed
-in `signoff/pending`. Power is the supply energy of one detection frame from
-start to stop (2029 ns), divided by that time, with the free-running clock's
-cost on the first clock gate measured and added where the bench stops its
-clock. Over the whole 2470 ns period it is 64.6 uW.
+the schematic, because not every block is drawn. Power is the supply energy of
+one detection frame from start to stop (2029 ns), divided by that time, with
+the free-running clock's cost on the first clock gate measured and added where
+the bench stops its clock. doc/datasheet.rst has the same table with the
+transfer, the model and the decode.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Log deviation from a + b ln(t + t0), 2 to 64 ns | at most 4 % | 1.830 % | ff_hot | met |
-| Log swing, 2 to 64 ns | at least 70 mV | 118.6 mV | ss_cold | met |
-| Smallest log step | at least 0.5 mV | 1.403 mV | ss_cold | met |
-| Smallest log step, 20 mismatch samples | at least 0.5 mV | 1.429 mV | tt sample 16 | met |
-| Linear swing, 64 ns to 2 us | at least 300 mV | 377.4 mV | ss_cold | met |
-| Linear INL, share of the swing | at most 1 % | 0.187 % | ff_hot | met |
-| Droop over 2 us at 105 C | at most 8 mV | 0.984 mV | ff_hot temp=105 | met |
-| Droop over 2 us at 105 C, tac_core drawn (signoff/tac_core.toml) | at most 8 mV | 0.984 mV | ff_hot temp=105 | met |
-| Failed frame checks, tt | at most 0 | 0 | tt | met |
-| Failed frame checks, every corner | at most 0 | 0 | tt | met |
-| Power over a frame with one detection, tt | at most 90 uW | 68.07 uW | tt | met |
-| Model against transistors | at most 3 mV |  |  | not built yet |
-| Sequencer bench failures | at most 0 |  |  | not built yet |
-| Sequencer unknowns after reset | at most 0 |  |  | not built yet |
-| Sequencer flow violations | at most 0 |  |  | not built yet |
-| Sequencer slack, slow corner | at least 0 ns |  |  | not built yet |
-| Sequencer slack, fast corner | at least 0 ns |  |  | not built yet |
-| Held-output noise, .noise estimate (stretch) | at most 1 mV | 1.147 mV | ff_hot | missed (stretch) |
-| Range resolution at 1 m (stretch) | at most 0.35 m |  |  | not built yet (stretch) |
+<!-- results table: scripts/results_table.py -->
+
+Figures from the .ci/run of commit 320edd5 on a clean clone.
+
+| Row | Limit | Worst | Where | Simulated on | Status |
+|---|---|---|---|---|---|
+| Deviation from a fitted a + b ln(t + t0), 2 to 64 ns, untrimmed, as a share of the log swing | at most 4 % | 1.83 % | ff_hot | extracted core, other blocks schematic | met |
+| Log swing from 2 to 64 ns | at least 70 mV | 118.6 mV | ss_cold | extracted core, other blocks schematic | met |
+| Smallest of the 31 steps between successive detections (monotonic transfer) | at least 0.5 mV | 1.403 mV | ss_cold | extracted core, other blocks schematic | met |
+| Smallest step in the fixed-seed mismatch run, every sample | at least 0.5 mV | 1.429 mV | tt sample 16 | extracted core, other blocks schematic | met |
+| Linear segment swing, 64 ns to 2 us | at least 300 mV | 377.4 mV | ss_cold | extracted core, other blocks schematic | met |
+| Linear segment INL, as a share of its swing | at most 1 % | 0.187 % | ff_hot | extracted core, other blocks schematic | met |
+| Held-output droop over 2 us at 105 C | at most 8 mV | 0.984 mV | ff_hot temp=105 | extracted core, other blocks schematic | met |
+| Whole-circuit frames that fail a functional check, typical corner | at most 0 | 0 | tt | extracted core, other blocks schematic | met |
+| Whole-circuit frames that fail a functional check, every corner | at most 0 | 0 | tt | extracted core, other blocks schematic | met |
+| Supply power averaged over a 2 us frame with one detection | at most 90 uW | 68.77 uW | tt | extracted core, other blocks schematic | met |
+| Largest difference between the model's held voltage and the transistors', over all 32 steps | at most 3 mV | 1.683 mV | ff_hot | model against extracted core | met |
+| Failed checks of the sequencer bench (log_end timing, reset) | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
+| Outputs of the sequencer that are unknown after reset | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
+| Routing and DRC violations left by the sequencer's OpenROAD flow | at most 0 | 0 | routed layout | routed sequencer, OpenROAD | met |
+| Worst setup or hold slack of the routed sequencer at the slow corner | at least 0 ns | 0.0598 ns | ss, 1.60 V, -40 C Liberty | routed sequencer, OpenROAD | met |
+| Worst setup or hold slack of the routed sequencer at the fast corner | at least 0 ns | 0.0126 ns | ff, 1.95 V, 100 C Liberty | routed sequencer, OpenROAD | met |
+| Held-output noise, rms, as a .noise estimate | at most 1 mV | 1.147 mV | ff_hot | extracted core, other blocks schematic | missed (stretch) |
+| Model range resolution at 1 m | at most 0.35 m | 0.1596 m | tt | model | met (stretch) |
+| Held-output droop over 2 us at 105 C, with tac_core drawn and extracted | at most 8 mV | 0.983 mV | ff_hot temp=105 | extracted core, drawn alone | met |
+
+<!-- end of results table -->
 
 The drawn core passes the kit's KLayout DRC deck and Magic's full rules with
 no error and matches its schematic in LVS (signoff/tac_core.toml, SIGNOFF
-PASS). The three planted faults (one ramp pair at four times its width, the
+PASS). The four planted faults (one ramp pair at four times its width, the
 linear reference stack miscounted, a dummy's gate on the switch phase in the
-layout) are caught. The same run gives these bench figures, which the design
+layout, and the shift register's clock gate ignoring log_end) are caught. The same run gives these bench figures, which the design
 review bounds and `python3 -m tac.bounds` checks:
 
 | Figure | Bound | Worst | Where |
@@ -111,8 +118,24 @@ typical corner, printing its held output (held_mv, the output after a photon
 
     make frame
 
-Decoding the held output into a range needs the transfer model, which is not
-built yet.
+The transfer model (tac/model.py) takes its parameters from block simulations
+at one corner and compares its held output with the transistors' 32 held
+values. Its bench writes the parameters to params.json in its run folder, and
+the decode reads them:
+
+    signoff sim signoff/tac.toml model --corner tt
+
+    from tac import model
+    transfer = model.Transfer(model.load_parameters("params.json"))
+    decoder = model.Decoder.from_transfer(transfer)
+    decoder.distance(decoder.code(12.0))    # middle of the code's range, m
+    decoder.resolution(1.0)                 # range width of one code at 1 m
+
+The sequencer goes through the kit's OpenROAD flow at 500 MHz with the slow
+and fast Liberty corners and a 5 % derate, and its routed layout is timed one
+corner at a time:
+
+    signoff sim signoff/tac.toml flow
 
 The sequencer's Icarus bench maps rtl/tac_seq.sv to kit cells and runs the
 same frames on the RTL and on the mapped netlist, with the kit's functional
@@ -130,16 +153,17 @@ the sign-off of the drawn core (signoff/tac_core.toml):
 
     make test
 
-The sign-off runs take about 44 CPU-minutes (2635 s in the simulators, the
-faults included), 9 minutes on 8 cores. `make records` runs the device sweeps, the corner
+The sign-off runs take about 56 CPU-minutes (3383 s in the simulators and the
+flow, the faults included), 14 minutes on 8 cores. `make records` runs the device sweeps, the corner
 crossings, the sequencer alone over a frame and the reset cases, and keeps
 their output in records/results.
 
-Both need ngspice, yosys, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`
+Both need ngspice, yosys, Icarus Verilog, OpenROAD with its flow scripts
+under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`
 and `signoff`, the sign-off tool that the project needs and does not contain.
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/tac.toml` means
 signed off. `SIGNOFF OPEN` means that every failing item is listed in
-`signoff/pending`, which CI prints. Python needs numpy, scipy and pytest.
+`signoff/pending`, which CI prints. Python needs numpy, scipy and pytest, and matplotlib for the datasheet's plots.
 
 ## Operating notes
 
@@ -156,9 +180,11 @@ mid-frame leaves the held value where it was.
 | spice/ | one subcircuit a block, and tac_top.spice above them |
 | rtl/ | the sequencer, and the make rules that map it to kit cells |
 | benches/ | ngspice testbenches, the sequencer's Icarus testbench, the bench SPAD and the ADC input model |
-| tac/ | measurement code for the benches, and the script that runs the sequencer's bench |
+| tac/ | the transfer model and its bench, measurement code for the benches, and the script that runs the sequencer's bench |
+| flow/ | the sequencer's OpenROAD configuration, constraints and the script that runs it |
 | tests/ | unit tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
 | layout/ | the klayout.db script that draws tac_core, and the make rules for its GDS and picture |
 | signoff/ | the sign-off configurations, the specification limits and the open rows |
 | records/ | device sweeps and long runs kept outside CI, with their results |
-| doc/ | design review, design failures, the voltage range and the picture of the drawn core |
+| doc/ | datasheet with its plots, design review, design failures and the voltage range |
+| scripts/ | generators of the sequencer netlist, the datasheet's plots and results table, and the bench timing |
