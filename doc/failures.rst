@@ -264,3 +264,31 @@ so a delay to half current picked the bump. The model now takes the
 capacitance from 1 to 10 MHz and drives the log node with each unit's whole
 edge waveform, scaled to the unit's own current. Its largest error fell to
 1.20, 1.32 and 1.68 mV at tt, ss_cold and ff_hot.
+
+Held-output noise above 1 mV at ff_hot
+--------------------------------------
+
+The noise stretch row (at most 1 mV rms) misses at ff_hot with 1.147 mV on the
+extracted core (``noise`` bench, .noise estimate). Nearly all of it is the
+linear current's own noise integrated over the linear window: a linear
+detection at 2 us holds 1.13 mV of it on the hold node, 0.62 of full shot
+noise, against 0.58 mV frozen from the tracked log node. That noise is
+0.62 sqrt(q S T / C) for a linear swing S T on the hold node, so at a fixed
+swing only a larger hold capacitance lowers it, as the square root. Meeting
+1 mV at ff_hot needs about 40 fF on the hold node instead of 27 fF. Each
+attempt below was simulated on the schematic (signoff sim --schematic),
+whose hold node has about 5 fF less than the extracted one.
+
+1. A 4.2 x 4.2 um MIM capacitor and the linear stack cut from eleven to
+   seven units, which keeps the linear slope. The noise fell from 1.387 to
+   1.071 mV at ff_hot (about 0.93 mV expected once extracted), and the
+   linear swing stays within 3 %. While the switch tracks, the hold node
+   also loads the log node, whose capacitance at the floor rose from about
+   48 to 62 fF. Step 1 then settles more slowly, and log_deviation rose
+   from 1.7 % to 2.46 % at tt and from 3.20 % to 4.72 % at the ss, 105 C,
+   1.62 V crossing, which misses the 4 % row there. Rejected.
+2. More overdrive in the linear stack, with every stack unit and the
+   reference diode lengthened from 4 to 10 um so that the current stays at
+   7.4 nA. The share of full shot noise stayed at 0.62 (1.353 mV at ff_hot),
+   so the stack's noise does not fall with its overdrive at this current.
+   Rejected.
