@@ -292,3 +292,21 @@ whose hold node has about 5 fF less than the extracted one.
    7.4 nA. The share of full shot noise stayed at 0.62 (1.353 mV at ff_hot),
    so the stack's noise does not fall with its overdrive at this current.
    Rejected.
+3. Attempt 1 with the ramp's floor doubled to two units' worth, so the
+   first steps start from a larger current and settle in time with the
+   larger hold node on the log node. log_deviation fell to 0.82 to 0.92 %
+   at the three corners and 1.87 % at the ss, 105 C, 1.62 V crossing, the
+   log swing to 99.9 mV at ss_cold, the linear swing at ss_cold stayed at
+   401.9 mV, and the noise was 1.072 mV at ff_hot on the schematic. The
+   planted ramp_pair_width fault, whose stage 4 unit carries about 2.4
+   units because its cascode limits it, then no longer failed
+   log_deviation (3.28 to 3.57 %). With the wide pair in stage 2 or 3
+   instead, it reached only 4.05 to 4.08 % at ff_hot, too close to the
+   4 % row to be a dependable catch. Not taken.
+4. Attempt 3 with a floor of one and a half units. The crossing fell to
+   2.36 %, but the stage 4 fault gave 3.66 % at worst. Not taken.
+
+The hold capacitor stays at 3 x 3 um with eleven stack units, and the noise
+row stays missed at ff_hot with 1.147 mV. A larger hold node with a larger
+floor meets it on the schematic, so a later change of the planted ramp fault
+to one that the improved curve still fails clearly would open that route.
