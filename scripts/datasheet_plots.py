@@ -66,6 +66,15 @@ def held_output(root, label, models):
     figure.savefig(DOC / "held_output.png", dpi=100)
 
 
+def finish(figure, axis, title, name, grid="major"):
+    axis.grid(alpha=0.3, which=grid)
+    axis.legend(fontsize=7)
+    axis.tick_params(labelsize=7)
+    axis.set_title(title, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / name, dpi=100)
+
+
 def model_error(root, label):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
@@ -77,12 +86,7 @@ def model_error(root, label):
     axis.set_xlabel("step (photon 1.7 ns after its edge)")
     axis.set_ylabel("model minus transistors (mV)")
     axis.set_ylim(-4, 4)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
-    axis.tick_params(labelsize=7)
-    axis.set_title(f"Model against the transistors, {label}", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(DOC / "model_error.png", dpi=100)
+    finish(figure, axis, f"Model against the transistors, {label}", "model_error.png")
 
 
 def resolution(label, models):
@@ -97,12 +101,8 @@ def resolution(label, models):
     axis.set_yscale("log")
     axis.set_xlabel("distance (m)")
     axis.set_ylabel("range width of one code (m)")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7)
-    axis.tick_params(labelsize=7)
-    axis.set_title(f"Range resolution from the model, 8-bit ADC of 7.7 mV, {label}", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(DOC / "resolution.png", dpi=100)
+    finish(figure, axis, f"Range resolution from the model, 8-bit ADC of 7.7 mV, {label}",
+           "resolution.png", grid="both")
 
 
 def main():
