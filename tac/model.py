@@ -236,6 +236,11 @@ class Transfer:
                 + self.p["linear_slope_v_s"] * (photons - LOG_WINDOW))
         return self.held_out(hold, read_after)
 
+    def noise(self, photons):
+        """Rms held output, from the .noise estimate, log and linear detections apart."""
+        photons = np.asarray(photons, dtype=float)
+        return np.where(photons < LOG_WINDOW, self.p["noise_log_v"], self.p["noise_linear_v"])
+
     def transfer(self, photons, read_time=READ_TIME):
         """Held output at the ADC's read, for photons anywhere in the frame."""
         photons = np.asarray(photons, dtype=float)

@@ -69,3 +69,10 @@ def test_broken_parameter_fails(tmp_path, change):
     path.write_text(json.dumps(parameters))
     with pytest.raises(model.ModelError):
         model.load_parameters(path)
+
+
+def test_noise_is_taken_apart_at_log_end():
+    transfer = model.Transfer(model.load_parameters(f"{CASES}/model_params.json"))
+    log, linear = transfer.noise([10e-9, 500e-9])
+    assert log == pytest.approx(transfer.p["noise_log_v"])
+    assert linear == pytest.approx(transfer.p["noise_linear_v"])
