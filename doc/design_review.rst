@@ -278,7 +278,9 @@ Review of the first whole circuit
      - ``scripts/bench_times.py`` after the sign-off run of commit 03cc27e:
        2566 CPU-seconds for signoff/tac.toml with its two faults, 69 for
        signoff/tac_core.toml, 2635 in all, about 44 core-minutes against 100
-       (8.5 minutes on 8 cores).
+       (8.5 minutes on 8 cores). With the model, the logic bench, the flow and the
+       fourth fault, the run of commit 320edd5 took 3247 and 137, 3383 in
+       all, about 56 core-minutes (14 minutes on 8 cores).
    * - R23
      - The model has no term for the step edge, which decides step 1 at
        ff_hot.
