@@ -181,27 +181,19 @@ module tac_seq_tb;
     // unknown outputs
     logic watch_unknowns;
 
+    task automatic count_unknown(input string name, input logic [31:0] value);
+        if ($isunknown(value)) begin
+            unknowns++;
+            $display("unknown at %0.2f ns: %s is %b", $realtime, name, value);
+        end
+    endtask
+
     task automatic check_known;
-        if ($isunknown(step)) begin
-            unknowns++;
-            $display("unknown at %0.2f ns: step is %b", $realtime, step);
-        end
-        if ($isunknown(ramp_en)) begin
-            unknowns++;
-            $display("unknown at %0.2f ns: ramp_en is %b", $realtime, ramp_en);
-        end
-        if ($isunknown(log_end)) begin
-            unknowns++;
-            $display("unknown at %0.2f ns: log_end is %b", $realtime, log_end);
-        end
-        if ($isunknown(pretrack)) begin
-            unknowns++;
-            $display("unknown at %0.2f ns: pretrack is %b", $realtime, pretrack);
-        end
-        if ($isunknown(arm)) begin
-            unknowns++;
-            $display("unknown at %0.2f ns: arm is %b", $realtime, arm);
-        end
+        count_unknown("step", step);
+        count_unknown("ramp_en", ramp_en);
+        count_unknown("log_end", log_end);
+        count_unknown("pretrack", pretrack);
+        count_unknown("arm", arm);
     endtask
 
     always @(clk)
