@@ -104,7 +104,7 @@ def scalars(path, names):
         text = Path(path).read_text()
     except OSError as error:
         raise BenchError(f"missing bench output: {error}") from error
-    return measure.read_figures(text + "\nend of run\n", names)
+    return measure.read_figures(text, names)
 
 
 def finished(path):
@@ -161,7 +161,6 @@ def collect(folder):
     levels = [floor, floor + np.sum(unit[:4]), floor + np.sum(unit[:16]), full]
     run = simulate("sample", folder, {"pedestal_levels": levels, "delay_low": floor,
                                       "delay_high": floor + float(unit[0]), "full_current": full})
-    finished(run / "linear.txt")
     pedestal = table(run / "pedestal.txt", 3)
     delay_held = scalars(run / "delay.txt", ("held_v",))["held_v"]
     delay_wave = table(run / "delay_log.txt", 2, header=False)

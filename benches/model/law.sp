@@ -19,15 +19,11 @@ xbias vdd 0 ibias vbnc plin plinc pbias tac_bias
 xcore vdd 0 vbnc plin ibias ramp track trackb ghold gdump out tac_core
 xphase vdd 0 plinc pretrack det_en log_end track trackb ghold gdump tac_phase
 xadc out sample vdd 0 adc_input
-iramp 0 ramp dc 1u pwl(0 1u 1 1u)
+iramp 0 ramp dc 1u
 
 .option klu
-.save v(ramp) v(out) v(xcore.hold) v(track)
 
 .control
-let vsup = @vdd[dc]
-let v50 = 0.5 * vsup
-
 * law, 24 points a decade from below the floor to above the full ramp
 echo "current_a log_v" > law.txt
 let index = 0

@@ -22,11 +22,10 @@ xadc out sample vdd 0 adc_input
 iramp 0 ramp dc 1u pwl(0 1u 1 1u)
 
 .option klu
-.save v(ramp) v(out) v(xcore.hold) v(track)
+.save v(ramp) v(xcore.hold)
 
 .control
 let vsup = @vdd[dc]
-let v50 = 0.5 * vsup
 
 * pedestal at a few levels, photon at 2 ns on a settled node
 * held values are read 2.5 ns after the photon, as in the held-value runs
@@ -51,9 +50,8 @@ alter @iramp[pwl] = [ 0 $&delay_low 0.3n $&delay_low 0.35n $&delay_high ]
 alter @vdet[pwl] = [ 0 $&vsup 2n $&vsup 2.05n 0 ]
 tran 5p 4.6n 0 5p
 meas tran held_v find v(xcore.hold) at=4.5n
-meas tran track_fall when v(track)=v50 fall=1
 echo "held_v = $&held_v" > delay.txt
-echo "track_fall = $&track_fall" >> delay.txt
+echo "end of run" >> delay.txt
 set wr_singlescale
 wrdata delay_log.txt v(ramp)
 destroy all
