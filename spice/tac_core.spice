@@ -1,10 +1,4 @@
-.subckt tac_core vdd vss vbnc plin nbias ramp track trackb ghold gdump out
-
-* log stage, the ramp current enters at its gate
-* wide and short so it stays in weak inversion at 19.8 uA (ic near 0.3 at ss_cold), drains shared in two fingers
-xlog mid ramp vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* cascode wide enough to leave the log device 0.1 V of drain at full ramp
-xcas ramp vbnc mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.subckt tac_core vdd vss plin nbias ramp track trackb ghold gdump out
 
 * sample switch and dummies
 * the dummies have the switch's length at half its width, so each takes back half the channel charge and exactly the switch's overlap on its side
@@ -13,22 +7,18 @@ xdlog ramp trackb ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.06 as=0.06
 xdhold hold trackb hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.06 as=0.06 pd=0.71 ps=0.71
 
 * hold capacitor
-* 20 fF nominal, sets kT/C and the droop
-xhold hold vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* 35 fF nominal, large enough that the linear current's integrated noise stays under 1 mV
+xhold hold vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 
 * linear current, on for the whole frame
-* eleven copies of the bias diode in series give about 7.7 nA, sized on the extracted hold node (30 fF at tt, 34 fF at cap high)
+* seven copies of the bias diode in series give about 12 nA, sized on the extracted hold node at cap high
 xlinm1 ls1 plin vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlinm2 ls2 plin ls1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlinm3 ls3 plin ls2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlinm4 ls4 plin ls3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlinm5 ls5 plin ls4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlinm6 ls6 plin ls5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlinm7 ls7 plin ls6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlinm8 ls8 plin ls7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlinm9 ls9 plin ls8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlinm10 ls10 plin ls9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlinm11 lsrc plin ls10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlinm7 lsrc plin ls6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 
 * steering cascodes, to the hold node or dumped into the log node

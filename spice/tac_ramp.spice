@@ -1,14 +1,26 @@
-.subckt tac_ramp vdd vss pbias ramp_en
+.subckt tac_ramp vdd vss pbias vbnc ramp_en
 + step0 step1 step2 step3 step4 step5 step6 step7
 + step8 step9 step10 step11 step12 step13 step14 step15
 + step16 step17 step18 step19 step20 step21 step22 step23
 + step24 step25 step26 step27 step28 step29 step30 step31
 + ramp
 
+* log stage, the ramp current enters at its gate
+* wide and short so it stays in weak inversion at full ramp (ic near 0.3 at ss_cold), drains shared in two fingers
+xlog mid ramp vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cascode wide enough to leave the log device 0.1 V of drain at full ramp
+xcas ramp vbnc mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * floor, always on
-* l=2 matches the bias diode, the narrow cascode keeps the ramp drain small
-xmf floor pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
-xcf ramp vss floor vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+* Three step units keep the floor time constant short with the larger hold node
+* tracking. Each copies the step unit, l=2 as the bias diode, and the narrow
+* cascode keeps the ramp drain small.
+xmf1 floor1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xcf1 ramp vss floor1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xmf2 floor2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xcf2 ramp vss floor2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xmf3 floor3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xcf3 ramp vss floor3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 
 * steps
 xstep0 vdd vss pbias ramp_en step0 ramp tac_ramp_step

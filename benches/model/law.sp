@@ -14,9 +14,16 @@ xblend lend_src 0 0 vdrv vdrv log_end sky130_fd_sc_hd__buf_2
 xbdet det_src 0 0 vdrv vdrv det_en sky130_fd_sc_hd__buf_2
 vsample sample 0 0
 
-* core without the ramp, its log node fed by an ideal current
+* core and log stage, the log node fed by an ideal current
 xbias vdd 0 ibias vbnc plin plinc pbias tac_bias
-xcore vdd 0 vbnc plin ibias ramp track trackb ghold gdump out tac_core
+* ramp generator with its mirrors off, so only its log stage takes the current
+xramp vdd 0 vdd vbnc 0
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ ramp tac_ramp
+xcore vdd 0 plin ibias ramp track trackb ghold gdump out tac_core
 xphase vdd 0 plinc pretrack det_en log_end track trackb ghold gdump tac_phase
 xadc out sample vdd 0 adc_input
 iramp 0 ramp dc 1u
