@@ -69,6 +69,12 @@ xm unit pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps
 xcr ramp on unit vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xcd vss dump unit vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 
+* edge cancel on the ramp
+* The ramp cascode's gate falls over the whole supply as the unit turns on and takes its drain
+* overlap's charge from the ramp. This device has both ends on the ramp, so twice that overlap, and
+* its gate rises on the opposite phase. It is off whichever way its gate sits.
+xcc ramp dump ramp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+
 * on = nand(step, ramp_en), the ramp cascode conducts while it is low
 * the pfets are long against leakage into the ramp at ff_hot
 xpro on step vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.0609 pd=1.42 ps=0.71

@@ -1,0 +1,70 @@
+"""Largest fall of the held output with a later photon, around the step edges and the shot."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tac import measure
+
+EDGES = (1, 2, 16, 32)
+END = "end of run"
+
+
+def read_held(path):
+    """Rows of edge, offset (ns), photon time (s) and held output (V), in the order written."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    lines = [line for line in lines if line.strip()]
+    if len(lines) < 2 or lines[-1].strip() != END:
+        raise measure.MeasureError(f"{path}: the run was cut short")
+    rows = []
+    for line in lines[1:-1]:
+        fields = line.split()
+        if len(fields) != 4:
+            raise measure.MeasureError(f"{path}: garbled row {line!r}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise measure.MeasureError(f"{path}: garbled row {line!r}") from error
+        if not np.all(np.isfinite(values)):
+            raise measure.MeasureError(f"{path}: garbled row {line!r}")
+        rows.append((int(values[0]), values[1], values[2], values[3]))
+    return rows
+
+
+def edge_fall(rows):
+    """Largest drop from any held value to that of a later photon of the same edge, in volts."""
+    groups = {}
+    for edge, _, time, held in rows:
+        groups.setdefault(edge, []).append((time, held))
+    if sorted(groups) != sorted(EDGES):
+        raise measure.MeasureError(f"need photons at edges {EDGES}, got {sorted(groups)}")
+    worst = 0.0
+    for edge, photons in groups.items():
+        if len(photons) < 2:
+            raise measure.MeasureError(f"edge {edge} has fewer than two photons")
+        times = [time for time, _ in photons]
+        if len(set(times)) != len(times):
+            raise measure.MeasureError(f"edge {edge} repeats a photon time")
+        held = np.array([value for _, value in sorted(photons)])
+        highest = np.maximum.accumulate(held)
+        worst = max(worst, float(np.max(highest - held)))
+    return worst
+
+
+def figures(folder):
+    rows = read_held(Path(folder) / "edges_held.txt")
+    return {"edge_fall_mv": 1e3 * edge_fall(rows)}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return measure.report("edges", lambda: figures(folder))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
