@@ -174,11 +174,14 @@ reset
 
 * log node capacitance while tracking at the floor
 * Im(Y)/w peaks between the log stage's gm/C corner and the point where the
-* switch resistance hides the hold capacitor, so the peak is taken.
-ac dec 10 100meg 2g
+* switch resistance hides the hold capacitor. A settling of nanoseconds sees
+* the flat value below 40 MHz, so both are printed.
+ac dec 10 1meg 2g
 let cap_log = imag(1 / v(ramp)) / (2 * pi * frequency) * 1e15
 let cap_log_ff = vecmax(cap_log)
+meas ac cap_flat find cap_log at=10meg
 echo "cap_log_ff = $&cap_log_ff"
+echo "cap_log_flat_ff = $&cap_flat"
 destroy all
 
 * one detection a step, photon 1.7 ns after its step line's edge

@@ -70,10 +70,11 @@ xcr ramp on unit vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.1218 pd
 xcd vss dump unit vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 
 * edge cancel on the ramp
-* The ramp cascode's gate falls over the whole supply as the unit turns on and takes its drain
-* overlap's charge from the ramp. This device has both ends on the ramp, so twice that overlap, and
-* its gate rises on the opposite phase. It is off whichever way its gate sits.
-xcc ramp dump ramp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+* The ramp cascode's gate falls over the whole supply as the unit turns on, and its drain overlap
+* pulls the ramp down. This device has both ends on the ramp and its gate rises on the opposite
+* phase, which puts the charge back. Its width was set in the edges bench (schematic, tt, ss_cold
+* and ff_hot), between 0.42 um that left 0.19 mV of fall at tt and 0.62 um that overshot.
+xcc ramp dump ramp vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 
 * on = nand(step, ramp_en), the ramp cascode conducts while it is low
 * the pfets are long against leakage into the ramp at ff_hot

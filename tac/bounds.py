@@ -11,6 +11,7 @@ BOUNDS = {
     ("logcurve", "step_sag_mv"): (None, 0.05),
     ("linear", "first_gap_mv"): (0.0, 3.85),
     ("linear", "join_fall_mv"): (None, 0.05),
+    ("edges", "edge_fall_mv"): (None, 0.2),
 }
 
 def run_figures(folder):

@@ -21,7 +21,7 @@ TIMEOUT = 1200
 # nominal currents, only to place the sweeps
 LAW_LOW = 0.1e-6
 LAW_POINTS = 72
-NOMINAL_FLOOR = 0.6e-6
+NOMINAL_FLOOR = 1.8e-6
 NOMINAL_FULL = 20e-6
 
 # edge runs: the step line's source rises at 2 ns and the run ends at 6 ns

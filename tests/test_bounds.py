@@ -4,7 +4,8 @@ from tac import bounds
 from tac.measure import MeasureError
 
 GOOD = {"logcurve": {"bias_kick_mv": 0.02, "step_sag_mv": 0.0},
-        "linear": {"first_gap_mv": 0.3, "join_fall_mv": 0.0}}
+        "linear": {"first_gap_mv": 0.3, "join_fall_mv": 0.0},
+        "edges": {"edge_fall_mv": 0.1}}
 
 
 def write_runs(root, corners):
@@ -28,7 +29,7 @@ def test_good_runs_meet_every_bound(tmp_path):
 
 @pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
 def test_worst_corner_in_both_orders(tmp_path, order):
-    bad = {"logcurve": {"bias_kick_mv": 3.5, "step_sag_mv": 0.0}, "linear": GOOD["linear"]}
+    bad = {**GOOD, "logcurve": {"bias_kick_mv": 3.5, "step_sag_mv": 0.0}}
     write_runs(tmp_path, {order[0]: GOOD, order[1]: bad})
     row = result(bounds.check(tmp_path), "bias_kick_mv")
     assert row[4] == 3.5 and row[5] == order[1] and not row[-1]
@@ -36,14 +37,14 @@ def test_worst_corner_in_both_orders(tmp_path, order):
 
 
 def test_gap_below_zero_misses(tmp_path):
-    low = {"logcurve": GOOD["logcurve"], "linear": {"first_gap_mv": -0.2, "join_fall_mv": 0.0}}
+    low = {**GOOD, "linear": {"first_gap_mv": -0.2, "join_fall_mv": 0.0}}
     write_runs(tmp_path, {"tt": GOOD, "ss_cold": low})
     row = result(bounds.check(tmp_path), "first_gap_mv")
     assert row[4] == -0.2 and row[5] == "ss_cold" and not row[-1]
 
 
 def test_missing_figure_or_bench_fails(tmp_path):
-    write_runs(tmp_path, {"tt": {"logcurve": {"bias_kick_mv": 0.02}, "linear": GOOD["linear"]}})
+    write_runs(tmp_path, {"tt": {**GOOD, "logcurve": {"bias_kick_mv": 0.02}}})
     with pytest.raises(MeasureError):
         bounds.check(tmp_path)
     with pytest.raises(MeasureError):
@@ -57,3 +58,12 @@ def test_garbled_value_is_not_read(tmp_path):
     post.write_text(post.read_text().replace("join_fall_mv = 0.0", "join_fall_mv = 0.0x"))
     with pytest.raises(MeasureError):
         bounds.check(tmp_path)
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_edge_fall_over_its_bound_misses(tmp_path, order):
+    high = {**GOOD, "edges": {"edge_fall_mv": 0.4}}
+    write_runs(tmp_path, {order[0]: GOOD, order[1]: high})
+    row = result(bounds.check(tmp_path), "edge_fall_mv")
+    assert row[4] == 0.4 and row[5] == order[1] and not row[-1]
+    assert bounds.main(["bounds", str(tmp_path)]) == 1

@@ -73,7 +73,8 @@ xbstep30 step30_src 0 0 vdrv vdrv step30 sky130_fd_sc_hd__buf_2
 xbstep31 step31_src 0 0 vdrv vdrv step31 sky130_fd_sc_hd__buf_2
 
 xbias vdd 0 ibias vbnc plin plinc pbias tac_bias
-xramp vdd 0 pbias vbnc ramp_en
+* the log stage's cascode gate grounded, so vfix takes the units' current alone
+xramp vdd 0 pbias 0 ramp_en
 + step0 step1 step2 step3 step4 step5 step6 step7
 + step8 step9 step10 step11 step12 step13 step14 step15
 + step16 step17 step18 step19 step20 step21 step22 step23
