@@ -53,9 +53,9 @@ Block diagram
      - floor source and 32 cascoded pfet_01v8 units, each flowing at all
        times and steered to the ramp or to a dump by one stage
    * - tac_core
-     - log device and cascode, sample switch with dummies, 3 x 3 um MIM hold
-       capacitor, linear source of 11 series pfets with a matched steering
-       pair, native follower with its sinks (drawn, 502 um2)
+     - sample switch with dummies, 4.2 x 4.2 um MIM hold capacitor, linear
+       source of 7 series pfets with a matched steering pair, native follower
+       with its sinks (drawn, 426 um2)
    * - tac_phase
      - track, trackb and the two steering gates from pretrack, det_en and
        log_end
@@ -562,13 +562,16 @@ at ff_hot.
 Layout
 ------
 
-tac_core is drawn by layout/tac_core.py with klayout.db: the log device and
-its cascode, the sample switch between its two dummies in one row, the
-3 x 3 um MIM hold capacitor, the linear source's eleven pfets in one n-well
-row with the steering pair, and the follower with its sinks, in 502 um2. The
-hold node is routed on met4 away from the step and clock lines. make builds
-the GDS, which is never committed. signoff/tac_core.toml runs the kit's
-KLayout DRC deck and Magic's full rules (no error), LVS (match) and the droop
-bench on the extracted core.
+tac_core is drawn by layout/tac_core.py with klayout.db: the sample switch
+between its two dummies in one row, the 4.2 x 4.2 um MIM hold capacitor, the
+linear source's seven pfets in two strips of one n-well row with the steering
+pair, and the follower with its sinks, in 426 um2. LINEAR_UNITS at the top of
+the script sets the number of stack units. The hold node is routed on met4
+away from the step and clock lines. The ramp pin is the log node, which is
+shared along the column, so its wiring inside the core is one met2 drop from
+the steering pair and one met1 span along the switch row. make builds the GDS,
+which is never committed. signoff/tac_core.toml runs the kit's KLayout DRC
+deck and Magic's full rules (no error), LVS (match) and the droop bench on the
+extracted core.
 
 .. image:: tac_core_layout.png

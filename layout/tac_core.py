@@ -4,16 +4,16 @@ import sys
 import klayout.db as db
 
 # device sizes, um
-LOG_W, LOG_L = 16, 0.15
-CAS_W, CAS_L = 4, 0.15
 SWITCH_W, SWITCH_L = 0.84, 0.25
 DUMMY_W, DUMMY_L = 0.42, 0.25
-HOLD_W, HOLD_L = 3, 3
+HOLD_W, HOLD_L = 4.2, 4.2
 LINEAR_W, LINEAR_L = 0.42, 4
-LINEAR_ROWS = (3, 4, 4)
 STEER_W, STEER_L = 0.84, 1
 FOLLOWER_W, FOLLOWER_L = 8, 0.5
 SINK_W, SINK_L = 1, 2
+
+# series units of the linear stack, drawn in two strips
+LINEAR_UNITS = 7
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -204,13 +204,8 @@ def close(layer, gap):
 
 # steering pair, hold riser and linear stack, one n-well row
 row_y = 13.0
-pair = Mos(5.0, row_y, STEER_W, ["ramp", STEER_L, "lsrc", STEER_L, "hold"], "psdm")
+pair = Mos(3.1, row_y, STEER_W, ["ramp", STEER_L, "lsrc", STEER_L, "hold"], "psdm")
 hold_x = round(pair.x1 + 0.95, 3)
-
-bar_gap = 0.35
-strip_y = [row_y + STEER_W - LINEAR_W]
-for _ in LINEAR_ROWS[1:]:
-    strip_y.insert(0, strip_y[0] + LINEAR_W + 2 * bar_gap + 0.5)
 
 
 def stack(x, y, count, first, last):
@@ -220,43 +215,38 @@ def stack(x, y, count, first, last):
     return Mos(x, y, LINEAR_W, pattern, "psdm")
 
 
-strip_c = stack(hold_x + 0.65, strip_y[2], LINEAR_ROWS[2], "lsrc", "ls7")
-strip_b = stack(strip_c.x0, strip_y[1], LINEAR_ROWS[1], "ls3", "ls7")
-length_a = 2 * END + LINEAR_ROWS[0] * LINEAR_L + (LINEAR_ROWS[0] - 1) * PLAIN
-strip_a = stack(round(strip_c.x1 - length_a, 3), strip_y[0], LINEAR_ROWS[0], "ls3", "vdd")
+# linear stack, lsrc at the lower strip's left end and vdd at the upper strip's
+# the upper strip takes the smaller half, and both strips end flush on the right,
+# where a straight li link joins them
+bar_gap = 0.35
+upper_units = LINEAR_UNITS // 2
+lower_y = row_y + STEER_W - LINEAR_W
+upper_y = lower_y + LINEAR_W + 2 * bar_gap + 0.5
+lower = stack(hold_x + 0.65, lower_y, LINEAR_UNITS - upper_units, "lsrc", "link")
+upper_length = 2 * END + upper_units * LINEAR_L + (upper_units - 1) * PLAIN
+upper = stack(round(lower.x1 - upper_length, 3), upper_y, upper_units, "vdd", "link")
 
-# gate bars between the strips
-bars = []
-for lower, upper in ((strip_c, strip_b), (strip_b, strip_a)):
-    y0, y1 = lower.y1 + bar_gap, upper.y0 - bar_gap
-    x0 = min(lower.gates[0][0], upper.gates[0][0])
-    x1 = max(lower.gates[-1][1], upper.gates[-1][1])
-    box("poly", x0, y0, x1, y1)
-    for gate in lower.gates:
-        box("poly", gate[0], lower.y1, gate[1], y0)
-    for gate in upper.gates:
-        box("poly", gate[0], y1, gate[1], upper.y0)
-    bars.append((x0, y0, x1, y1))
+# gate bar between the strips
+bar_y0, bar_y1 = lower.y1 + bar_gap, upper.y0 - bar_gap
+box("poly", lower.gates[0][0], bar_y0, lower.gates[-1][1], bar_y1)
+for gate in lower.gates:
+    box("poly", gate[0], lower.y1, gate[1], bar_y0)
+for gate in upper.gates:
+    box("poly", gate[0], bar_y1, gate[1], upper.y0)
 
-plin_x = round(strip_c.gates[-1][1] - 0.6, 3)
-for x0, y0, x1, y1 in bars:
-    head(plin_x, round((y0 + y1) / 2, 3))
-vline("met1", plin_x, (bars[0][1] + bars[0][3]) / 2 - 0.145, (bars[1][1] + bars[1][3]) / 2 + 0.145, 0.26)
-plin_y = round((bars[0][1] + bars[0][3]) / 2, 3)
-edge_x = strip_c.x1 + 0.8
+plin_x = round(lower.gates[-1][1] - 0.6, 3)
+plin_y = round((bar_y0 + bar_y1) / 2, 3)
+head(plin_x, plin_y)
+edge_x = lower.x1 + 0.8
 hline("met1", plin_y, plin_x, edge_x, 0.26)
 label("met1_label", "plin", edge_x - 0.2, plin_y)
 
-# series links at the strip ends
-link = strip_c.sd[-1]
-box("li", link["xc"] - CUT / 2, link["y0"], link["xc"] + CUT / 2, strip_b.sd[-1]["y1"])
-strap(strip_b.sd[0], y1=bars[1][1] + 0.35)
-strap(strip_a.sd[0], y0=bars[1][1] + 0.09)
-hline("met1", bars[1][1] + 0.22, strip_a.sd[0]["xc"] - 0.13, strip_b.sd[0]["xc"] + 0.13, 0.26)
+link = lower.sd[-1]
+box("li", link["xc"] - CUT / 2, link["y0"], link["xc"] + CUT / 2, upper.sd[-1]["y1"])
 
 # n-tap row on vdd
-tap_y = strip_a.y1 + 0.42
-tap_x0, tap_x1 = min(pair.x0, strip_a.x0), strip_a.x1
+tap_y = upper.y1 + 0.42
+tap_x0, tap_x1 = pair.x0, lower.x1
 box("tap", tap_x0, tap_y, tap_x1, tap_y + 0.41)
 box("nsdm", tap_x0 - 0.125, tap_y - 0.125, tap_x1 + 0.125, tap_y + 0.535)
 cuts_along("licon", tap_y + 0.205, tap_x0 + 0.15, tap_x1 - 0.15, CUT, 0.34)
@@ -264,19 +254,19 @@ box("li", tap_x0 + 0.07, tap_y + 0.07, tap_x1 - 0.07, tap_y + 0.34)
 cuts_along("mcon", tap_y + 0.205, tap_x0 + 0.3, tap_x1 - 0.3, CUT, 0.36)
 box("met1", tap_x0, tap_y, tap_x1, tap_y + 0.41)
 label("met1_label", "vdd", tap_x0 + 0.3, tap_y + 0.2)
-vdd_end = strip_a.sd[-1]
+vdd_end = upper.sd[0]
 box("li", vdd_end["xc"] - CUT / 2, vdd_end["y0"], vdd_end["xc"] + CUT / 2, tap_y + 0.2)
-box("nwell", tap_x0 - 0.4, row_y - 0.3, strip_a.x1 + 0.4, tap_y + 0.7)
+box("nwell", tap_x0 - 0.4, row_y - 0.3, tap_x1 + 0.4, tap_y + 0.7)
 
 # lsrc, pair centre to the stack
 # lsrc runs on met2 well above the pair's hold drain and gdump stays left of the pair,
 # because gdump and lsrc drift while a value is held
 lsrc_y = row_y + STEER_W + 0.92
-for sd in (pair.sd[1], strip_c.sd[0]):
+for sd in (pair.sd[1], lower.sd[0]):
     strap(sd, y1=lsrc_y + 0.16)
     via(sd["xc"], lsrc_y)
-hline("met2", lsrc_y, pair.sd[1]["xc"] - 0.13, strip_c.sd[0]["xc"] + 0.13, 0.26)
-label("met2_label", "lsrc", (pair.sd[1]["xc"] + strip_c.sd[0]["xc"]) / 2, lsrc_y)
+hline("met2", lsrc_y, pair.sd[1]["xc"] - 0.13, lower.sd[0]["xc"] + 0.13, 0.26)
+label("met2_label", "lsrc", (pair.sd[1]["xc"] + lower.sd[0]["xc"]) / 2, lsrc_y)
 
 # hold side of the pair out to the riser
 # the drain leaves sideways on li, so no met1 strap runs beside the ghold gate
@@ -299,7 +289,7 @@ label("met1_label", "ghold", 1.0, ghold_y)
 
 # sample switch between its dummies, ramp on the left and hold on the right
 switch_y = 10.6
-dummy_log = Mos(5.0, switch_y - DUMMY_W / 2, DUMMY_W, ["ramp", DUMMY_L, "ramp"], "nsdm")
+dummy_log = Mos(pair.x0, switch_y - DUMMY_W / 2, DUMMY_W, ["ramp", DUMMY_L, "ramp"], "nsdm")
 switch = Mos(dummy_log.x1 + 0.4, switch_y - SWITCH_W / 2, SWITCH_W, ["ramp", SWITCH_L, "hold"], "nsdm")
 dummy_hold = Mos(switch.x1 + 0.4, switch_y - DUMMY_W / 2, DUMMY_W, ["hold", DUMMY_L, "hold"], "nsdm")
 head_y = switch.y0 - HEAD_GAP - CUT / 2
@@ -315,6 +305,17 @@ for sd in (*dummy_log.sd, switch.sd[0], switch.sd[1]):
 for sd in dummy_hold.sd:
     strap(sd, y1=over_y + 0.13)
 
+# ramp, dump side of the pair straight down to the switch row
+# ramp is the log node shared along the column, so its wiring here is held to one met2 drop
+# and one met1 span, with the ramp dummy placed right under the pair's dump side
+ramp_top = pair.sd[0]
+strap(ramp_top)
+via(ramp_top["xc"], ramp_top["y0"] + 0.2)
+via(ramp_top["xc"], switch_y)
+vline("met2", ramp_top["xc"], switch_y - 0.16, ramp_top["y0"] + 0.36, 0.26)
+hline("met1", switch_y, dummy_log.sd[0]["xc"] - 0.13, switch.sd[0]["xc"] + 0.13, 0.3)
+label("met1_label", "ramp", (dummy_log.sd[1]["xc"] + switch.sd[0]["xc"]) / 2, switch_y)
+
 # hold across the switch row and up to the pair on met4
 # the riser is on met4, where no other net runs, because on met2 it picked up trackb
 # and ramp through Magic's long sidewall halo
@@ -324,56 +325,9 @@ hline("met1", over_y, dummy_hold.sd[0]["xc"] - 0.13, hold_x + 0.13, 0.26)
 via_stack(hold_x, over_y)
 vline("met4", hold_x, 5.4, riser_top + 0.165, 0.3)
 
-# track and trackb down to the bottom of the block
-# both drop to the ports left of the capacitor, because Magic counts the capm tile
-# as the top plate and reads any line under it as coupled to hold
-port_y = 1.2
-trackb_x = round(dummy_log.x0 - 0.45, 3)
-track_x = round(trackb_x - 0.5, 3)
-trackb_y = head_y - 0.7
-track_y = trackb_y - 0.6
-vline("met1", heads[1], track_y - 0.145, head_y, 0.29)
-hline("met1", track_y, track_x - 0.145, heads[1] + 0.145, 0.29)
-vline("met1", track_x, port_y, track_y, 0.29)
-label("met1_label", "track", track_x, port_y + 0.2)
-for xc in (heads[0], heads[2]):
-    via(xc, head_y)
-    vline("met2", xc, trackb_y - 0.13, head_y, 0.26)
-hline("met2", trackb_y, trackb_x - 0.13, heads[2] + 0.13, 0.26)
-vline("met2", trackb_x, port_y, trackb_y, 0.26)
-label("met2_label", "trackb", trackb_x, port_y + 0.2)
-
-# log device, two fingers sharing the drain, and its cascode
-log = Mos(1.2, 1.5, LOG_W / 2, ["vss", LOG_L, "mid", LOG_L, "vss"], "nsdm")
-cascode = Mos(log.x1 + 0.5, log.y1 - CAS_W, CAS_W, ["mid", CAS_L, "ramp"], "nsdm")
-log_head = joined_gates(log, log.y1 + HEAD_GAP + CUT / 2)
-ring_y = 0.2
-strap(log.sd[0], y0=ring_y)
-strap(log.sd[2], y0=ring_y)
-strap(log.sd[1])
-strap(cascode.sd[0])
-strap(cascode.sd[1], y1=switch_y + 0.15)
-mid_y = log.y1 - 2.0
-via(log.sd[1]["xc"], mid_y)
-via(cascode.sd[0]["xc"], mid_y)
-hline("met2", mid_y, log.sd[1]["xc"] - 0.13, cascode.sd[0]["xc"] + 0.13, 0.26)
-label("met1_label", "mid", log.sd[1]["xc"], log.y0 + 1.0)
-vline("met1", log_head[0], log_head[1], switch_y + 0.15, 0.29)
-hline("met1", switch_y, log_head[0] - 0.145, switch.sd[0]["xc"] + 0.13, 0.3)
-label("met1_label", "ramp", log_head[0] + 0.6, switch_y)
-vbnc = head_below(cascode, 0)
-vline("met1", vbnc[0], port_y, vbnc[1], 0.29)
-label("met1_label", "vbnc", vbnc[0], port_y + 0.2)
-
-# ramp from the dump side of the pair
-ramp_top = pair.sd[0]
-strap(ramp_top)
-via(ramp_top["xc"], ramp_top["y0"] + 0.2)
-via(ramp_top["xc"], switch_y)
-vline("met2", ramp_top["xc"], switch_y - 0.16, ramp_top["y0"] + 0.36, 0.26)
-
 # hold capacitor, bottom plate on met3 to vss
-cap_x, cap_y = 5.14, 4.2
+ring_y = 0.2
+cap_x, cap_y = round(hold_x - 0.7 - HOLD_W, 3), 3.0
 box("capm", cap_x, cap_y, cap_x + HOLD_W, cap_y + HOLD_L)
 box("met3", cap_x - 0.14, cap_y - 1.2, cap_x + HOLD_W + 0.14, cap_y + HOLD_L + 0.14)
 count_x = int((HOLD_W - 0.4) / 0.4) + 1
@@ -392,6 +346,25 @@ box("met2", plate_x - 0.4, cap_y - 1.15, plate_x + 0.4, cap_y - 0.35)
 vline("met2", plate_x, ring_y, cap_y - 1.15, 0.6)
 for xc in (plate_x - 0.16, plate_x + 0.16):
     box("via", xc - 0.075, ring_y + 0.13, xc + 0.075, ring_y + 0.28)
+
+# track and trackb down to the bottom of the block
+# both drop to the ports left of the capacitor, because Magic counts the capm tile
+# as the top plate and reads any line under it as coupled to hold
+port_y = 1.2
+trackb_x = round(cap_x - 0.59, 3)
+track_x = round(trackb_x - 0.5, 3)
+trackb_y = head_y - 0.7
+track_y = trackb_y - 0.6
+vline("met1", heads[1], track_y - 0.145, head_y, 0.29)
+hline("met1", track_y, track_x - 0.145, heads[1] + 0.145, 0.29)
+vline("met1", track_x, port_y, track_y, 0.29)
+label("met1_label", "track", track_x, port_y + 0.2)
+for xc in (heads[0], heads[2]):
+    via(xc, head_y)
+    vline("met2", xc, trackb_y - 0.13, head_y, 0.26)
+hline("met2", trackb_y, trackb_x - 0.13, heads[2] + 0.13, 0.26)
+vline("met2", trackb_x, port_y, trackb_y, 0.26)
+label("met2_label", "trackb", trackb_x, port_y + 0.2)
 
 # met2 guard on vss round the plate's left and top sides and up beside the hold riser
 # Magic spreads the plate's fringe over 8 um onto the nearest lower shapes, so this
@@ -418,7 +391,7 @@ via(island_x, hold_bottom)
 # native follower, drain on vdd, sources on out
 # two fingers of 4, because the kit bins nfet_03v3_nvt at w=4 and has no bin at w=8,
 # and lvtn with lvid inside hvi is what makes Magic read the device as native
-follower = Mos(11.3, 5.5, FOLLOWER_W / 2, ["out", FOLLOWER_L, "vdd", FOLLOWER_L, "out"], "nsdm")
+follower = Mos(island_x + 1.4, 5.5, FOLLOWER_W / 2, ["out", FOLLOWER_L, "vdd", FOLLOWER_L, "out"], "nsdm")
 box("hvi", follower.x0 - 0.5, 4.5, follower.x1 + 0.5, follower.y1 + 0.5)
 box("lvtn", follower.x0 - 0.18, follower.y0 - 0.18, follower.x1 + 0.18, follower.y1 + 0.18)
 box("lvid", follower.x0 - 0.18, follower.y0 - 0.18, follower.x1 + 0.18, follower.y1 + 0.18)
