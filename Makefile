@@ -34,6 +34,8 @@ records: seq layout
 	$(call RECORD,frame_reset,tt$(COMMA)ss_cold$(COMMA)ff_hot)
 	$(call RECORD,linear,$(CROSSINGS))
 	$(call RECORD,logcurve,ff_cold$(COMMA)$(CROSSINGS))
+	$(call RECORD,edges,ff_cold$(COMMA)$(CROSSINGS))
+	$(call RECORD,noise,ff_cold$(COMMA)$(CROSSINGS))
 	$(call RECORD,spadfe_check,ss_cold$(COMMA)ff_cold$(COMMA)$(CROSSINGS))
 	$(call RECORD,model,ff_cold$(COMMA)$(CROSSINGS))
 
