@@ -9,9 +9,10 @@ include layout/layout.mk
 test: seq layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/tac.toml; status=$$?; \
-	$(PYTHON) -m tac.bounds build/signoff/tac || status=1; \
+	signoff sim signoff/tac.toml edges --corner tt,ss_cold,ff_hot --samples 0 || status=1; \
+	$(PYTHON) -m tac.bounds build/signoff/tac build/signoff/tac.sim.edges || status=1; \
 	signoff run signoff/tac_core.toml || status=1; \
-	$(PYTHON) scripts/bench_times.py build/signoff/tac build/signoff/tac_core; exit $$status
+	$(PYTHON) scripts/bench_times.py build/signoff/tac build/signoff/tac.sim.edges build/signoff/tac_core; exit $$status
 
 # one miss frame and two detection frames of the whole converter at tt
 frame: seq layout

@@ -14,7 +14,7 @@ therefore logarithmic in the ramp current and so in time. The gate is tracked
 onto the hold capacitor by a long switch with half-size dummies. At the first
 photon the switch opens and the capacitor keeps the value. If no photon comes
 within 64 ns, the switch opens at log_end and a cascoded current of about
-8 nA, which has fed the hold node since pre-track, goes on charging it alone
+12 nA, which has fed the hold node since pre-track, goes on charging it alone
 until the photon or stop. A native nfet_03v3_nvt source follower drives the
 ADC input.
 
@@ -28,15 +28,16 @@ Block diagram
   +-------------------------+  det_en   +-----------------------------+
   |      tac_spad_fe        |---------->|  tac_phase, tac_core        |
   | quench, recharge,       |           |  track and steering phases, |--- out ---> ADC input
-  | enable latch            |     +---->|  log stage, sample switch,  |
-  +-------------------------+     |  +->|  hold cap, linear TAC,      |
-                                  |  |  |  follower (drawn)           |
+  | enable latch            |     +---->|  sample switch, hold cap,   |
+  +-------------------------+     |  +->|  linear TAC, follower       |
+                                  |  |  |  (drawn)                    |
                                   |  |  +-----------------------------+
-  +-------------------------+     |  |         ^ ramp (current)
+  +-------------------------+     |  |         ^ ramp (log node)
   |       tac_seq           |-log_end  |  +-----------------------------+
-  | pre-track count, clock  |-pretrack-+  |  tac_ramp                   |
-  | gates, shift register,  |--step[31:0]>|  floor + 32 cascoded pairs  |
-  | log_end, arm            |           +-----------------------------+
+  | pre-track count, clock  |-pretrack-+  |  tac_ramp (drawn)           |
+  | gates, shift register,  |--step[31:0]>|  floor, 32 cascoded pairs,  |
+  | log_end, arm            |           |  log stage                  |
+  +-------------------------+           +-----------------------------+
   +-------------------------+
   ibias --> tac_bias --> bias lines to tac_ramp, tac_core, tac_phase, tac_spad_fe
 
@@ -50,8 +51,10 @@ Block diagram
      - mirrors of the 1 uA reference: ramp mirror gate, log cascode gate,
        linear reference stack, follower sink
    * - tac_ramp
-     - floor source and 32 cascoded pfet_01v8 units, each flowing at all
-       times and steered to the ramp or to a dump by one stage
+     - floor of three units and 32 cascoded pfet_01v8 units, each flowing at
+       all times and steered to the ramp or to a dump by one stage, with a
+       pfet on the opposite phase that cancels its edge charge, and the
+       cascoded log device whose gate is the ramp (drawn)
    * - tac_core
      - sample switch with dummies, 4.2 x 4.2 um MIM hold capacitor, linear
        source of 7 series pfets with a matched steering pair, native follower

@@ -32,14 +32,24 @@ def run_figures(folder):
     return found
 
 
-def check(root):
-    """Every run of each bench, worst value of each figure against its bound."""
-    root = Path(root)
+def check(roots):
+    """Every run of each bench, worst value of each figure against its bound.
+
+    A bench that no row uses is run by signoff sim into a folder of its own, so its runs are
+    looked for under each root in turn.
+    """
+    if isinstance(roots, (str, Path)):
+        roots = [roots]
+    roots = [Path(root) for root in roots]
     results = []
     for (bench, figure), (low, high) in BOUNDS.items():
-        runs = sorted(path for path in (root / "spec" / bench).glob("*") if path.is_dir())
+        runs = []
+        for root in roots:
+            runs = sorted(path for path in (root / "spec" / bench).glob("*") if path.is_dir())
+            if runs:
+                break
         if not runs:
-            raise MeasureError(f"no run of {bench} under {root}")
+            raise MeasureError(f"no run of {bench} under {', '.join(map(str, roots))}")
         values = {}
         for run in runs:
             figures = run_figures(run)
@@ -60,9 +70,9 @@ def check(root):
 
 
 def main(argv):
-    root = argv[1] if len(argv) > 1 else "build/signoff/tac"
+    roots = argv[1:] or ["build/signoff/tac"]
     try:
-        results = check(root)
+        results = check(roots)
     except MeasureError as error:
         print(f"review bounds: {error}", file=sys.stderr)
         return 1

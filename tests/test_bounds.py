@@ -67,3 +67,15 @@ def test_edge_fall_over_its_bound_misses(tmp_path, order):
     row = result(bounds.check(tmp_path), "edge_fall_mv")
     assert row[4] == 0.4 and row[5] == order[1] and not row[-1]
     assert bounds.main(["bounds", str(tmp_path)]) == 1
+
+
+def test_bench_in_a_second_root(tmp_path):
+    signoff_run, edges_run = tmp_path / "tac", tmp_path / "tac.sim.edges"
+    without_edges = {bench: figures for bench, figures in GOOD.items() if bench != "edges"}
+    write_runs(signoff_run, {"tt": without_edges})
+    with pytest.raises(MeasureError):
+        bounds.check(signoff_run)
+    write_runs(edges_run, {"tt": {"edges": {"edge_fall_mv": 0.3}}})
+    row = result(bounds.check([signoff_run, edges_run]), "edge_fall_mv")
+    assert row[4] == 0.3 and not row[-1]
+    assert bounds.main(["bounds", str(signoff_run), str(edges_run)]) == 1

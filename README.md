@@ -24,15 +24,16 @@ linear from 64 ns to 2 us, on a single hold capacitor. It runs from 1.62 to
   +-------------------------+  det_en   +-----------------------------+
   |      tac_spad_fe        |---------->|  tac_phase, tac_core        |
   | quench, recharge,       |           |  track and steering phases, |--- out ---> ADC input
-  | enable latch            |     +---->|  log stage, sample switch,  |
-  +-------------------------+     |  +->|  hold cap, linear TAC,      |
-                                  |  |  |  follower (drawn)           |
+  | enable latch            |     +---->|  sample switch, hold cap,   |
+  +-------------------------+     |  +->|  linear TAC, follower       |
+                                  |  |  |  (drawn)                    |
                                   |  |  +-----------------------------+
-  +-------------------------+     |  |         ^ ramp (current)
+  +-------------------------+     |  |         ^ ramp (log node)
   |       tac_seq           |-log_end  |  +-----------------------------+
-  | pre-track count, clock  |-pretrack-+  |  tac_ramp                   |
-  | gates, shift register,  |--step[31:0]>|  floor + 32 cascoded pairs  |
-  | log_end, arm            |           +-----------------------------+
+  | pre-track count, clock  |-pretrack-+  |  tac_ramp (drawn)           |
+  | gates, shift register,  |--step[31:0]>|  floor, 32 cascoded pairs,  |
+  | log_end, arm            |           |  log stage                  |
+  +-------------------------+           +-----------------------------+
   +-------------------------+
   ibias --> tac_bias --> bias lines to tac_ramp, tac_core, tac_phase, tac_spad_fe
 ```
