@@ -2,7 +2,7 @@
 """Write the table of results into README.md and doc/datasheet.rst from a signoff run.
 
 usage: scripts/results_table.py RUN_ROOT LABEL
-RUN_ROOT holds the run folders tac and tac_core (build/signoff), LABEL names the run.
+RUN_ROOT holds the run folders tac, tac_core and tac_ramp (build/signoff), LABEL names the run.
 The table replaces what lies between the marker lines in both files, so the two always agree.
 """
 
@@ -13,20 +13,22 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGURATIONS = (("tac", "signoff/tac.limits.toml"), ("tac_core", "signoff/tac_core.limits.toml"))
+CONFIGURATIONS = (("tac", "signoff/tac.limits.toml"), ("tac_core", "signoff/tac_core.limits.toml"),
+                  ("tac_ramp", "signoff/tac_ramp.limits.toml"))
 
 # what each row's figure is simulated on, where it is not the usual mix
 SOURCE = {
-    "model_agreement": "model against extracted core",
+    "model_agreement": "model against extracted core and ramp",
     "resolution_1m": "model",
     "logic_bench": "RTL and mapped gates, Icarus",
     "logic_unknown": "RTL and mapped gates, Icarus",
     "flow_violations": "routed sequencer, OpenROAD",
     "flow_slack_slow": "routed sequencer, OpenROAD",
     "flow_slack_fast": "routed sequencer, OpenROAD",
-    "droop_core": "extracted core, drawn alone",
+    "droop_core": "extracted core, other blocks schematic",
+    "ramp_min_step": "extracted ramp, other blocks schematic",
 }
-USUAL = "extracted core, other blocks schematic"
+USUAL = "extracted core and ramp, other blocks schematic"
 
 # rows whose bench has no process corner, where signoff files the figure under tt
 WHERE = {
