@@ -297,3 +297,69 @@ Review of the first whole circuit
        the ramp_pair_width patch applied to a copy (run once outside CI at
        tt), the bench read that unit at 1.267 uA against 0.521 uA and the
        model still agreed within 1.20 mV.
+
+Review of the signed-off converter
+----------------------------------
+
+The converter as signed off with tac_core drawn was run again with review
+benches: held values of photons across the shot, the edges of steps 2, 16
+and 32 and log_end, at the three corners and three crossings. Two findings
+came out of it, and the plan for two columns added a third that the single
+column must already meet. The figures in this table are from the sign-off
+run of commit RUNCOMMIT on a clean clone, with tac_core and tac_ramp both
+extracted from their layouts and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The turning-on unit's ramp cascode swings its gate over the whole
+       supply across its drain overlap, so the held output of a photon just
+       after a step edge fell up to 1.52 mV (ff_hot, step 16) below that of
+       a photon 0.1 ns before it, and a later photon decoded as an earlier
+       one.
+     - moderate
+     - Each unit carries a 0.55/0.15 pfet with both ends on the ramp and its
+       gate on the unit's dump line, which rises as the ramp cascode's gate
+       falls and puts the charge back. The step is as fast as before.
+       doc/failures.rst keeps the sizes that fell short.
+     - ``edges`` bench, run by ``make test`` with ``signoff sim`` at the
+       three corners: edge_fall_mv, the largest fall of the held output with
+       a later photon over photons 0.1 ns before to 1 ns after the edges of
+       steps 2, 16 and 32 and 0.3 to 1.7 ns after the shot, EDGES, held to
+       0.2 mV by ``python3 -m tac.bounds``. Before the repair the same bench
+       gave 0.93 and 1.22 mV at tt and ff_hot (schematic).
+   * - R25
+     - A hold node with a 4.2 x 4.2 um capacitor, a seven-unit linear stack
+       and a larger floor met the noise row, but was set aside because the
+       planted ramp fault (one pair at four times its width) no longer failed
+       log_deviation.
+     - serious
+     - That design is taken, with the floor as three whole cascoded units
+       (a trial with one mirror at twice its width had not reproduced the
+       recorded curve), and the linear stack sized on the extracted hold
+       node at cap high. The planted ramp fault is now one stage's unit
+       wired to the next stage's step line, so step 30 carries no unit and
+       step 31 two.
+     - ``noise`` (stretch): NOISE mV, met at every corner.
+       log_deviation DEVIATION %, linear_swing SWING mV. The
+       ``linear`` record at ss_hot_lowvdd, the lowest crossing, gives
+       CROSSSWING mV. ``[[fault]]`` ramp_step_slip fails log_min_step
+       (SLIPSTEP mV at worst), and the model bench reads that stage's unit
+       at SLIPUNIT.
+   * - R26
+     - A drawn ramp line of about 100 um adds 15 to 25 fF to the log node,
+       which the budget of 95 fF with one column tracking did not count.
+     - serious
+     - The ramp line's metal and shield spacing were chosen from Magic's
+       sky130A coefficients, and the floor is three units, which keeps the
+       floor time constant under 3.5 ns at ff_hot.
+     - ``logcurve`` on the extracted ramp and core prints the log node's
+       Im(Y)/w at the floor: CAPLOG fF at the peak and CAPFLAT fF flat
+       below 40 MHz.
