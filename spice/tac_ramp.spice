@@ -73,8 +73,7 @@ xcd vss dump unit vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.1218 p
 * The ramp cascode's gate falls over the whole supply as the unit turns on, and its drain overlap
 * pulls the ramp down. This device has both ends on the ramp and its gate on the step line, which
 * rises a gate delay before the cascode's gate falls, so it puts the charge back at the same moment.
-* Its width comes from the edges bench on the schematic, where 0.42 um still left a fall of
-* 0.19 mV at tt. Idle, it adds about 0.5 fF to the ramp at ff_hot.
+* Idle, it adds about 0.5 fF to the ramp at ff_hot.
 xcc ramp step ramp vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 
 * on = nand(step, ramp_en), the ramp cascode conducts while it is low
