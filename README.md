@@ -10,8 +10,11 @@ linear from 64 ns to 2 us, on a single hold capacitor. It runs from 1.62 to
   floor, clocked through a gated thermometer shift register. Every pair flows
   at all times and is steered to the ramp or to a dump, so the mirror bias
   does not move at the shot
-- Subthreshold log stage sampled onto a 20 fF MIM capacitor by a long switch
-  with half-size dummies
+- Each pair carries a pfet on the ramp, driven from its step line, that
+  cancels the charge of its cascode's gate edge, so the held output never
+  falls for a later photon across a step edge
+- Subthreshold log stage in the ramp generator, sampled onto a 35 fF MIM
+  capacitor by a long switch with half-size dummies
 - Cascoded linear current steered by a matched cascode pair onto the same
   capacitor from pre-track to the photon, so one node carries the whole curve
   and nothing in the linear path moves at 64 ns
@@ -147,10 +150,13 @@ unknown, and rst_n is asserted again in pre-track and in the log window:
 
     signoff sim signoff/tac.toml logic
 
-The tests build the sequencer netlist and the core's GDS, run the measurement
-code's unit tests, the sign-off of the whole converter (signoff/tac.toml) with
-the design review's bounds on its bench figures (`python3 -m tac.bounds`), and
-the sign-off of the drawn core (signoff/tac_core.toml):
+The tests build the sequencer netlist and the GDS of the core and the ramp
+generator, run the measurement code's unit tests, the sign-off of the whole
+converter (signoff/tac.toml), the edges bench at the three corners (which no
+row uses, so `signoff sim` runs it), the design review's bounds on the bench
+figures (`python3 -m tac.bounds`), and the sign-off of the drawn core
+(signoff/tac_core.toml) and of the drawn ramp generator
+(signoff/tac_ramp.toml):
 
     make test
 
@@ -184,7 +190,7 @@ mid-frame leaves the held value where it was.
 | tac/ | the transfer model and its bench, measurement code for the benches, and the script that runs the sequencer's bench |
 | flow/ | the sequencer's OpenROAD configuration, constraints and the script that runs it |
 | tests/ | unit tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
-| layout/ | the klayout.db script that draws tac_core, and the make rules for its GDS and picture |
+| layout/ | the klayout.db scripts that draw tac_core and tac_ramp, and the make rules for their GDS and pictures |
 | signoff/ | the sign-off configurations, the specification limits and the open rows |
 | records/ | device sweeps and long runs kept outside CI, with their results |
 | doc/ | datasheet with its plots, design review, design failures and the voltage range |
