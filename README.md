@@ -11,8 +11,8 @@ linear from 64 ns to 2 us, on a single hold capacitor. It runs from 1.62 to
   at all times and is steered to the ramp or to a dump, so the mirror bias
   does not move at the shot
 - Each pair carries a pfet on the ramp, driven from its step line, that
-  cancels the charge of its cascode's gate edge, so the held output never
-  falls for a later photon across a step edge
+  cancels the charge of its cascode's gate edge, so a later photon across a
+  step edge holds at most 0.2 mV below an earlier one
 - Subthreshold log stage in the ramp generator, sampled onto a 35 fF MIM
   capacitor by a long switch with half-size dummies
 - Cascoded linear current steered by a matched cascode pair onto the same
