@@ -56,9 +56,11 @@ xstep29 vdd vss pbias ramp_en step29 ramp tac_ramp_step
 xstep30 vdd vss pbias ramp_en step30 ramp tac_ramp_step
 xstep31 vdd vss pbias ramp_en step31 ramp tac_ramp_step
 
-* wire estimates
-cw_ramp_en ramp_en vss 15f
-cw_ramp ramp vss 3f
+* end dummies of the mirror row
+* The pbias gate line runs on through them, so the outer units see the same
+* neighbours as the rest. Their drains and sources sit on vdd.
+xmd1 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd2 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends tac_ramp
 
 .subckt tac_ramp_step vdd vss pbias ramp_en step ramp
@@ -86,7 +88,4 @@ xnre on_stack ramp_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as
 * The mirror drain then never leaves saturation, and pbias sees no charge at the shot.
 xpdo dump on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xndo dump on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* step line wire estimate
-cw_step step vss 5f
 .ends tac_ramp_step
