@@ -1,12 +1,19 @@
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: layout
-layout: build/tac_core.gds
+layout: build/tac_core.gds build/tac_ramp.gds
 
 build/tac_core.gds: layout/tac_core.py
 	@mkdir -p build
 	$(LAYOUT_PYTHON) layout/tac_core.py $@
 
-# the picture is committed, so it is remade only when asked for
+build/tac_ramp.gds: layout/tac_ramp.py
+	@mkdir -p build
+	$(LAYOUT_PYTHON) layout/tac_ramp.py $@
+
+# the pictures are committed, so they are remade only when asked for
 doc/tac_core_layout.png: build/tac_core.gds layout/plot.py
 	$(LAYOUT_PYTHON) layout/plot.py build/tac_core.gds $@
+
+doc/tac_ramp_layout.png: build/tac_ramp.gds layout/plot.py
+	$(LAYOUT_PYTHON) layout/plot.py build/tac_ramp.gds $@

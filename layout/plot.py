@@ -20,5 +20,9 @@ for layer in view.each_layer():
     if (layer.source_layer, layer.source_datatype) in hidden:
         layer.visible = False
 view.max_hier()
-view.zoom_box(view.cellview(0).layout().top_cell().dbbox().enlarged(1.0, 1.0))
-view.save_image(target, 1000, 700)
+extent = view.cellview(0).layout().top_cell().dbbox().enlarged(1.0, 1.0)
+view.zoom_box(extent)
+
+# a long block gets a flatter picture
+height = min(700, max(250, round(1000 * extent.height() / extent.width())))
+view.save_image(target, 1000, height)
