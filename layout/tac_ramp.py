@@ -15,7 +15,7 @@ CAS_W, CAS_L = 4, 0.15
 
 STEPS = 32
 FLOORS = 3
-PITCH = 3.0
+PITCH = 3.25
 
 # ramp line on met2 at minimum width between vss shields
 # Magic's sky130A met2 coefficients are 50 aF/um of sidewall over the spacing plus 0.3 um, 17.5 aF/um2
@@ -296,11 +296,12 @@ def step_unit(x):
 
     cascode = Strip(x + 0.315, CASCODE_Y, CASCODE_W,
                     [("vss", END), CASCODE_L, ("unit", 0.45, 0.29), CASCODE_L, ("ramp", 0.31),
-                     CANCEL_L, ("ramp", END)], "psdm")
+                     CANCEL_L, ("ramp", 0.31), CANCEL_L, ("ramp", END)], "psdm")
     unit = cascode.contact("unit")
     li_from(unit, drain_y)
-    near, far = cascode.contact("ramp", 0), cascode.contact("ramp", 1)
+    near, far = cascode.contact("ramp", 0), cascode.contact("ramp", 2)
     ramp_drop(near)
+    li_from(cascode.contact("ramp", 1), UPPER_Y)
     li_from(far, UPPER_Y)
     hline("li", UPPER_Y, near["xc"] - CUT / 2, far["xc"] + CUT / 2, CUT)
     dump_cascode = cascode.contact("vss")
@@ -322,6 +323,9 @@ def step_unit(x):
     via(dump_head, LEVEL1)
     cancel_x = snap(max(cascode.gate_centre(2), cascode.gates[1][1] + 0.25 + 0.165))
     gate_head(cascode, 2, cancel_x, LEVEL1)
+    x2, x3 = cascode.gates[3]
+    box("poly", cascode.gates[2][0], cascode.y1 + 0.13, x3, cascode.y1 + 0.28)
+    box("poly", x2, cascode.y1, x3, cascode.y1 + 0.28)
     via(cancel_x, LEVEL1)
     hline("met2", LEVEL1, dump_head, dump_x + 0.07, 0.32)
     gate_head(cascode, 1, on_x, LEVEL2)
@@ -329,8 +333,8 @@ def step_unit(x):
 
     # nand and inverter, gates aligned across the well edge
     pstrip = Strip(x, PSTRIP_Y, LOGIC_W,
-                   [("vdd", END), LOGIC_PL, ("on", 0.45), LOGIC_PL, ("vdd", 0.45), LOGIC_PL,
-                    ("dump", 0.40)], "psdm")
+                   [("vdd", END), LOGIC_PL, ("on", 0.45), LOGIC_PL, ("vdd", 0.6), LOGIC_NL,
+                    ("dump", 0.45)], "psdm")
     nstrip = Strip(x, NSTRIP_Y, LOGIC_W,
                    [("on", 0.39), LOGIC_NL, (None, 0.65), LOGIC_NL, ("vss", 0.65), LOGIC_NL,
                     ("dump", 0.50)], "nsdm")

@@ -73,10 +73,11 @@ xcd vss dump unit vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.1218 p
 
 * edge cancel on the ramp
 * The ramp cascode's gate falls over the whole supply as the unit turns on, and its drain overlap
-* pulls the ramp down. This device has both ends on the ramp and its gate on the step line, which
-* rises a gate delay before the cascode's gate falls, so it puts the charge back at the same moment.
-* Idle, it adds about 0.5 fF to the ramp at ff_hot.
-xcc ramp step ramp vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+* pulls the ramp down. These two fingers have both ends on the ramp and their gates on the dump
+* line, which rises as the cascode's gate falls, so they put the charge back. One finger, or a
+* dump inverter with a long pfet, left the extracted ramp 0.23 to 0.5 mV low just after an edge.
+xcc1 ramp dump ramp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0651 as=0.0651 pd=0.73 ps=0.73
+xcc2 ramp dump ramp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0651 as=0.0651 pd=0.73 ps=0.73
 
 * on = nand(step, ramp_en), the ramp cascode conducts while it is low
 * the pfets are long against leakage into the ramp at ff_hot
@@ -86,7 +87,8 @@ xnro on step on_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0
 xnre on_stack ramp_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 
 * dump = not on, so the unit flows into the dump whenever it does not feed the ramp
-* The mirror drain then never leaves saturation, and pbias sees no charge at the shot.
-xpdo dump on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The mirror drain then never leaves saturation, and pbias sees no charge at the shot. The pfet is
+* short, because dump must rise close behind the cascode's gate for the cancel to land in time.
+xpdo dump on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xndo dump on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tac_ramp_step
