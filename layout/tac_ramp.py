@@ -3,7 +3,7 @@ import sys
 
 import klayout.db as db
 
-# length of the edge-cancelling device xcc, which may still move to 0.25
+# length of the two edge-cancelling fingers xcc1 and xcc2
 CANCEL_L = 0.15
 
 # device sizes, um
@@ -290,7 +290,7 @@ def vss_drop(xc):
     via(xc, UPPER_Y)
 
 
-# step unit: mirror, ramp and dump cascodes with xcc, and the nand and inverter behind
+# step unit: mirror, ramp and dump cascodes with the cancel fingers, and the nand and inverter behind
 def step_unit(x):
     drain_y = mirror(x)
 
@@ -356,7 +356,7 @@ def step_unit(x):
     via(on_x, BAR_Y)
     vline("met2", on_x, LEVEL2, BAR_Y, 0.14)
 
-    # dump: inverter output down to the dump cascode and xcc
+    # dump: inverter output down to the dump cascode and the cancel fingers
     li_from(pstrip.contact("dump"), nstrip.contact("dump")["y0"] + CUT / 2)
     dump_contact = pstrip.contact("dump")["xc"]
     mcon(dump_contact, BAR_Y)
