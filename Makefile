@@ -11,7 +11,8 @@ test: seq layout
 	signoff run signoff/tac.toml; status=$$?; \
 	$(PYTHON) -m tac.bounds build/signoff/tac || status=1; \
 	signoff run signoff/tac_core.toml || status=1; \
-	$(PYTHON) scripts/bench_times.py build/signoff/tac build/signoff/tac_core; exit $$status
+	signoff run signoff/tac_ramp.toml || status=1; \
+	$(PYTHON) scripts/bench_times.py build/signoff/tac build/signoff/tac_core build/signoff/tac_ramp; exit $$status
 
 # one miss frame and two detection frames of the whole converter at tt
 frame: seq layout
@@ -20,6 +21,7 @@ frame: seq layout
 signoff: seq layout
 	signoff run signoff/tac.toml
 	signoff run signoff/tac_core.toml
+	signoff run signoff/tac_ramp.toml
 
 # device sweeps, corner crossings and the sequencer alone, recorded outside ci
 # every result is kept in records/results, failures too
