@@ -332,7 +332,23 @@ and its gate on the unit's dump line, cut the largest fall around a step
 edge in the ``edges`` bench (schematic) from 0.93 to 0.19 mV at tt and from
 1.22 mV to none at ff_hot, which left too little room under the 0.2 mV bound.
 A length of 0.25 um gave 0.26 mV at tt, and a dump inverter of twice the
-drive gave 0.18 mV, so the rest was charge and not timing. A width of
-0.55 um gives 0.025, 0.11 and 0 mV at tt, ss_cold and ff_hot. Idle, each
-cancelling device adds about 0.5 fF to the log node at ff_hot, so the 32 of
-them raise the schematic's node from 58.6 to about 74 fF there.
+drive gave 0.18 mV. A width of 0.55 um gave 0.025, 0.11 and 0 mV at tt,
+ss_cold and ff_hot, and the gate on the step line instead of the dump line
+0, 0.09 and 0 mV. Idle, each cancelling device adds about 0.5 fF to the log
+node at ff_hot, so the 32 of them raised the schematic's node from 58.6 to
+about 74 fF there.
+
+Edge cancel late on the extracted ramp
+--------------------------------------
+
+With tac_ramp drawn and extracted, one 0.42/0.15 cancelling finger on the
+dump line left falls of 0.48, 0.37 and 0.51 mV at tt, ss_cold and ff_hot, a
+dip 0.1 to 0.2 ns after the edge followed by an overshoot, so the cancel came
+late. The dump inverter's 0.42/0.35 pfet charged the drawn dump line and the
+gates behind it too slowly. A second finger alone gave 0.41, 0.30 and
+0.47 mV, and a 0.42/0.15 inverter pfet with one finger 0.23, 0.24 and
+0.06 mV. Both together give 0.16, 0.12 and 0.08 mV. The step line leads the
+cascode's gate, which put the cancel in time on the schematic, but reaching
+each unit's cancel gate from its step drop on the drawn unit would need a
+track through the cascode bar, so the dump line was kept. The second finger
+needs a unit pitch of 3.25 um instead of 3.0.
