@@ -11,7 +11,8 @@ the first blocks and the second reading quote the schematic runs that closed
 those findings, before the repairs of R17 to R22. The last table quotes the
 sign-off run of the repaired circuit (commit 03cc27e), with tac_core extracted
 from its layout and the other blocks as schematics. R23's row quotes the run of commit
-320edd5, which added the model on the same circuit. The repaired circuit's figures for the
+320edd5, which added the model on the same circuit. The table of the signed-off converter
+quotes the run in which tac_ramp is drawn as well. The repaired circuit's figures for the
 earlier findings are in the README.
 
 Review of the plan

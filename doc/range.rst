@@ -62,11 +62,13 @@ specification's ranges that the signoff corners leave out: slow and hot at
 1.62 V with high-value passives, fast and hot at 1.62 V with low-value and
 with high-value passives, slow and cold with low-value passives, and fast and
 cold. Every result is in records/results, made by ``make records``. The
-``linear`` and ``logcurve`` records simulate tac_core as first drawn and
-extracted, before the hold wiring was moved off track and trackb, with the
-other blocks as schematics, and ``frame_reset`` ran before the linear stack
-went from thirteen to eleven units. Nothing failed, so no crossing became a
-row.
+``logcurve``, ``edges``, ``noise``, ``linear`` and ``model`` records simulate
+tac_core and tac_ramp as drawn and extracted, with the other blocks as
+schematics, and were run on the design as it stands. ``spadfe_check``,
+``seq_window`` and ``frame_reset`` were run on earlier states of the analog
+blocks (``frame_reset`` before the linear stack went from thirteen to eleven
+units and then to seven) and were not run again, because the front end and
+the sequencer did not change. Nothing failed, so no crossing became a row.
 
 .. list-table::
    :header-rows: 1
@@ -77,13 +79,24 @@ row.
    * - ``logcurve`` (bias, ramp, core)
      - ff_cold, ss_cold_caplow, ss_hot_lowvdd, ff_hot_lowvdd,
        ff_hot_lowvdd_caphigh
-     - deviation 0.93, 1.35, 3.22, 1.50 and 1.80 %, swing 134, 116, 155,
-       159 and 160 mV, smallest step 1.39, 1.41, 1.66, 1.91 and 1.92 mV
+     - deviation 1.27, 1.05, 2.62, 1.57 and 1.93 %, swing 101, 91, 114,
+       121 and 122 mV, smallest step 1.36, 1.34, 1.56, 1.79 and 1.79 mV
+   * - ``edges`` (bias, ramp, core)
+     - the same five
+     - largest fall with a later photon 0.175, 0.15, 0.08, 0.042 and 0 mV
+   * - ``noise`` (bias, ramp, core)
+     - the same five
+     - held-output noise 0.83, 0.77, 0.70, 0.90 and 0.75 mV (.noise
+       estimate)
    * - ``linear`` (core)
      - ss_cold_caplow, ss_hot_lowvdd, ff_hot_lowvdd, ff_hot_lowvdd_caphigh
-     - swing 471, 364, 465 and 376 mV, INL 0.21, 0.19, 0.57 and 0.36 %,
-       first gap 0.36, 0.15, 0.11 and 0.12 mV, follower drain to source at
-       the top 333, 374, 212 and 305 mV
+     - swing 456, 349, 452 and 359 mV, INL 0.15, 0.19, 0.49 and 0.32 %,
+       first gap 0.38, 0.18, 0.14 and 0.14 mV, follower drain to source at
+       the top 361, 398, 236 and 330 mV
+   * - ``model`` (bias, ramp, core)
+     - ff_cold and the four crossings
+     - largest error against the transistors 0.72, 1.76, 0.85, 0.85 and
+       0.75 mV
    * - ``spadfe_check`` (front end)
      - ss_cold, ff_cold, ss_cold_caplow, ss_hot_lowvdd, ff_hot_lowvdd,
        ff_hot_lowvdd_caphigh
@@ -97,8 +110,9 @@ row.
      - no error, the linear bias within 0.014 mV of its end level 5 us after
        power-up
 
-The lowest linear swing is at ss_hot_lowvdd, 21 % over the 300 mV limit, and
-the follower is tightest at ff_hot_lowvdd, with 212 mV from drain to source at
-the top of the range. The log deviation is highest at ss_hot_lowvdd (3.22 %,
-3.92 % with every photon 0.3 ns earlier), where the first steps settle
+The lowest linear swing is at ss_hot_lowvdd, 349 mV, 16 % over the 300 mV
+limit and over the 330 mV that the linear current was sized for, and the
+follower is tightest at ff_hot_lowvdd, with 236 mV from drain to source at
+the top of the range. The log deviation is highest at ss_hot_lowvdd (2.62 %,
+2.91 % with every photon 0.3 ns earlier), where the first steps settle
 slowest.
