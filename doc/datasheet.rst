@@ -193,12 +193,12 @@ Transfer
 
 The held output at the ADC input is one rising curve of time of flight. In
 the log segment a photon in step k holds the log node's level after k units,
-so out follows a + b ln(t + t0) within 1.8 % of its swing. From 64 ns the
+so out follows a + b ln(t + t0) within 1.4 % of its swing. From 64 ns the
 linear current raises the held level from the full-ramp value at a constant
 slope until the photon or stop. The figures below are from the transistors
-(``logcurve`` and ``linear`` benches, tac_core extracted, in the .ci/run of
-commit 320edd5 on a clean clone). The plot adds the model's curve from the
-same run.
+(``logcurve`` and ``linear`` benches, tac_core and tac_ramp extracted, in
+the .ci/run of commit 99e1db1 on a clean clone). The plot adds the model's
+curve from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -209,41 +209,41 @@ same run.
      - ss_cold
      - ff_hot
    * - held output, photon in step 1 (V)
-     - 0.724
-     - 0.684
-     - 0.794
+     - 0.757
+     - 0.711
+     - 0.831
    * - held output, photon in step 32 (V)
      - 0.863
      - 0.802
      - 0.954
    * - log swing, 2 to 64 ns (mV)
-     - 139.1
-     - 118.6
-     - 160.8
+     - 105.4
+     - 90.8
+     - 122.9
    * - log fit b (mV) and t0 (ns)
-     - 46.7, 1.41
-     - 40.6, 1.59
-     - 55.9, 1.80
+     - 50.9, 6.80
+     - 44.4, 7.03
+     - 61.1, 7.39
    * - deviation from the fit (% of the swing)
-     - 1.70
-     - 1.51
-     - 1.83
+     - 1.21
+     - 1.34
+     - 1.29
    * - held output, photon at 1990 ns (V)
-     - 1.296
-     - 1.179
-     - 1.447
+     - 1.277
+     - 1.161
+     - 1.429
    * - linear swing, 64 ns to 2 us (mV)
-     - 433.4
-     - 377.4
-     - 493.6
+     - 414.7
+     - 359.7
+     - 475.4
    * - linear INL (% of the swing)
-     - 0.09
-     - 0.06
-     - 0.19
-   * - first linear value above step 32 (mV)
+     - 0.10
      - 0.07
-     - 0.35
-     - 0.06
+     - 0.17
+   * - first linear value above step 32 (mV)
+     - 0.13
+     - 0.36
+     - 0.17
 
 The transfer moves with the corner by more than its own log swing, so every
 die is decoded through its own transfer. Droop after the photon is below
@@ -442,8 +442,8 @@ the 32 held values that the model is compared with.
      - the transfer above, on a 5 ps grid in the log window and 0.2 ns after it
 
 The model's parameters and its error at the three corners, from the ``model``
-bench with tac_core extracted from its layout, in the .ci/run of commit
-320edd5 on a clean clone:
+bench with tac_core and tac_ramp extracted from their layouts, in the .ci/run
+of commit 99e1db1 on a clean clone:
 
 .. list-table::
    :header-rows: 1
@@ -454,56 +454,61 @@ bench with tac_core extracted from its layout, in the .ci/run of commit
      - ss_cold
      - ff_hot
    * - floor current If, each unit Is (uA)
-     - 0.521
-     - 0.517
-     - 0.525
+     - 1.563, 0.521
+     - 1.550, 0.517
+     - 1.575, 0.525
    * - log law at the floor (mV a decade)
-     - 88.9
-     - 76.4
-     - 100.5
+     - 98.9
+     - 85.4
+     - 113.4
    * - log node capacitance at the floor (fF)
-     - 47.8
-     - 51.3
-     - 46.1
+     - 122.4
+     - 128.5
+     - 119.9
    * - equivalent delay of a unit's edge, first and later units (ps)
-     - 645, 514
-     - 875, 644
-     - 573, 456
+     - 153, -2
+     - 535, 261
+     - -79, -207
    * - sampling delay after the photon (ps)
-     - 139
-     - 85
-     - 108
+     - 131
+     - -333
+     - 105
    * - pedestal at the floor level (mV)
-     - 10.2
-     - 9.5
-     - 10.6
+     - 6.9
+     - 6.0
+     - 8.4
    * - hold node capacitance (fF)
-     - 30.0
-     - 33.9
-     - 26.7
+     - 49.0
+     - 55.4
+     - 43.4
    * - linear slope on the hold node (mV/ns)
-     - 0.258
-     - 0.219
-     - 0.299
+     - 0.246
+     - 0.209
+     - 0.285
    * - held-output noise, log and linear detections (mV rms, .noise
        estimate)
-     - 0.46, 0.95
-     - 0.38, 0.78
-     - 0.57, 1.15
+     - 0.40, 0.77
+     - 0.30, 0.63
+     - 0.49, 0.93
    * - largest error over the 32 steps (mV)
-     - 1.20
-     - 1.32
-     - 1.68
+     - 0.75
+     - 2.00
+     - 0.94
    * - error at step 1 (mV)
-     - +1.20
-     - -0.27
-     - -0.25
+     - +0.42
+     - -0.48
+     - +0.56
 
 The same bench at ff_cold and at the four corner crossings of
-``records/results/model.txt`` gives at most 1.58 mV. The equivalent delay is
+``records/results/model.txt`` gives at most 1.76 mV. The equivalent delay is
 that of an ideal step carrying the same charge as the edge, so it includes the
-charge that the turning-on cascode gate pulls from the log node. The model
-drives the node with the whole edge waveform, not with this one number.
+charge that the turning-on cascode gate pulls from the log node and the charge
+that the cancelling fingers put back. Where the fingers put back more, as at
+ff_hot, the delay is negative. The sampling delay is the one that places a
+detection on a moving node at its held level, pedestal removed, and it is
+negative at ss_cold, where the held value lies below the level that the node
+had at the photon. The model drives the node with the whole edge waveform,
+not with these numbers.
 
 .. image:: model_error.png
 
@@ -519,8 +524,8 @@ there gives.
 
 In the log segment each 2 ns step holds one settled level, and a photon early
 in a step holds a level still settling towards it, so near targets get codes
-a few centimetres to a few decimetres wide. From about 10 m the transfer is
-the linear segment, where one code is 4.4 to 6.0 m wide.
+a few decimetres wide. From about 10 m the transfer is the linear segment,
+where one code is 4.6 to 6.2 m wide.
 
 .. list-table::
    :header-rows: 1
@@ -531,33 +536,33 @@ the linear segment, where one code is 4.4 to 6.0 m wide.
      - ss_cold
      - ff_hot
    * - 0.5 m
-     - 0.17 m
-     - 0.13 m
-     - 0.15 m
+     - 0.27 m
+     - 0.32 m
+     - 0.21 m
    * - 1 m
-     - 0.16 m
-     - 0.20 m
-     - 0.24 m
+     - 0.30 m
+     - 0.31 m
+     - 0.26 m
    * - 3 m
-     - 0.79 m
+     - 0.60 m
      - 0.62 m
      - 0.57 m
    * - 30 m
-     - 5.0 m
-     - 5.9 m
-     - 4.4 m
+     - 5.3 m
+     - 6.2 m
+     - 4.6 m
    * - 100 m
-     - 5.1 m
-     - 5.9 m
-     - 4.4 m
+     - 5.3 m
+     - 6.2 m
+     - 4.6 m
    * - codes used, first to last
-     - 92 to 169
-     - 87 to 153
-     - 101 to 189
+     - 97 to 166
+     - 91 to 150
+     - 107 to 186
 
 The figures are from the model (``model`` bench of the same run). The
 resolution_1m row is the tt figure. A decode must use the transfer of its own
-die, because the held output at 2 ns moves from 0.685 V at ss_cold to 0.794 V
+die, because the held output at 2 ns moves from 0.711 V at ss_cold to 0.831 V
 at ff_hot.
 
 .. image:: resolution.png
