@@ -3,13 +3,15 @@ import sys
 
 import klayout.db as db
 
-# length of the two edge-cancelling fingers xcc1 and xcc2
+# length of the edge-cancelling device xcc
 CANCEL_L = 0.15
 
 # device sizes, um
 MIRROR_W, MIRROR_L = 2, 2
 CASCODE_W, CASCODE_L = 0.42, 0.5
 LOGIC_W, LOGIC_PL, LOGIC_NL = 0.42, 0.35, 0.15
+# the nand and inverter pfets are twice as wide, so dump rises close behind on's fall
+PLOGIC_W = 0.84
 LOG_W, LOG_L = 16, 0.15
 CAS_W, CAS_L = 4, 0.15
 
@@ -223,13 +225,13 @@ LEVEL2 = LEVEL1 + 0.545
 MIRROR_Y = CASCODE_Y + 2.05
 NTAP_Y = MIRROR_Y + 2 * END + MIRROR_L + 0.3
 PSTRIP_Y = NTAP_Y + 0.41 + 0.3
-BAR_Y = PSTRIP_Y + LOGIC_W + 0.54
-NSTRIP_Y = PSTRIP_Y + LOGIC_W + 1.1
+BAR_Y = PSTRIP_Y + PLOGIC_W + 0.54
+NSTRIP_Y = PSTRIP_Y + PLOGIC_W + 1.1
 INPUT_Y = NSTRIP_Y + LOGIC_W + HEAD_GAP + CUT / 2
 PTAP_Y = INPUT_Y + 0.535
 ENABLE_Y = PTAP_Y + 0.85
 TRACK_Y = ENABLE_Y + 0.65
-WELL_Y0, WELL_Y1 = CASCODE_Y - 0.3, PSTRIP_Y + LOGIC_W + 0.44
+WELL_Y0, WELL_Y1 = CASCODE_Y - 0.3, PSTRIP_Y + PLOGIC_W + 0.44
 
 # log stage inside its ring at the near end
 LOG_Y = RAMP_Y + HEAD_GAP + CUT / 2
@@ -290,18 +292,17 @@ def vss_drop(xc):
     via(xc, UPPER_Y)
 
 
-# step unit: mirror, ramp and dump cascodes with the cancel fingers, and the nand and inverter behind
+# step unit: mirror, ramp and dump cascodes with xcc, and the nand and inverter behind
 def step_unit(x):
     drain_y = mirror(x)
 
     cascode = Strip(x + 0.315, CASCODE_Y, CASCODE_W,
                     [("vss", END), CASCODE_L, ("unit", 0.45, 0.29), CASCODE_L, ("ramp", 0.31),
-                     CANCEL_L, ("ramp", 0.31), CANCEL_L, ("ramp", END)], "psdm")
+                     CANCEL_L, ("ramp", END)], "psdm")
     unit = cascode.contact("unit")
     li_from(unit, drain_y)
-    near, far = cascode.contact("ramp", 0), cascode.contact("ramp", 2)
+    near, far = cascode.contact("ramp", 0), cascode.contact("ramp", 1)
     ramp_drop(near)
-    li_from(cascode.contact("ramp", 1), UPPER_Y)
     li_from(far, UPPER_Y)
     hline("li", UPPER_Y, near["xc"] - CUT / 2, far["xc"] + CUT / 2, CUT)
     dump_cascode = cascode.contact("vss")
@@ -323,16 +324,13 @@ def step_unit(x):
     via(dump_head, LEVEL1)
     cancel_x = snap(max(cascode.gate_centre(2), cascode.gates[1][1] + 0.25 + 0.165))
     gate_head(cascode, 2, cancel_x, LEVEL1)
-    x2, x3 = cascode.gates[3]
-    box("poly", cascode.gates[2][0], cascode.y1 + 0.13, x3, cascode.y1 + 0.28)
-    box("poly", x2, cascode.y1, x3, cascode.y1 + 0.28)
     via(cancel_x, LEVEL1)
     hline("met2", LEVEL1, dump_head, dump_x + 0.07, 0.32)
     gate_head(cascode, 1, on_x, LEVEL2)
     via(on_x, LEVEL2)
 
     # nand and inverter, gates aligned across the well edge
-    pstrip = Strip(x, PSTRIP_Y, LOGIC_W,
+    pstrip = Strip(x, PSTRIP_Y, PLOGIC_W,
                    [("vdd", END), LOGIC_PL, ("on", 0.45), LOGIC_PL, ("vdd", 0.6), LOGIC_NL,
                     ("dump", 0.45)], "psdm")
     nstrip = Strip(x, NSTRIP_Y, LOGIC_W,
@@ -356,7 +354,7 @@ def step_unit(x):
     via(on_x, BAR_Y)
     vline("met2", on_x, LEVEL2, BAR_Y, 0.14)
 
-    # dump: inverter output down to the dump cascode and the cancel fingers
+    # dump: inverter output down to the dump cascode and xcc
     li_from(pstrip.contact("dump"), nstrip.contact("dump")["y0"] + CUT / 2)
     dump_contact = pstrip.contact("dump")["xc"]
     mcon(dump_contact, BAR_Y)

@@ -73,22 +73,21 @@ xcd vss dump unit vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.1218 p
 
 * edge cancel on the ramp
 * The ramp cascode's gate falls over the whole supply as the unit turns on, and its drain overlap
-* pulls the ramp down. These two fingers have both ends on the ramp and their gates on the dump
-* line, which rises as the cascode's gate falls, so they put the charge back. One finger, or a
-* dump inverter with a long pfet, left the extracted ramp 0.23 to 0.5 mV low just after an edge.
-xcc1 ramp dump ramp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0651 as=0.0651 pd=0.73 ps=0.73
-xcc2 ramp dump ramp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0651 as=0.0651 pd=0.73 ps=0.73
+* pulls the ramp down. This device has both ends on the ramp and its gate on the dump line, which
+* rises as the cascode's gate falls, so it puts the charge back.
+xcc ramp dump ramp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0651 as=0.0651 pd=0.73 ps=0.73
 
 * on = nand(step, ramp_en), the ramp cascode conducts while it is low
 * the pfets are long against leakage into the ramp at ff_hot
-xpro on step vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
-xpre on ramp_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+xpro on step vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xpre on ramp_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 xnro on step on_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 xnre on_stack ramp_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 
 * dump = not on, so the unit flows into the dump whenever it does not feed the ramp
 * The mirror drain then never leaves saturation, and pbias sees no charge at the shot. The pfet is
-* short, because dump must rise close behind the cascode's gate for the cancel to land in time.
-xpdo dump on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* short and wide, because dump must rise close behind the cascode's gate for the cancel to land in
+* time. With the drawn dump line a 0.42/0.35 pfet left the ramp up to 0.5 mV low just after an edge.
+xpdo dump on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xndo dump on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tac_ramp_step
