@@ -54,7 +54,7 @@ Block diagram
      - floor of three units and 32 cascoded pfet_01v8 units, each flowing at
        all times and steered to the ramp or to a dump by one stage, with a
        pfet on the opposite phase that cancels its edge charge, and the
-       cascoded log device whose gate is the ramp (drawn)
+       cascoded log device whose gate is the ramp (drawn, 2982 um2)
    * - tac_core
      - sample switch with dummies, 4.2 x 4.2 um MIM hold capacitor, linear
        source of 7 series pfets with a matched steering pair, native follower
@@ -587,8 +587,8 @@ extracted core.
 tac_ramp is drawn by layout/tac_ramp.py. The 32 step mirrors stand in one
 row on a single poly pbias gate, with the three floor units at the log end and
 a dummy mirror at each end of the row, so every unit sees the same
-neighbours. Each unit's ramp and dump cascodes and its two cancelling
-fingers share one diffusion strip between its mirror and the ramp line, so
+neighbours. Each unit's ramp and dump cascodes and its cancelling pfet
+share one diffusion strip between its mirror and the ramp line, so
 the ramp drops are short, and its nand gate and dump inverter sit on the far
 side of the mirror. The step lines and ramp_en run beyond them, and the ramp
 line runs the length of the row on met2
@@ -596,7 +596,7 @@ at minimum width between vss shields, 1 um away on the units' side and 2 um
 on the other, to the log device and its cascode at the end. The spacing
 comes from Magic's sky130A met2 coefficients (sidewall, area and fringe to
 substrate), with which the line alone is about 8.5 fF per 100 um. The block is
-2929 um2. signoff/tac_ramp.toml runs the same DRC and LVS and the ramp_steps
+2982 um2. signoff/tac_ramp.toml runs the same DRC and LVS and the ramp_steps
 bench, the 32 detections with the extracted ramp and the other blocks as
 schematics.
 

@@ -326,10 +326,12 @@ extracted from their layouts and the other blocks as schematics.
        a photon 0.1 ns before it, and a later photon decoded as an earlier
        one.
      - moderate
-     - Each unit carries a 0.55/0.15 pfet with both ends on the ramp and its
+     - Each unit carries a 0.42/0.15 pfet with both ends on the ramp and its
        gate on the unit's dump line, which rises as the ramp cascode's gate
-       falls and puts the charge back. The step is as fast as before.
-       doc/failures.rst keeps the sizes that fell short.
+       falls and puts the charge back. The dump inverter's pfet is 0.84/0.15,
+       so the cancel lands in time on the drawn dump line. The step is as
+       fast as before. doc/failures.rst keeps the sizes that fell short or
+       overshot.
      - ``edges`` bench, run by ``make test`` with ``signoff sim`` at the
        three corners: edge_fall_mv, the largest fall of the held output with
        a later photon over photons 0.1 ns before to 1 ns after the edges of

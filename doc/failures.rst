@@ -347,8 +347,16 @@ dip 0.1 to 0.2 ns after the edge followed by an overshoot, so the cancel came
 late. The dump inverter's 0.42/0.35 pfet charged the drawn dump line and the
 gates behind it too slowly. A second finger alone gave 0.41, 0.30 and
 0.47 mV, and a 0.42/0.15 inverter pfet with one finger 0.23, 0.24 and
-0.06 mV. Both together give 0.16, 0.12 and 0.08 mV. The step line leads the
-cascode's gate, which put the cancel in time on the schematic, but reaching
-each unit's cancel gate from its step drop on the drawn unit would need a
-track through the cascode bar, so the dump line was kept. The second finger
-needs a unit pitch of 3.25 um instead of 3.0.
+0.06 mV. Both together gave 0.16, 0.12 and 0.08 mV, but put back more charge
+than the cascode takes: in mismatch sample 10 at tt the photon 1 ns after the
+edge of step 32 held 0.098 mV above the one at 1.7 ns, against the 0.05 mV
+bound on step_sag_mv. The step line leads the cascode's gate, which put the
+cancel in time on the schematic, but reaching each unit's cancel gate from
+its step drop on the drawn unit would need a track through the cascode bar,
+so the dump line was kept.
+
+The unit now has one finger, and the nand and inverter pfets are 0.84 um
+wide, with the inverter's at 0.15 um long. The edges bench gives 0.13, 0.17
+and 0 mV on the extracted ramp, and step_sag_mv is 0 at the three corners and
+in 20 mismatch samples at each of them (``logcurve``, run once outside CI).
+The unit pitch is 3.25 um, from the two-finger drawing.

@@ -10,7 +10,7 @@ linear from 64 ns to 2 us, on a single hold capacitor. It runs from 1.62 to
   floor, clocked through a gated thermometer shift register. Every pair flows
   at all times and is steered to the ramp or to a dump, so the mirror bias
   does not move at the shot
-- Each pair carries a pfet on the ramp, driven from its step line, that
+- Each pair carries a pfet on the ramp, driven on the opposite phase, that
   cancels the charge of its cascode's gate edge, so a later photon across a
   step edge holds at most 0.2 mV below an earlier one
 - Subthreshold log stage in the ramp generator, sampled onto a 35 fF MIM
