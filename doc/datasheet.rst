@@ -385,10 +385,10 @@ Figures from the .ci/run of commit 320edd5 on a clean clone.
 
 .. end of results table
 
-Every locked row is met at tt, ss_cold and ff_hot. The noise row is a stretch
-goal and misses at ff_hot, where the linear current's own noise over the
-2 us window sets 1.147 mV. doc/failures.rst keeps the four designs tried
-against it. Noise is a .noise estimate, because ngspice has no periodic noise
+Every locked row is met at tt, ss_cold and ff_hot, and both stretch rows are
+met. The held-output noise is largest at ff_hot, where the linear current's
+own noise over the 2 us window sets NOISEFF mV on the 4.2 x 4.2 um hold
+capacitor. Noise is a .noise estimate, because ngspice has no periodic noise
 analysis and its devices are silent in transient.
 
 Transfer model

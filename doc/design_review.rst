@@ -354,8 +354,10 @@ extracted from their layouts and the other blocks as schematics.
        log_deviation DEVIATION %, linear_swing SWING mV. The
        ``linear`` record at ss_hot_lowvdd, the lowest crossing, gives
        CROSSSWING mV. ``[[fault]]`` ramp_step_slip fails log_min_step
-       (SLIPSTEP mV at worst), and the model bench reads that stage's unit
-       at SLIPUNIT.
+       (SLIPSTEP mV at worst). With the patch applied to a copy (run once
+       outside CI at tt), the model bench reads stage 30's unit at 0 and
+       stage 31's at 1.042 uA against 0.521 uA for the others, and stops,
+       because the model takes every unit as a positive current.
    * - R26
      - A drawn ramp line of about 100 um adds 15 to 25 fF to the log node,
        which the budget of 95 fF with one column tracking did not count.

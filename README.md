@@ -58,17 +58,18 @@ linear from 64 ns to 2 us, on a single hold capacitor. It runs from 1.62 to
 
 ## Results
 
-Every figure is from the `.ci/run` of commit 320edd5 on a clean clone (signoff
+Every figure is from the `.ci/run` of commit RUNCOMMIT on a clean clone (signoff
 1.6c, corners tt, ss_cold and ff_hot of the specification), where
-signoff/tac.toml and signoff/tac_core.toml both end SIGNOFF PASS. tac_core is
-simulated as extracted from its layout (capacitance only), and every other
-block as kit transistors from its schematic, with the sequencer as
-sky130_fd_sc_hd cells in the frame bench. signoff prints such rows as met on
-the schematic, because not every block is drawn. Power is the supply energy of
-one detection frame from start to stop (2029 ns), divided by that time, with
-the free-running clock's cost on the first clock gate measured and added where
-the bench stops its clock. doc/datasheet.rst has the same table with the
-transfer, the model and the decode.
+signoff/tac.toml, signoff/tac_core.toml and signoff/tac_ramp.toml all end
+SIGNOFF PASS. tac_core and tac_ramp are simulated as extracted from their
+layouts (capacitance only), and every other block as kit transistors from its
+schematic, with the sequencer as sky130_fd_sc_hd cells in the frame bench.
+signoff prints such rows as met on the schematic, because not every block is
+drawn. Power is the supply energy of one detection frame from start to stop
+(2029 ns), divided by that time, with the free-running clock's cost on the
+first clock gate measured and added where the bench stops its clock.
+doc/datasheet.rst has the same table with the transfer, the model and the
+decode.
 
 <!-- results table: scripts/results_table.py -->
 
@@ -98,21 +99,26 @@ Figures from the .ci/run of commit 320edd5 on a clean clone.
 
 <!-- end of results table -->
 
-The drawn core passes the kit's KLayout DRC deck and Magic's full rules with
-no error and matches its schematic in LVS (signoff/tac_core.toml, SIGNOFF
-PASS). The four planted faults (one ramp pair at four times its width, the
-linear reference stack miscounted, a dummy's gate on the switch phase in the
-layout, and the shift register's clock gate ignoring log_end) are caught. The same run gives these bench figures, which the design
-review bounds and `python3 -m tac.bounds` checks:
+The drawn core and ramp generator pass the kit's KLayout DRC deck and Magic's
+full rules with no error and match their schematics in LVS
+(signoff/tac_core.toml and signoff/tac_ramp.toml, SIGNOFF PASS). The four
+planted faults (stage 30's unit drawn on stage 31's step line, the linear
+reference stack miscounted, a dummy's gate on the switch phase in the core's
+layout, and the shift register's clock gate ignoring log_end) are caught. The
+same run gives these bench figures, which the design review bounds and
+`python3 -m tac.bounds` checks:
 
 | Figure | Bound | Worst | Where |
 |---|---|---|---|
-| Ramp bias change from the shot to 64 ns (logcurve.bias_kick_mv) | at most 3 mV | 0.073 mV | tt sample 10 |
-| Fall of a held value within a step (logcurve.step_sag_mv) | at most 0.05 mV | 0 | every corner |
-| First linear value above log step 32 (linear.first_gap_mv) | 0 to 3.85 mV | 0.059 mV | ff_hot |
-| Fall among photons at 63.5 to 65 ns (linear.join_fall_mv) | at most 0.05 mV | 0 | every corner |
+| Ramp bias change from the shot to 64 ns (logcurve.bias_kick_mv) | at most 3 mV | KICK | KICKWHERE |
+| Fall of a held value within a step (logcurve.step_sag_mv) | at most 0.05 mV | SAG | SAGWHERE |
+| First linear value above log step 32 (linear.first_gap_mv) | 0 to 3.85 mV | GAP | GAPWHERE |
+| Fall among photons at 63.5 to 65 ns (linear.join_fall_mv) | at most 0.05 mV | JOIN | JOINWHERE |
+| Fall of the held output with a later photon across a step edge or the shot (edges.edge_fall_mv) | at most 0.2 mV | EDGE | EDGEWHERE |
 
 ![tac_core as drawn](doc/tac_core_layout.png)
+
+![tac_ramp as drawn](doc/tac_ramp_layout.png)
 
 ## Use
 
