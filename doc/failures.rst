@@ -359,4 +359,6 @@ The unit now has one finger, and the nand and inverter pfets are 0.84 um
 wide, with the inverter's at 0.15 um long. The edges bench gives 0.13, 0.17
 and 0 mV on the extracted ramp, and step_sag_mv is 0 at the three corners and
 in 20 mismatch samples at each of them (``logcurve``, run once outside CI).
-The unit pitch is 3.25 um, from the two-finger drawing.
+The unit pitch is 3.25 um, from the two-finger drawing. At the slow and cold
+crossing with low-value passives the fall is still 0.219 mV (``edges``
+record), so that case is listed in signoff/pending.

@@ -68,7 +68,9 @@ schematics, and were run on the design as it stands. ``spadfe_check``,
 ``seq_window`` and ``frame_reset`` were run on earlier states of the analog
 blocks (``frame_reset`` before the linear stack went from thirteen to eleven
 units and then to seven) and were not run again, because the front end and
-the sequencer did not change. Nothing failed, so no crossing became a row.
+the sequencer did not change. One case missed: the edges bench's largest fall
+at ss_cold_caplow is 0.219 mV against the 0.2 mV bound that holds at the three
+corners. It is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -79,11 +81,12 @@ the sequencer did not change. Nothing failed, so no crossing became a row.
    * - ``logcurve`` (bias, ramp, core)
      - ff_cold, ss_cold_caplow, ss_hot_lowvdd, ff_hot_lowvdd,
        ff_hot_lowvdd_caphigh
-     - deviation 1.27, 1.05, 2.62, 1.57 and 1.93 %, swing 101, 91, 114,
-       121 and 122 mV, smallest step 1.36, 1.34, 1.56, 1.79 and 1.79 mV
+     - deviation 1.18, 0.93, 2.27, 1.27 and 1.63 %, swing 102, 91, 114,
+       122 and 122 mV, smallest step 1.36, 1.35, 1.54, 1.79 and 1.80 mV
    * - ``edges`` (bias, ramp, core)
      - the same five
-     - largest fall with a later photon 0.175, 0.15, 0.08, 0.042 and 0 mV
+     - largest fall with a later photon 0.095, 0.219, 0.175, 0.016 and 0 mV,
+       over the 0.2 mV bound at ss_cold_caplow (listed in signoff/pending)
    * - ``noise`` (bias, ramp, core)
      - the same five
      - held-output noise 0.83, 0.77, 0.70, 0.90 and 0.75 mV (.noise
@@ -95,8 +98,8 @@ the sequencer did not change. Nothing failed, so no crossing became a row.
        the top 361, 398, 236 and 330 mV
    * - ``model`` (bias, ramp, core)
      - ff_cold and the four crossings
-     - largest error against the transistors 0.72, 1.76, 0.85, 0.85 and
-       0.75 mV
+     - largest error against the transistors 0.61, 1.73, 0.77, 0.86 and
+       0.69 mV
    * - ``spadfe_check`` (front end)
      - ss_cold, ff_cold, ss_cold_caplow, ss_hot_lowvdd, ff_hot_lowvdd,
        ff_hot_lowvdd_caphigh
@@ -113,6 +116,6 @@ the sequencer did not change. Nothing failed, so no crossing became a row.
 The lowest linear swing is at ss_hot_lowvdd, 349 mV, 16 % over the 300 mV
 limit and over the 330 mV that the linear current was sized for, and the
 follower is tightest at ff_hot_lowvdd, with 236 mV from drain to source at
-the top of the range. The log deviation is highest at ss_hot_lowvdd (2.62 %,
-2.91 % with every photon 0.3 ns earlier), where the first steps settle
+the top of the range. The log deviation is highest at ss_hot_lowvdd (2.27 %,
+2.60 % with every photon 0.3 ns earlier), where the first steps settle
 slowest.
