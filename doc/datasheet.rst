@@ -193,11 +193,11 @@ Transfer
 
 The held output at the ADC input is one rising curve of time of flight. In
 the log segment a photon in step k holds the log node's level after k units,
-so out follows a + b ln(t + t0) within 1.4 % of its swing. From 64 ns the
+so out follows a + b ln(t + t0) within 1.2 % of its swing. From 64 ns the
 linear current raises the held level from the full-ramp value at a constant
 slope until the photon or stop. The figures below are from the transistors
 (``logcurve`` and ``linear`` benches, tac_core and tac_ramp extracted, in
-the .ci/run of commit 99e1db1 on a clean clone). The plot adds the model's
+the .ci/run of commit b742070 on a clean clone). The plot adds the model's
 curve from the same run.
 
 .. list-table::
@@ -210,24 +210,24 @@ curve from the same run.
      - ff_hot
    * - held output, photon in step 1 (V)
      - 0.757
-     - 0.711
-     - 0.831
+     - 0.710
+     - 0.830
    * - held output, photon in step 32 (V)
      - 0.863
      - 0.802
      - 0.954
    * - log swing, 2 to 64 ns (mV)
-     - 105.4
-     - 90.8
-     - 122.9
+     - 105.8
+     - 91.5
+     - 123.4
    * - log fit b (mV) and t0 (ns)
-     - 50.9, 6.80
-     - 44.4, 7.03
-     - 61.1, 7.39
+     - 50.9, 6.77
+     - 44.3, 6.86
+     - 61.3, 7.43
    * - deviation from the fit (% of the swing)
-     - 1.21
-     - 1.34
-     - 1.29
+     - 1.16
+     - 1.13
+     - 1.17
    * - held output, photon at 1990 ns (V)
      - 1.277
      - 1.161
@@ -241,9 +241,9 @@ curve from the same run.
      - 0.07
      - 0.17
    * - first linear value above step 32 (mV)
-     - 0.13
-     - 0.36
      - 0.17
+     - 0.37
+     - 0.21
 
 The transfer moves with the corner by more than its own log swing, so every
 die is decoded through its own transfer. Droop after the photon is below
@@ -387,7 +387,7 @@ Figures from the .ci/run of commit 320edd5 on a clean clone.
 
 Every locked row is met at tt, ss_cold and ff_hot, and both stretch rows are
 met. The held-output noise is largest at ff_hot, where the linear current's
-own noise over the 2 us window sets NOISEFF mV on the 4.2 x 4.2 um hold
+own noise over the 2 us window sets 0.93 mV on the 4.2 x 4.2 um hold
 capacitor. Noise is a .noise estimate, because ngspice has no periodic noise
 analysis and its devices are silent in transient.
 
@@ -443,7 +443,7 @@ the 32 held values that the model is compared with.
 
 The model's parameters and its error at the three corners, from the ``model``
 bench with tac_core and tac_ramp extracted from their layouts, in the .ci/run
-of commit 99e1db1 on a clean clone:
+of commit b742070 on a clean clone:
 
 .. list-table::
    :header-rows: 1
@@ -462,21 +462,21 @@ of commit 99e1db1 on a clean clone:
      - 85.4
      - 113.4
    * - log node capacitance at the floor (fF)
-     - 122.4
-     - 128.5
-     - 119.9
+     - 104.6
+     - 110.9
+     - 100.7
    * - equivalent delay of a unit's edge, first and later units (ps)
-     - 153, -2
-     - 535, 261
-     - -79, -207
+     - 543, 325
+     - 923, 542
+     - 381, 208
    * - sampling delay after the photon (ps)
-     - 131
-     - -333
+     - 133
+     - -359
      - 105
    * - pedestal at the floor level (mV)
      - 6.9
-     - 6.0
-     - 8.4
+     - 6.1
+     - 8.3
    * - hold node capacitance (fF)
      - 49.0
      - 55.4
@@ -489,22 +489,21 @@ of commit 99e1db1 on a clean clone:
        estimate)
      - 0.40, 0.77
      - 0.30, 0.63
-     - 0.49, 0.93
+     - 0.50, 0.93
    * - largest error over the 32 steps (mV)
      - 0.75
-     - 2.00
-     - 0.94
+     - 1.90
+     - 0.77
    * - error at step 1 (mV)
-     - +0.42
-     - -0.48
-     - +0.56
+     - +0.34
+     - -0.85
+     - +0.41
 
 The same bench at ff_cold and at the four corner crossings of
-``records/results/model.txt`` gives at most 1.76 mV. The equivalent delay is
+``records/results/model.txt`` gives at most 1.73 mV. The equivalent delay is
 that of an ideal step carrying the same charge as the edge, so it includes the
 charge that the turning-on cascode gate pulls from the log node and the charge
-that the cancelling fingers put back. Where the fingers put back more, as at
-ff_hot, the delay is negative. The sampling delay is the one that places a
+that the cancelling pfet puts back. The sampling delay is the one that places a
 detection on a moving node at its held level, pedestal removed, and it is
 negative at ss_cold, where the held value lies below the level that the node
 had at the photon. The model drives the node with the whole edge waveform,
@@ -536,17 +535,17 @@ where one code is 4.6 to 6.2 m wide.
      - ss_cold
      - ff_hot
    * - 0.5 m
-     - 0.27 m
-     - 0.32 m
-     - 0.21 m
+     - 0.26 m
+     - 0.30 m
+     - 0.22 m
    * - 1 m
      - 0.30 m
-     - 0.31 m
-     - 0.26 m
+     - 0.30 m
+     - 0.27 m
    * - 3 m
      - 0.60 m
-     - 0.62 m
-     - 0.57 m
+     - 0.64 m
+     - 0.56 m
    * - 30 m
      - 5.3 m
      - 6.2 m
@@ -562,7 +561,7 @@ where one code is 4.6 to 6.2 m wide.
 
 The figures are from the model (``model`` bench of the same run). The
 resolution_1m row is the tt figure. A decode must use the transfer of its own
-die, because the held output at 2 ns moves from 0.711 V at ss_cold to 0.831 V
+die, because the held output at 2 ns moves from 0.710 V at ss_cold to 0.830 V
 at ff_hot.
 
 .. image:: resolution.png

@@ -94,7 +94,7 @@ corners. It is listed in signoff/pending.
    * - ``linear`` (core)
      - ss_cold_caplow, ss_hot_lowvdd, ff_hot_lowvdd, ff_hot_lowvdd_caphigh
      - swing 456, 349, 452 and 359 mV, INL 0.15, 0.19, 0.49 and 0.32 %,
-       first gap 0.38, 0.18, 0.14 and 0.14 mV, follower drain to source at
+       first gap 0.39, 0.25, 0.21 and 0.21 mV, follower drain to source at
        the top 361, 398, 236 and 330 mV
    * - ``model`` (bias, ramp, core)
      - ff_cold and the four crossings
