@@ -256,7 +256,7 @@ Specification
 
 .. results table: scripts/results_table.py
 
-Figures from the .ci/run of commit 320edd5 on a clean clone.
+Figures from the .ci/run of commit b742070 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -270,69 +270,69 @@ Figures from the .ci/run of commit 320edd5 on a clean clone.
      - Status
    * - Deviation from a fitted a + b ln(t + t0), 2 to 64 ns, untrimmed, as a share of the log swing
      - at most 4 %
-     - 1.83 %
+     - 1.17 %
      - ff_hot
-     - extracted core, other blocks schematic
+     - extracted core and ramp, other blocks schematic
      - met
    * - Log swing from 2 to 64 ns
      - at least 70 mV
-     - 118.6 mV
+     - 91.53 mV
      - ss_cold
-     - extracted core, other blocks schematic
+     - extracted core and ramp, other blocks schematic
      - met
    * - Smallest of the 31 steps between successive detections (monotonic transfer)
      - at least 0.5 mV
-     - 1.403 mV
+     - 1.357 mV
      - ss_cold
-     - extracted core, other blocks schematic
+     - extracted core and ramp, other blocks schematic
      - met
    * - Smallest step in the fixed-seed mismatch run, every sample
      - at least 0.5 mV
-     - 1.429 mV
-     - tt sample 16
-     - extracted core, other blocks schematic
+     - 1.419 mV
+     - tt sample 6
+     - extracted core and ramp, other blocks schematic
      - met
    * - Linear segment swing, 64 ns to 2 us
      - at least 300 mV
-     - 377.4 mV
+     - 359.7 mV
      - ss_cold
-     - extracted core, other blocks schematic
+     - extracted core and ramp, other blocks schematic
      - met
    * - Linear segment INL, as a share of its swing
      - at most 1 %
-     - 0.187 %
+     - 0.1706 %
      - ff_hot
-     - extracted core, other blocks schematic
+     - extracted core and ramp, other blocks schematic
      - met
    * - Held-output droop over 2 us at 105 C
      - at most 8 mV
-     - 0.984 mV
+     - 0.537 mV
      - ff_hot temp=105
-     - extracted core, other blocks schematic
+     - extracted core and ramp, other blocks schematic
      - met
    * - Whole-circuit frames that fail a functional check, typical corner
      - at most 0
      - 0
      - tt
-     - extracted core, other blocks schematic
+     - extracted core and ramp, other blocks schematic
      - met
    * - Whole-circuit frames that fail a functional check, every corner
      - at most 0
      - 0
      - tt
-     - extracted core, other blocks schematic
+     - extracted core and ramp, other blocks schematic
      - met
    * - Supply power averaged over a 2 us frame with one detection
      - at most 90 uW
-     - 68.77 uW
+     - 71.35 uW
      - tt
-     - extracted core, other blocks schematic
+     - extracted core and ramp, other blocks schematic
      - met
    * - Largest difference between the model's held voltage and the transistors', over all 32 steps
      - at most 3 mV
-     - 1.683 mV
-     - ff_hot
-     - model against extracted core
+     - 1.9 mV
+     - ss_cold
+     - model against extracted core and ramp
      - met
    * - Failed checks of the sequencer bench (log_end timing, reset)
      - at most 0
@@ -366,21 +366,27 @@ Figures from the .ci/run of commit 320edd5 on a clean clone.
      - met
    * - Held-output noise, rms, as a .noise estimate
      - at most 1 mV
-     - 1.147 mV
+     - 0.9293 mV
      - ff_hot
-     - extracted core, other blocks schematic
-     - missed (stretch)
+     - extracted core and ramp, other blocks schematic
+     - met (stretch)
    * - Model range resolution at 1 m
      - at most 0.35 m
-     - 0.1596 m
+     - 0.3013 m
      - tt
      - model
      - met (stretch)
    * - Held-output droop over 2 us at 105 C, with tac_core drawn and extracted
      - at most 8 mV
-     - 0.983 mV
+     - 0.537 mV
      - ff_hot temp=105
-     - extracted core, drawn alone
+     - extracted core, other blocks schematic
+     - met
+   * - Smallest of the 31 steps between successive detections (monotonic transfer), with tac_ramp drawn and extracted
+     - at least 0.5 mV
+     - 1.346 mV
+     - ss_cold
+     - extracted ramp, other blocks schematic
      - met
 
 .. end of results table

@@ -258,7 +258,8 @@ Review of the first whole circuit
        units instead of ten.
      - ``[[fault]]`` ramp_pair_width fails log_deviation, and
        linear_reference_count fails linear_swing. Both are caught in the
-       sign-off run.
+       sign-off run. ramp_pair_width was later replaced by the step slip of
+       R25.
    * - R21
      - Moving the dump alone left 7 to 8 mV at the join, from the hold
        gate's own channel charge at log_end.
@@ -307,7 +308,7 @@ benches: held values of photons across the shot, the edges of steps 2, 16
 and 32 and log_end, at the three corners and three crossings. Two findings
 came out of it, and the plan for two columns added a third that the single
 column must already meet. The figures in this table are from the sign-off
-run of commit RUNCOMMIT on a clean clone, with tac_core and tac_ramp both
+run of commit b742070 on a clean clone, with tac_core and tac_ramp both
 extracted from their layouts and the other blocks as schematics.
 
 .. list-table::
@@ -335,7 +336,8 @@ extracted from their layouts and the other blocks as schematics.
      - ``edges`` bench, run by ``make test`` with ``signoff sim`` at the
        three corners: edge_fall_mv, the largest fall of the held output with
        a later photon over photons 0.1 ns before to 1 ns after the edges of
-       steps 2, 16 and 32 and 0.3 to 1.7 ns after the shot, EDGES, held to
+       steps 2, 16 and 32 and 0.3 to 1.7 ns after the shot, 0.132, 0.171
+       and 0 mV, held to
        0.2 mV by ``python3 -m tac.bounds``. Before the repair the same bench
        gave 0.93 and 1.22 mV at tt and ff_hot (schematic).
    * - R25
@@ -350,11 +352,11 @@ extracted from their layouts and the other blocks as schematics.
        node at cap high. The planted ramp fault is now one stage's unit
        wired to the next stage's step line, so step 30 carries no unit and
        step 31 two.
-     - ``noise`` (stretch): NOISE mV, met at every corner.
-       log_deviation DEVIATION %, linear_swing SWING mV. The
+     - ``noise`` (stretch): 0.77, 0.63 and 0.93 mV, met at every corner.
+       log_deviation 1.16, 1.13 and 1.17 %, linear_swing 414.7, 359.7 and 475.4 mV. The
        ``linear`` record at ss_hot_lowvdd, the lowest crossing, gives
-       CROSSSWING mV. ``[[fault]]`` ramp_step_slip fails log_min_step
-       (SLIPSTEP mV at worst). With the patch applied to a copy (run once
+       348.5 mV. ``[[fault]]`` ramp_step_slip fails log_min_step
+       (0.082, 0.908 and 0.056 mV, so it fails at tt and ff_hot). With the patch applied to a copy (run once
        outside CI at tt), the model bench reads stage 30's unit at 0 and
        stage 31's at 1.042 uA against 0.521 uA for the others, and stops,
        because the model takes every unit as a positive current.
@@ -362,9 +364,13 @@ extracted from their layouts and the other blocks as schematics.
      - A drawn ramp line of about 100 um adds 15 to 25 fF to the log node,
        which the budget of 95 fF with one column tracking did not count.
      - serious
-     - The ramp line's metal and shield spacing were chosen from Magic's
-       sky130A coefficients, and the floor is three units, which keeps the
-       floor time constant under 3.5 ns at ff_hot.
+     - The ramp line runs on met2 at minimum width with its shields 1 and
+       2 um away, chosen from Magic's sky130A coefficients, and the floor is
+       three units, which keeps the floor time constant under 3.5 ns at
+       ff_hot. The drawn line and drops add 23 fF, and the 32 edge-cancelling
+       pfets (R24) about 0.5 fF each.
      - ``logcurve`` on the extracted ramp and core prints the log node's
-       Im(Y)/w at the floor: CAPLOG fF at the peak and CAPFLAT fF flat
-       below 40 MHz.
+       Im(Y)/w at the floor: 109.2, 111.1 and 108.3 fF at the peak and
+       104.6, 110.9 and 100.7 fF flat below 40 MHz, over the 95 fF budget
+       and listed in signoff/pending. The floor time constant with the flat
+       value is 2.9, 2.7 and 3.2 ns, under 3.5 ns.

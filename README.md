@@ -58,7 +58,7 @@ linear from 64 ns to 2 us, on a single hold capacitor. It runs from 1.62 to
 
 ## Results
 
-Every figure is from the `.ci/run` of commit RUNCOMMIT on a clean clone (signoff
+Every figure is from the `.ci/run` of commit b742070 on a clean clone (signoff
 1.6c, corners tt, ss_cold and ff_hot of the specification), where
 signoff/tac.toml, signoff/tac_core.toml and signoff/tac_ramp.toml all end
 SIGNOFF PASS. tac_core and tac_ramp are simulated as extracted from their
@@ -73,29 +73,30 @@ decode.
 
 <!-- results table: scripts/results_table.py -->
 
-Figures from the .ci/run of commit 320edd5 on a clean clone.
+Figures from the .ci/run of commit b742070 on a clean clone.
 
 | Row | Limit | Worst | Where | Simulated on | Status |
 |---|---|---|---|---|---|
-| Deviation from a fitted a + b ln(t + t0), 2 to 64 ns, untrimmed, as a share of the log swing | at most 4 % | 1.83 % | ff_hot | extracted core, other blocks schematic | met |
-| Log swing from 2 to 64 ns | at least 70 mV | 118.6 mV | ss_cold | extracted core, other blocks schematic | met |
-| Smallest of the 31 steps between successive detections (monotonic transfer) | at least 0.5 mV | 1.403 mV | ss_cold | extracted core, other blocks schematic | met |
-| Smallest step in the fixed-seed mismatch run, every sample | at least 0.5 mV | 1.429 mV | tt sample 16 | extracted core, other blocks schematic | met |
-| Linear segment swing, 64 ns to 2 us | at least 300 mV | 377.4 mV | ss_cold | extracted core, other blocks schematic | met |
-| Linear segment INL, as a share of its swing | at most 1 % | 0.187 % | ff_hot | extracted core, other blocks schematic | met |
-| Held-output droop over 2 us at 105 C | at most 8 mV | 0.984 mV | ff_hot temp=105 | extracted core, other blocks schematic | met |
-| Whole-circuit frames that fail a functional check, typical corner | at most 0 | 0 | tt | extracted core, other blocks schematic | met |
-| Whole-circuit frames that fail a functional check, every corner | at most 0 | 0 | tt | extracted core, other blocks schematic | met |
-| Supply power averaged over a 2 us frame with one detection | at most 90 uW | 68.77 uW | tt | extracted core, other blocks schematic | met |
-| Largest difference between the model's held voltage and the transistors', over all 32 steps | at most 3 mV | 1.683 mV | ff_hot | model against extracted core | met |
+| Deviation from a fitted a + b ln(t + t0), 2 to 64 ns, untrimmed, as a share of the log swing | at most 4 % | 1.17 % | ff_hot | extracted core and ramp, other blocks schematic | met |
+| Log swing from 2 to 64 ns | at least 70 mV | 91.53 mV | ss_cold | extracted core and ramp, other blocks schematic | met |
+| Smallest of the 31 steps between successive detections (monotonic transfer) | at least 0.5 mV | 1.357 mV | ss_cold | extracted core and ramp, other blocks schematic | met |
+| Smallest step in the fixed-seed mismatch run, every sample | at least 0.5 mV | 1.419 mV | tt sample 6 | extracted core and ramp, other blocks schematic | met |
+| Linear segment swing, 64 ns to 2 us | at least 300 mV | 359.7 mV | ss_cold | extracted core and ramp, other blocks schematic | met |
+| Linear segment INL, as a share of its swing | at most 1 % | 0.1706 % | ff_hot | extracted core and ramp, other blocks schematic | met |
+| Held-output droop over 2 us at 105 C | at most 8 mV | 0.537 mV | ff_hot temp=105 | extracted core and ramp, other blocks schematic | met |
+| Whole-circuit frames that fail a functional check, typical corner | at most 0 | 0 | tt | extracted core and ramp, other blocks schematic | met |
+| Whole-circuit frames that fail a functional check, every corner | at most 0 | 0 | tt | extracted core and ramp, other blocks schematic | met |
+| Supply power averaged over a 2 us frame with one detection | at most 90 uW | 71.35 uW | tt | extracted core and ramp, other blocks schematic | met |
+| Largest difference between the model's held voltage and the transistors', over all 32 steps | at most 3 mV | 1.9 mV | ss_cold | model against extracted core and ramp | met |
 | Failed checks of the sequencer bench (log_end timing, reset) | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
 | Outputs of the sequencer that are unknown after reset | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
 | Routing and DRC violations left by the sequencer's OpenROAD flow | at most 0 | 0 | routed layout | routed sequencer, OpenROAD | met |
 | Worst setup or hold slack of the routed sequencer at the slow corner | at least 0 ns | 0.0598 ns | ss, 1.60 V, -40 C Liberty | routed sequencer, OpenROAD | met |
 | Worst setup or hold slack of the routed sequencer at the fast corner | at least 0 ns | 0.0126 ns | ff, 1.95 V, 100 C Liberty | routed sequencer, OpenROAD | met |
-| Held-output noise, rms, as a .noise estimate | at most 1 mV | 1.147 mV | ff_hot | extracted core, other blocks schematic | missed (stretch) |
-| Model range resolution at 1 m | at most 0.35 m | 0.1596 m | tt | model | met (stretch) |
-| Held-output droop over 2 us at 105 C, with tac_core drawn and extracted | at most 8 mV | 0.983 mV | ff_hot temp=105 | extracted core, drawn alone | met |
+| Held-output noise, rms, as a .noise estimate | at most 1 mV | 0.9293 mV | ff_hot | extracted core and ramp, other blocks schematic | met (stretch) |
+| Model range resolution at 1 m | at most 0.35 m | 0.3013 m | tt | model | met (stretch) |
+| Held-output droop over 2 us at 105 C, with tac_core drawn and extracted | at most 8 mV | 0.537 mV | ff_hot temp=105 | extracted core, other blocks schematic | met |
+| Smallest of the 31 steps between successive detections (monotonic transfer), with tac_ramp drawn and extracted | at least 0.5 mV | 1.346 mV | ss_cold | extracted ramp, other blocks schematic | met |
 
 <!-- end of results table -->
 
@@ -110,11 +111,11 @@ same run gives these bench figures, which the design review bounds and
 
 | Figure | Bound | Worst | Where |
 |---|---|---|---|
-| Ramp bias change from the shot to 64 ns (logcurve.bias_kick_mv) | at most 3 mV | KICK | KICKWHERE |
-| Fall of a held value within a step (logcurve.step_sag_mv) | at most 0.05 mV | SAG | SAGWHERE |
-| First linear value above log step 32 (linear.first_gap_mv) | 0 to 3.85 mV | GAP | GAPWHERE |
-| Fall among photons at 63.5 to 65 ns (linear.join_fall_mv) | at most 0.05 mV | JOIN | JOINWHERE |
-| Fall of the held output with a later photon across a step edge or the shot (edges.edge_fall_mv) | at most 0.2 mV | EDGE | EDGEWHERE |
+| Ramp bias change from the shot to 64 ns (logcurve.bias_kick_mv) | at most 3 mV | 0.836 mV | ff_hot |
+| Fall of a held value within a step (logcurve.step_sag_mv) | at most 0.05 mV | 0 | every corner and sample |
+| First linear value above log step 32 (linear.first_gap_mv) | 0 to 3.85 mV | 0.171 mV | tt |
+| Fall among photons at 63.5 to 65 ns (linear.join_fall_mv) | at most 0.05 mV | 0 | every corner |
+| Fall of the held output with a later photon across a step edge or the shot (edges.edge_fall_mv) | at most 0.2 mV | 0.171 mV | ss_cold |
 
 ![tac_core as drawn](doc/tac_core_layout.png)
 
@@ -166,8 +167,10 @@ figures (`python3 -m tac.bounds`), and the sign-off of the drawn core
 
     make test
 
-The sign-off runs take about 56 CPU-minutes (3383 s in the simulators and the
-flow, the faults included), 14 minutes on 8 cores. `make records` runs the device sweeps, the corner
+The sign-off runs take about 111 CPU-minutes (6655 s in the simulators and the
+flow, the faults included), 21 minutes on 8 cores. The extracted ramp generator
+makes every bench that holds it about three times slower than its schematic.
+`make records` runs the device sweeps, the corner
 crossings, the sequencer alone over a frame and the reset cases, and keeps
 their output in records/results.
 
