@@ -14,43 +14,43 @@ from the extracted tac_core, the other columns from the schematic.
      - Follower output at 0.4 and 1.2 V in (V)
      - Follower gain, 0.4 to 1.2 V in
    * - tt, 1.8 V, 27 C
-     - 0.482 to 0.626
-     - 0.863 to 1.296
+     - 0.522 to 0.629
+     - 0.862 to 1.277
      - 0.627 and 1.335
      - 0.89 to 0.87
    * - ss_cold, 1.62 V, -40 C
-     - 0.585 to 0.716
-     - 0.802 to 1.179
+     - 0.620 to 0.719
+     - 0.801 to 1.161
      - 0.487 and 1.195
      - 0.89 to 0.87
    * - ff_hot, 1.98 V, 105 C
-     - 0.379 to 0.538
-     - 0.953 to 1.447
+     - 0.423 to 0.542
+     - 0.953 to 1.429
      - 0.800 and 1.507
      - 0.89 to 0.86
    * - ff_cold, 1.98 V, -40 C
-     - 0.513 to 0.645
+     - 0.550 to 0.648
      - not run
      - 0.577 and 1.299
      - 0.90
    * - ss_cold with low MIM
      - as ss_cold
-     - 0.816 to 1.287
+     - 0.803 to 1.259
      - as ss_cold
      - 0.87 at the top
 
 The log node columns come from the ``sweep_log`` record, a DC sweep of the
-16/0.15 log device through a cascode at the floor (0.6 uA) and at full ramp
-(19.8 uA). The held output comes from the ``linear`` bench in the sign-off run of commit
-03cc27e, whose first photon lies in log step 32 and whose last lies at
-1990 ns, and for the low MIM from the same bench run once at that crossing on
-the core as first drawn. The follower columns come from the
+16/0.15 log device through a cascode at the floor (three units, 1.8 uA) and at
+full ramp (21 uA). The held output comes from the ``linear`` bench in the
+sign-off run of commit b742070, whose first photon lies in log step 32 and
+whose last lies at 1990 ns, and for the low MIM from the ``linear`` record at
+that crossing. The follower columns come from the
 ``follower`` record, a DC sweep of the follower of tac_core with its two
 reference sinks.
 
 The native nfet_03v3_nvt follower sits above its input, so its output stays
 clear of ground at the ff_hot floor. At the top of the range at ss_cold with a
-low MIM the output is 1.29 V, which leaves the follower 0.33 V from drain to
+low MIM the output is 1.26 V, which leaves the follower 0.36 V from drain to
 source at 1.62 V. Its gain is held near 0.89 by the body effect of a device
 whose body is the substrate, and the linear current is sized for that gain.
 
