@@ -337,9 +337,10 @@ extracted from their layouts and the other blocks as schematics.
        three corners: edge_fall_mv, the largest fall of the held output with
        a later photon over photons 0.1 ns before to 1 ns after the edges of
        steps 2, 16 and 32 and 0.3 to 1.7 ns after the shot, 0.132, 0.171
-       and 0 mV, held to
-       0.2 mV by ``python3 -m tac.bounds``. Before the repair the same bench
-       gave 0.93 and 1.22 mV at tt and ff_hot (schematic).
+       and 0 mV, held to 0.2 mV by ``python3 -m tac.bounds``. Before the
+       repair the same bench gave 0.93 and 1.22 mV at tt and ff_hot
+       (schematic). The ``edges`` record gives 0.219 mV at ss_cold_caplow,
+       which is listed in signoff/pending.
    * - R25
      - A hold node with a 4.2 x 4.2 um capacitor, a seven-unit linear stack
        and a larger floor met the noise row, but was set aside because the
@@ -353,10 +354,11 @@ extracted from their layouts and the other blocks as schematics.
        wired to the next stage's step line, so step 30 carries no unit and
        step 31 two.
      - ``noise`` (stretch): 0.77, 0.63 and 0.93 mV, met at every corner.
-       log_deviation 1.16, 1.13 and 1.17 %, linear_swing 414.7, 359.7 and 475.4 mV. The
-       ``linear`` record at ss_hot_lowvdd, the lowest crossing, gives
-       348.5 mV. ``[[fault]]`` ramp_step_slip fails log_min_step
-       (0.082, 0.908 and 0.056 mV, so it fails at tt and ff_hot). With the patch applied to a copy (run once
+       log_deviation 1.16, 1.13 and 1.17 %, linear_swing 414.7, 359.7 and
+       475.4 mV. The ``linear`` record at ss_hot_lowvdd, the lowest
+       crossing, gives 348.5 mV. ``[[fault]]`` ramp_step_slip fails
+       log_min_step (0.082, 0.908 and 0.056 mV, so it fails at tt and
+       ff_hot). With the patch applied to a copy (run once
        outside CI at tt), the model bench reads stage 30's unit at 0 and
        stage 31's at 1.042 uA against 0.521 uA for the others, and stops,
        because the model takes every unit as a positive current.
