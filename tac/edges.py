@@ -9,31 +9,12 @@ import numpy as np
 from tac import measure
 
 EDGES = (1, 2, 16, 32)
-END = "end of run"
 
 
 def read_held(path):
     """Rows of edge, offset (ns), photon time (s) and held output (V), in the order written."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from error
-    lines = [line for line in lines if line.strip()]
-    if len(lines) < 2 or lines[-1].strip() != END:
-        raise measure.MeasureError(f"{path}: the run was cut short")
-    rows = []
-    for line in lines[1:-1]:
-        fields = line.split()
-        if len(fields) != 4:
-            raise measure.MeasureError(f"{path}: garbled row {line!r}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise measure.MeasureError(f"{path}: garbled row {line!r}") from error
-        if not np.all(np.isfinite(values)):
-            raise measure.MeasureError(f"{path}: garbled row {line!r}")
-        rows.append((int(values[0]), values[1], values[2], values[3]))
-    return rows
+    return [(int(edge), offset, time, held)
+            for edge, offset, time, held in measure.read_run_table(path, 4)]
 
 
 def edge_fall(rows):

@@ -144,6 +144,27 @@ def read_table(path, width):
     return rows
 
 
+def read_run_table(path, width):
+    """Numeric rows under a header line of a table that the run closed with 'end of run'."""
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) < 2 or lines[-1].strip() != "end of run":
+        raise MeasureError(f"{path}: the run was cut short")
+    rows = []
+    for line in lines[1:-1]:
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}: garbled row {line!r}") from error
+        if len(values) != width or not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}: garbled row {line!r}")
+        rows.append(values)
+    return rows
+
+
 def report(tag, compute):
     """Print the figures that compute returns, or the reason and exit status 1."""
     try:

@@ -9,31 +9,15 @@ import numpy as np
 from tac import measure
 
 STEPS = 32
-END = "end of run"
 
 
 def read_held(path):
     """Held output (V) of each step's detection, steps 1 to 32 in order."""
-    try:
-        lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from error
-    if len(lines) < 2 or lines[-1].strip() != END:
-        raise measure.MeasureError(f"{path}: the run was cut short")
-    steps, held = [], []
-    for line in lines[1:-1]:
-        fields = line.split()
-        try:
-            step, _, value = int(fields[0]), float(fields[1]), float(fields[2])
-        except (IndexError, ValueError) as error:
-            raise measure.MeasureError(f"{path}: garbled row {line!r}") from error
-        if len(fields) != 3 or not np.isfinite(value):
-            raise measure.MeasureError(f"{path}: garbled row {line!r}")
-        steps.append(step)
-        held.append(value)
+    rows = measure.read_run_table(path, 3)
+    steps = [int(row[0]) for row in rows]
     if steps != list(range(1, STEPS + 1)):
         raise measure.MeasureError(f"{path}: need steps 1 to {STEPS} in order, got {steps}")
-    return np.array(held)
+    return np.array([row[2] for row in rows])
 
 
 def figures(folder):
