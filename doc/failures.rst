@@ -362,3 +362,26 @@ in 20 mismatch samples at each of them (``logcurve``, run once outside CI).
 The unit pitch is 3.25 um, from the two-finger drawing. At the slow and cold
 crossing with low-value passives the fall is still 0.219 mV (``edges``
 record), so that case is listed in signoff/pending.
+
+Log node over its budget
+------------------------
+
+The log node is 108 to 111 fF (peak of Im(Y)/w, ``logcurve``) at the three
+corners with tac_ramp and tac_core extracted, against the 95 fF of the plan.
+Three records on the way:
+
+1. The first drawing placed the cascodes behind the mirrors as well as the
+   nand gates, so every ramp drop crossed the mirror row. Magic gave the ramp
+   34 fF of wiring. With the cascodes between the mirrors and the ramp line
+   it gives 22 to 23 fF, and that floorplan was kept.
+2. Two cancelling fingers a unit gave 127 fF at ff_hot, against 108 fF with
+   one finger and the faster dump inverter, which is the design now.
+3. A high-threshold pfet (pfet_01v8_hvt) as the cancelling device was
+   checked as one device in an AC run at ff, 105 C, with its ends at
+   0.43 V and its gate at 0 V. It showed 0.44 fF against 0.51 fF, about
+   2 fF over 32 units, and was not taken.
+
+The floor time constant with the flat capacitance stays at 3.15 ns at ff_hot,
+under the 3.5 ns that the budget serves, and log_deviation is met with 1.17 %
+at worst. The row stays listed in signoff/pending.
+
