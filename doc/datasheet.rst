@@ -585,7 +585,9 @@ shared along the column, so its wiring inside the core is one met2 drop from
 the steering pair and one met1 span along the switch row. make builds the GDS,
 which is never committed. signoff/tac_core.toml runs the kit's KLayout DRC
 deck and Magic's full rules (no error), LVS (match) and the droop bench on the
-extracted core.
+extracted core. Both drawn blocks' scripts take their boxes, contact and
+via cuts, tap rows and rings from layout/draw.py, and each places its own
+devices and wires.
 
 .. image:: tac_core_layout.png
 

@@ -3,11 +3,11 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 .PHONY: layout
 layout: build/tac_core.gds build/tac_ramp.gds
 
-build/tac_core.gds: layout/tac_core.py
+build/tac_core.gds: layout/tac_core.py layout/draw.py
 	@mkdir -p build
 	$(LAYOUT_PYTHON) layout/tac_core.py $@
 
-build/tac_ramp.gds: layout/tac_ramp.py
+build/tac_ramp.gds: layout/tac_ramp.py layout/draw.py
 	@mkdir -p build
 	$(LAYOUT_PYTHON) layout/tac_ramp.py $@
 

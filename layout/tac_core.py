@@ -1,7 +1,8 @@
 import os
 import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import CUT, Sheet  # noqa: E402
 
 # device sizes, um
 SWITCH_W, SWITCH_L = 0.84, 0.25
@@ -15,50 +16,15 @@ SINK_W, SINK_L = 1, 2
 # series units of the linear stack, drawn in two strips
 LINEAR_UNITS = 7
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "li_label": (67, 5), "mcon": (67, 44), "met1": (68, 20), "met1_label": (68, 5),
-    "via": (68, 44), "met2": (69, 20), "met2_label": (69, 5), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "hvi": (75, 20), "lvtn": (125, 44), "lvid": (81, 60),
-}
-
 # drawn spacings, um
 END = 0.29
 SHARED = 0.31
 PLAIN = 0.30
-CUT = 0.17
 HEAD_GAP = 0.30
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("tac_core")
-index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(index[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def label(layer, text, x, y):
-    top.shapes(index[layer]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-
-
-def cuts(layer, xc, y0, y1, size, pitch):
-    count = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    start = (y0 + y1) / 2 - (count - 1) * pitch / 2
-    centres = [round(start + n * pitch, 3) for n in range(count)]
-    for yc in centres:
-        box(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
-    return centres
-
-
-def cuts_along(layer, yc, x0, x1, size, pitch):
-    count = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-    start = (x0 + x1) / 2 - (count - 1) * pitch / 2
-    for n in range(count):
-        xc = start + n * pitch
-        box(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
+sheet = Sheet("tac_core")
+box, label, hline, vline, head, strap = sheet.box, sheet.label, sheet.hline, sheet.vline, sheet.head, sheet.strap
+via, via2, via3, via_stack = sheet.via, sheet.via2, sheet.via3, sheet.via_stack
 
 
 # pattern alternates S/D nets and gate lengths, None for a joint with no contact
@@ -89,33 +55,10 @@ class Mos:
         box(implant, x - 0.125, y - 0.125, pos + 0.125, y + w + 0.125)
 
     def _contacts(self, xc):
-        rows = cuts("licon", xc, self.y0 + 0.06, self.y1 - 0.06, CUT, 0.34)
-        box("li", xc - CUT / 2, rows[0] - CUT / 2 - 0.08, xc + CUT / 2, rows[-1] + CUT / 2 + 0.08)
-        return {"xc": xc, "y0": rows[0] - CUT / 2, "y1": rows[-1] + CUT / 2}
+        return sheet.diff_contact(xc, self.y0, self.y1)
 
     def gate_centre(self, n):
         return round(sum(self.gates[n]) / 2, 3)
-
-
-def strap(sd, y0=None, y1=None):
-    xc = sd["xc"]
-    rows = cuts("mcon", xc, sd["y0"], sd["y1"], CUT, 0.36)
-    low = rows[0] - CUT / 2 - 0.06
-    high = rows[-1] + CUT / 2 + 0.06
-    if high - low < 0.35:
-        low, high = (low + high) / 2 - 0.175, (low + high) / 2 + 0.175
-    low = min(low, y0) if y0 is not None else low
-    high = max(high, y1) if y1 is not None else high
-    box("met1", xc - 0.13, low, xc + 0.13, high)
-
-
-def head(xc, yc):
-    box("poly", xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
-    box("licon", xc - CUT / 2, yc - CUT / 2, xc + CUT / 2, yc + CUT / 2)
-    box("npc", xc - 0.185, yc - 0.185, xc + 0.185, yc + 0.185)
-    box("li", xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
-    box("mcon", xc - CUT / 2, yc - CUT / 2, xc + CUT / 2, yc + CUT / 2)
-    box("met1", xc - 0.145, yc - 0.145, xc + 0.145, yc + 0.145)
 
 
 def head_below(device, n):
@@ -133,73 +76,6 @@ def joined_gates(device, yc):
     xc = round((device.gates[0][0] + device.gates[-1][1]) / 2, 3)
     head(xc, yc)
     return xc, yc
-
-
-def via(xc, yc):
-    box("via", xc - 0.075, yc - 0.075, xc + 0.075, yc + 0.075)
-    box("met1", xc - 0.13, yc - 0.16, xc + 0.13, yc + 0.16)
-    box("met2", xc - 0.13, yc - 0.16, xc + 0.13, yc + 0.16)
-
-
-def via2(xc, yc):
-    box("via2", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
-    box("met2", xc - 0.185, yc - 0.185, xc + 0.185, yc + 0.185)
-    box("met3", xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
-
-
-def via3(xc, yc):
-    box("via3", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
-    box("met3", xc - 0.19, yc - 0.19, xc + 0.19, yc + 0.19)
-    box("met4", xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
-
-
-def via_stack(xc, yc):
-    via(xc, yc)
-    via2(xc, yc)
-    via3(xc, yc)
-    box("met3", xc - 0.25, yc - 0.25, xc + 0.25, yc + 0.25)
-
-
-def hline(layer, y, x0, x1, width):
-    box(layer, x0, y - width / 2, x1, y + width / 2)
-
-
-def vline(layer, x, y0, y1, width):
-    box(layer, x - width / 2, y0, x + width / 2, y1)
-
-
-def tap_ring(x0, y0, x1, y1, width, metal_sides):
-    region = db.DBox(x0, y0, x1, y1)
-    inner = db.DBox(x0 + width, y0 + width, x1 - width, y1 - width)
-    ring = db.Region(region.to_itype(layout.dbu)) - db.Region(inner.to_itype(layout.dbu))
-    top.shapes(index["tap"]).insert(ring)
-    top.shapes(index["psdm"]).insert(ring.sized(125))
-    half = width / 2
-    sides = {
-        "bottom": (x0, y0, x1, y0 + width, True), "top": (x0, y1 - width, x1, y1, True),
-        "left": (x0, y0 + width, x0 + width, y1 - width, False),
-        "right": (x1 - width, y0 + width, x1, y1 - width, False),
-    }
-    for name, (a, b, c, d, across) in sides.items():
-        if across:
-            cuts_along("licon", b + half, a + 0.2, c - 0.2, CUT, 0.34)
-            box("li", a, b + 0.07, c, d - 0.07)
-        else:
-            cuts("licon", a + half, b + 0.3, d - 0.3, CUT, 0.34)
-            box("li", a + 0.07, y0, c - 0.07, y1)
-        if name in metal_sides:
-            if across:
-                cuts_along("mcon", b + half, a + 0.3, c - 0.3, CUT, 0.36)
-            else:
-                cuts("mcon", a + half, b + 0.3, d - 0.3, CUT, 0.36)
-            box("met1", a, b, c, d)
-
-
-def close(layer, gap):
-    half = int(gap * 500)
-    region = db.Region(top.shapes(index[layer])).merged()
-    top.shapes(index[layer]).clear()
-    top.shapes(index[layer]).insert(region.sized(half).sized(-half))
 
 
 # steering pair, hold riser and linear stack, one n-well row
@@ -247,12 +123,7 @@ box("li", link["xc"] - CUT / 2, link["y0"], link["xc"] + CUT / 2, upper.sd[-1]["
 # n-tap row on vdd
 tap_y = upper.y1 + 0.42
 tap_x0, tap_x1 = pair.x0, lower.x1
-box("tap", tap_x0, tap_y, tap_x1, tap_y + 0.41)
-box("nsdm", tap_x0 - 0.125, tap_y - 0.125, tap_x1 + 0.125, tap_y + 0.535)
-cuts_along("licon", tap_y + 0.205, tap_x0 + 0.15, tap_x1 - 0.15, CUT, 0.34)
-box("li", tap_x0 + 0.07, tap_y + 0.07, tap_x1 - 0.07, tap_y + 0.34)
-cuts_along("mcon", tap_y + 0.205, tap_x0 + 0.3, tap_x1 - 0.3, CUT, 0.36)
-box("met1", tap_x0, tap_y, tap_x1, tap_y + 0.41)
+sheet.tap_row(tap_x0, tap_x1, tap_y, "nsdm")
 label("met1_label", "vdd", tap_x0 + 0.3, tap_y + 0.2)
 vdd_end = upper.sd[0]
 box("li", vdd_end["xc"] - CUT / 2, vdd_end["y0"], vdd_end["xc"] + CUT / 2, tap_y + 0.2)
@@ -420,13 +291,12 @@ label("met1_label", "out", sink.sd[1]["xc"] - 1.0, out_y)
 
 # substrate ring round the n-channel devices
 ring_x1 = sink.x1 + 0.5 + 0.41
-tap_ring(0.2, ring_y, ring_x1, switch.y1 + 0.45 + 0.41, 0.41, ("bottom", "top", "left", "right"))
+sheet.tap_ring(0.2, ring_y, ring_x1, switch.y1 + 0.45 + 0.41, 0.41, ("bottom", "top", "left", "right"),
+               ("bottom", "top", "left", "right"))
 label("met1_label", "vss", 1.0, ring_y + 0.2)
 
 # implants and npc merged across gaps under their spacing
 for layer, gap in (("nsdm", 0.38), ("psdm", 0.38), ("npc", 0.27)):
-    close(layer, gap)
+    sheet.close(layer, gap)
 
-output = sys.argv[1] if len(sys.argv) > 1 else "build/tac_core.gds"
-os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-layout.write(output)
+sheet.write(sys.argv[1] if len(sys.argv) > 1 else "build/tac_core.gds")

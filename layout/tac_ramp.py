@@ -1,7 +1,8 @@
 import os
 import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import CUT, Sheet, snap  # noqa: E402
 
 # length of the edge-cancelling device xcc
 CANCEL_L = 0.15
@@ -32,60 +33,13 @@ SHIELD_W = 0.14
 TRACK_W = 0.14
 TRACK_PITCH = 0.3
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "met1_label": (68, 5),
-    "via": (68, 44), "met2": (69, 20), "met2_label": (69, 5),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-}
-
 # drawn spacings, um
 END = 0.29
-CUT = 0.17
 HEAD_GAP = 0.30
-GRID = 0.005
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("tac_ramp")
-index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(index[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def label(layer, text, x, y):
-    top.shapes(index[layer]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-
-
-def cuts(layer, xc, y0, y1, size, pitch):
-    count = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    start = snap((y0 + y1) / 2 - (count - 1) * pitch / 2)
-    centres = [round(start + n * pitch, 3) for n in range(count)]
-    for yc in centres:
-        box(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
-    return centres
-
-
-def cuts_along(layer, yc, x0, x1, size, pitch):
-    count = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-    start = snap((x0 + x1) / 2 - (count - 1) * pitch / 2)
-    for n in range(count):
-        xc = start + n * pitch
-        box(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
-
-
-def hline(layer, y, x0, x1, width):
-    box(layer, x0, y - width / 2, x1, y + width / 2)
-
-
-def vline(layer, x, y0, y1, width):
-    box(layer, x - width / 2, y0, x + width / 2, y1)
+sheet = Sheet("tac_ramp")
+box, label, hline, vline, cuts_along = sheet.box, sheet.label, sheet.hline, sheet.vline, sheet.cuts_along
+head, mcon, via, strap, tap_row = sheet.head, sheet.mcon, sheet.via, sheet.strap, sheet.tap_row
 
 
 # a strip of devices with vertical gates
@@ -117,9 +71,7 @@ class Strip:
         box(implant, x - 0.125, y - 0.125, pos + 0.125, y + w + 0.125)
 
     def _contact(self, xc):
-        rows = cuts("licon", xc, self.y0 + 0.06, self.y1 - 0.06, CUT, 0.34)
-        box("li", xc - CUT / 2, rows[0] - CUT / 2 - 0.08, xc + CUT / 2, rows[-1] + CUT / 2 + 0.08)
-        return {"xc": xc, "y0": rows[0] - CUT / 2, "y1": rows[-1] + CUT / 2}
+        return sheet.diff_contact(xc, self.y0, self.y1)
 
     def contact(self, net, n=0):
         return self.contacts[net][n]
@@ -134,80 +86,11 @@ def li_from(contact, y):
     box("li", xc - CUT / 2, min(y - CUT / 2, contact["y0"]), xc + CUT / 2, max(y + CUT / 2, contact["y1"]))
 
 
-def strap(contact, y0=None, y1=None):
-    xc = contact["xc"]
-    rows = cuts("mcon", xc, contact["y0"], contact["y1"], CUT, 0.36)
-    low = rows[0] - CUT / 2 - 0.06
-    high = rows[-1] + CUT / 2 + 0.06
-    if high - low < 0.35:
-        low, high = (low + high) / 2 - 0.175, (low + high) / 2 + 0.175
-    low = min(low, y0) if y0 is not None else low
-    high = max(high, y1) if y1 is not None else high
-    box("met1", xc - 0.13, low, xc + 0.13, high)
-
-
-def head(xc, yc, metal=True):
-    box("poly", xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
-    box("licon", xc - CUT / 2, yc - CUT / 2, xc + CUT / 2, yc + CUT / 2)
-    box("npc", xc - 0.185, yc - 0.185, xc + 0.185, yc + 0.185)
-    box("li", xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
-    if metal:
-        mcon(xc, yc)
-
-
-def mcon(xc, yc):
-    box("mcon", xc - CUT / 2, yc - CUT / 2, xc + CUT / 2, yc + CUT / 2)
-    box("met1", xc - 0.145, yc - 0.145, xc + 0.145, yc + 0.145)
-
-
 # gate poly from the strip out to a head, which may sit off the gate's centre
 def gate_head(device, n, xc, yc, metal=True):
     x0, x1 = device.gates[n]
     box("poly", x0, yc, x1, device.y0 if yc < device.y0 else device.y1)
     head(xc, yc, metal)
-
-
-def via(xc, yc):
-    box("via", xc - 0.075, yc - 0.075, xc + 0.075, yc + 0.075)
-    box("met1", xc - 0.13, yc - 0.16, xc + 0.13, yc + 0.16)
-    box("met2", xc - 0.13, yc - 0.16, xc + 0.13, yc + 0.16)
-
-
-def tap_row(x0, x1, y, kind, pitch=0.36):
-    box("tap", x0, y, x1, y + 0.41)
-    box(kind, x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.535)
-    cuts_along("licon", y + 0.205, x0 + 0.15, x1 - 0.15, CUT, 0.34)
-    box("li", x0 + 0.07, y + 0.07, x1 - 0.07, y + 0.34)
-    cuts_along("mcon", y + 0.205, x0 + 0.3, x1 - 0.3, CUT, pitch)
-    box("met1", x0, y, x1, y + 0.41)
-
-
-def tap_ring(x0, y0, x1, y1, width):
-    region = db.DBox(x0, y0, x1, y1)
-    inner = db.DBox(x0 + width, y0 + width, x1 - width, y1 - width)
-    ring = db.Region(region.to_itype(layout.dbu)) - db.Region(inner.to_itype(layout.dbu))
-    top.shapes(index["tap"]).insert(ring)
-    top.shapes(index["psdm"]).insert(ring.sized(125))
-    half = width / 2
-    for a, b, c, d, across in ((x0, y1 - width, x1, y1, True),
-                               (x0, y0 + width, x0 + width, y1 - width, False),
-                               (x1 - width, y0 + width, x1, y1 - width, False)):
-        if across:
-            cuts_along("licon", b + half, a + 0.2, c - 0.2, CUT, 0.34)
-            cuts_along("mcon", b + half, a + 0.3, c - 0.3, CUT, 0.36)
-            box("li", a, b + 0.07, c, d - 0.07)
-        else:
-            cuts("licon", a + half, b + 0.3, d - 0.3, CUT, 0.34)
-            cuts("mcon", a + half, b + 0.3, d - 0.3, CUT, 0.36)
-            box("li", a + 0.07, y0, c - 0.07, y1)
-        box("met1", a, b, c, d)
-
-
-def close(layer, gap):
-    half = int(gap * 500)
-    region = db.Region(top.shapes(index[layer])).merged()
-    top.shapes(index[layer]).clear()
-    top.shapes(index[layer]).insert(region.sized(half).sized(-half))
 
 
 # rows, from the ramp channel at the bottom to the step lines at the top
@@ -461,7 +344,7 @@ hline("met2", vbnc_y, BOTTOM_Y, cascode.gate_centre(0), 0.26)
 label("met2_label", "vbnc", BOTTOM_Y + 0.2, vbnc_y)
 
 # substrate ring round the log stage
-tap_ring(BOTTOM_Y, BOTTOM_Y, RING_X1, RING_Y1, 0.41)
+sheet.tap_ring(BOTTOM_Y, BOTTOM_Y, RING_X1, RING_Y1, 0.41, ("top", "left", "right"), ("top", "left", "right"))
 
 # ramp line from the log stage to the last unit
 hline("met2", RAMP_Y, log_x - 0.13, column(FLOORS + STEPS + 1), RAMP_W)
@@ -469,8 +352,6 @@ label("met2_label", "ramp", ramp_x + 1.0, RAMP_Y)
 
 # implants and npc merged across gaps under their spacing
 for layer, gap in (("nsdm", 0.38), ("psdm", 0.38), ("npc", 0.27)):
-    close(layer, gap)
+    sheet.close(layer, gap)
 
-output = sys.argv[1] if len(sys.argv) > 1 else "build/tac_ramp.gds"
-os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-layout.write(output)
+sheet.write(sys.argv[1] if len(sys.argv) > 1 else "build/tac_ramp.gds")

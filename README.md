@@ -199,7 +199,7 @@ mid-frame leaves the held value where it was.
 | tac/ | the transfer model and its bench, measurement code for the benches, and the script that runs the sequencer's bench |
 | flow/ | the sequencer's OpenROAD configuration, constraints and the script that runs it |
 | tests/ | unit tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
-| layout/ | the klayout.db scripts that draw tac_core and tac_ramp, and the make rules for their GDS and pictures |
+| layout/ | the klayout.db scripts that draw tac_core and tac_ramp, the drawing steps they share (draw.py), and the make rules for their GDS and pictures |
 | signoff/ | the sign-off configurations, the specification limits and the open rows |
 | records/ | device sweeps and long runs kept outside CI, with their results |
 | doc/ | datasheet with its plots, design review, design failures and the voltage range |
