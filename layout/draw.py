@@ -20,6 +20,9 @@ LAYERS = {
 
 # licon and mcon cut size, um
 CUT = 0.17
+# a strip's end diffusion from its outer edge to its first gate, and the gap from a strip to a gate head's cut, um
+END = 0.29
+HEAD_GAP = 0.30
 # manufacturing grid, um
 GRID = 0.005
 
@@ -127,8 +130,8 @@ class Sheet:
         self.cuts_along("mcon", y + 0.205, x0 + 0.3, x1 - 0.3, CUT, 0.36)
         self.box("met1", x0, y, x1, y + 0.41)
 
-    # a p-tap ring; the named sides get licon and li, and those of metal_sides mcon and met1 too
-    def tap_ring(self, x0, y0, x1, y1, width, sides, metal_sides):
+    # a p-tap ring; the named sides get licon, li, mcon and met1
+    def tap_ring(self, x0, y0, x1, y1, width, sides):
         outer = db.DBox(x0, y0, x1, y1).to_itype(self.layout.dbu)
         inner = db.DBox(x0 + width, y0 + width, x1 - width, y1 - width).to_itype(self.layout.dbu)
         ring = db.Region(outer) - db.Region(inner)
@@ -148,12 +151,11 @@ class Sheet:
             else:
                 self.cuts("licon", a + half, b + 0.3, d - 0.3, CUT, 0.34)
                 self.box("li", a + 0.07, y0, c - 0.07, y1)
-            if name in metal_sides:
-                if across:
-                    self.cuts_along("mcon", b + half, a + 0.3, c - 0.3, CUT, 0.36)
-                else:
-                    self.cuts("mcon", a + half, b + 0.3, d - 0.3, CUT, 0.36)
-                self.box("met1", a, b, c, d)
+            if across:
+                self.cuts_along("mcon", b + half, a + 0.3, c - 0.3, CUT, 0.36)
+            else:
+                self.cuts("mcon", a + half, b + 0.3, d - 0.3, CUT, 0.36)
+            self.box("met1", a, b, c, d)
 
     # merge a layer and fill its gaps narrower than gap
     def close(self, layer, gap):

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import CUT, Sheet  # noqa: E402
+from draw import CUT, END, HEAD_GAP, Sheet  # noqa: E402
 
 # device sizes, um
 SWITCH_W, SWITCH_L = 0.84, 0.25
@@ -17,10 +17,8 @@ SINK_W, SINK_L = 1, 2
 LINEAR_UNITS = 7
 
 # drawn spacings, um
-END = 0.29
 SHARED = 0.31
 PLAIN = 0.30
-HEAD_GAP = 0.30
 
 sheet = Sheet("tac_core")
 box, label, hline, vline, head, strap = sheet.box, sheet.label, sheet.hline, sheet.vline, sheet.head, sheet.strap
@@ -291,8 +289,7 @@ label("met1_label", "out", sink.sd[1]["xc"] - 1.0, out_y)
 
 # substrate ring round the n-channel devices
 ring_x1 = sink.x1 + 0.5 + 0.41
-sheet.tap_ring(0.2, ring_y, ring_x1, switch.y1 + 0.45 + 0.41, 0.41, ("bottom", "top", "left", "right"),
-               ("bottom", "top", "left", "right"))
+sheet.tap_ring(0.2, ring_y, ring_x1, switch.y1 + 0.45 + 0.41, 0.41, ("bottom", "top", "left", "right"))
 label("met1_label", "vss", 1.0, ring_y + 0.2)
 
 # implants and npc merged across gaps under their spacing

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import CUT, Sheet, snap  # noqa: E402
+from draw import CUT, END, HEAD_GAP, Sheet, snap  # noqa: E402
 
 # length of the edge-cancelling device xcc
 CANCEL_L = 0.15
@@ -32,10 +32,6 @@ SHIELD_W = 0.14
 # step lines, one met2 track each
 TRACK_W = 0.14
 TRACK_PITCH = 0.3
-
-# drawn spacings, um
-END = 0.29
-HEAD_GAP = 0.30
 
 sheet = Sheet("tac_ramp")
 box, label, hline, vline, cuts_along = sheet.box, sheet.label, sheet.hline, sheet.vline, sheet.cuts_along
@@ -344,7 +340,7 @@ hline("met2", vbnc_y, BOTTOM_Y, cascode.gate_centre(0), 0.26)
 label("met2_label", "vbnc", BOTTOM_Y + 0.2, vbnc_y)
 
 # substrate ring round the log stage
-sheet.tap_ring(BOTTOM_Y, BOTTOM_Y, RING_X1, RING_Y1, 0.41, ("top", "left", "right"), ("top", "left", "right"))
+sheet.tap_ring(BOTTOM_Y, BOTTOM_Y, RING_X1, RING_Y1, 0.41, ("top", "left", "right"))
 
 # ramp line from the log stage to the last unit
 hline("met2", RAMP_Y, log_x - 0.13, column(FLOORS + STEPS + 1), RAMP_W)
