@@ -9,7 +9,8 @@ create_clock -name clk -period $period [get_ports clk]
 set ::sta_recovery_removal_checks_enabled 1
 set ::sta_preset_clear_arcs_enabled 1
 
-set inputs  [get_ports {rst_n start stop}]
+set inputs  [get_ports {rst_n start stop mode[*] cal[*]}]
+set statics [get_ports {mode[*] cal[*]}]
 set outputs [all_outputs]
 
 # drivers and loads
@@ -33,6 +34,13 @@ set_output_delay {*}$outside -min [expr {0.2 * $period}] $outputs
 # comes near their release. Their recovery stays timed, their removal is not.
 set_false_path -hold -from [get_ports {rst_n stop}]
 
+# mode and cal are static during a frame and change only while both clock
+# gates are closed, so no register samples them near a change. Their paths to
+# fe_stop and fe_cal keep their setup check, which also keeps fe_cal, driven
+# by mode[1] alone, constrained.
+set_false_path -setup -from $statics -to [all_registers -data_pins]
+set_false_path -hold -from $statics
+
 # Asserting rst_n holds every register in reset or in clear through its set
 # or clear pin, so what the assertion passes on to data inputs and clock-gate
 # enables can't change any register.
@@ -42,9 +50,17 @@ set_false_path -fall_from [get_ports rst_n]
 # the set can't change it.
 set_false_path -hold -from [get_ports start] -to [get_pins {track_run*/SET_B}]
 
+# cal_group and cal_stop are cleared with the stages
+set stage_clears [get_pins {step*/RESET_B cal_group*/RESET_B cal_stop*/RESET_B}]
+
+# start releases the clear of the stages while gate_step is closed, and the
+# step clock's first edge is the shot, fourteen gated edges later. Their
+# recovery from start stays timed, their removal is not.
+set_false_path -hold -from [get_ports start] -to $stage_clears
+
 # ramp_run rises while track_run holds stage_run high, so its rise never
 # releases the stages' clear.
-set_false_path -hold -from [get_cells ramp_run*] -to [get_pins {step*/RESET_B}]
+set_false_path -hold -from [get_cells ramp_run*] -to $stage_clears
 
 # track_run is cleared only on the edge after arm. On that same edge count
 # wraps from 15 to 0 and shot stays low, ramp_run, already high, holds
@@ -66,10 +82,11 @@ set_multicycle_path 1 -hold -from [get_cells ramp_run*] -to [get_pins gate_frame
 
 # The fall of ramp_run also clears the stages. ramp_en falls on the same edge,
 # so the ramp no longer takes the stages, and log_end, already set, keeps its
-# value when step[31] drops. The clear may take a second period.
-set through_clear [get_pins {step*/RESET_B}]
-set_multicycle_path 2 -setup -from [get_cells ramp_run*] -through $through_clear
-set_multicycle_path 1 -hold -from [get_cells ramp_run*] -through $through_clear
+# value when step[31] drops. The front end acts on the rise of fe_stop alone,
+# and no step-clock edge follows to sample the cleared cal_group. The clear
+# may take a second period.
+set_multicycle_path 2 -setup -from [get_cells ramp_run*] -through $stage_clears
+set_multicycle_path 1 -hold -from [get_cells ramp_run*] -through $stage_clears
 
 # variation
 set_timing_derate -early -cell_delay -net_delay 0.95

@@ -1,9 +1,9 @@
 # The gated clocks skip the tree builder, because two gates with a tree after
 # each take most of a period at the slow corner. gclk drives its registers
 # straight from gate_frame, and step_clk goes through one buffer beside
-# gate_step. Both gates are sized up for these loads.
+# gate_step. gate_frame is sized up for its load, and gate_step already has
+# that size in the RTL.
 replace_cell gate_frame sky130_fd_sc_hd__dlclkp_4
-replace_cell gate_step sky130_fd_sc_hd__dlclkp_4
 
 proc place_of {instance} {
   set origin [[[ord::get_db_block] findInst $instance] getLocation]
@@ -13,7 +13,8 @@ proc place_of {instance} {
 insert_buffer -buffer_cell sky130_fd_sc_hd__clkbuf_16 -net step_clk \
   -buffer_name step_clk_drive -net_name step_clk_leaf -location [place_of gate_step]
 
-# step[31], clocked a gate and a buffer after gclk, clears log_end_n on gclk.
+# The copy of stage 31, clocked a gate and a buffer after gclk, clears log_end_n
+# on gclk.
 # A small delay on the clock of log_end_n alone shares the slack of that path
 # with the paths from log_end_n to gate_step and ramp_run.
 set log_end_n [get_cells log_end_n*]

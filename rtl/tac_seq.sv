@@ -3,12 +3,28 @@ module tac_seq (
     input  logic        rst_n,
     input  logic        start,
     input  logic        stop,
+    input  logic [1:0]  mode,
+    input  logic [4:0]  cal,
     output logic [31:0] step,
     output logic        ramp_en,
     output logic        log_end,
     output logic        pretrack,
-    output logic        arm
+    output logic        arm,
+    output logic        fe_stop,
+    output logic        fe_cal
 );
+
+    // mode[1:0], static during a frame
+    // 00 compressive: the front end stops at a photon or at the stop pin.
+    // 01 short range: the front end also stops at log_end, so a miss holds
+    //    the step-32 value and the frame may end there.
+    // 10 calibration at a stage: the front end ignores the SPAD and stops on
+    //    the clock edge that sets stage cal[4:0], or at the stop pin.
+    // 11 calibration by the stop pin: the front end ignores the SPAD and only
+    //    the stop pin stops it, anywhere in the linear window.
+    localparam int STAGES = 32;
+    localparam int GROUPS = 8;
+    localparam int GROUP  = STAGES / GROUPS;
 
     logic       gclk;
     logic       track_run;
@@ -21,7 +37,19 @@ module tac_seq (
     logic       ramp_next;
     logic       log_end_set_n;
     logic       log_end_n;
+    logic       step_last;
     logic [3:0] count;
+    logic       short_range;
+    logic       stage_cal;
+    logic [STAGES-1:0] chain;
+    logic [STAGES-1:0] tap;
+    logic [GROUPS-1:0] group_next;
+    logic [GROUPS-1:0] cal_group;
+    logic       first;
+    logic [3:0] groups_n;
+    logic       cal_next;
+    logic       cal_stop;
+    logic       pin_stop_n;
 
     // clock gates
     // Only gate_frame sees the free-running clock. start reaches its enable
@@ -37,7 +65,10 @@ module tac_seq (
         .GCLK (gclk)
     );
 
-    sky130_fd_sc_hd__dlclkp_1 gate_step (
+    // The step clock takes 42 registers, the stages, the window's copy of
+    // stage 31 and the calibration registers. A dlclkp_1 on that load gave no
+    // usable edge at ss_cold, so the gate is the size the flow gives it.
+    sky130_fd_sc_hd__dlclkp_4 gate_step (
         .CLK  (gclk),
         .GATE (window_en),
         .GCLK (step_clk)
@@ -101,7 +132,7 @@ module tac_seq (
             log_end_n <= 1'b0;
         else if (shot)
             log_end_n <= 1'b1;
-        else if (step[31])
+        else if (step_last)
             log_end_n <= 1'b0;
 
     assign log_end = ~log_end_n;
@@ -114,5 +145,110 @@ module tac_seq (
             step <= '0;
         else
             step <= {step[30:0], 1'b1};
+
+    // A copy of stage 31 without the ramp line's load ends the window. The
+    // path from the step clock to log_end_n on gclk has little room at the
+    // slow corner, and the line's load slowed stage 31's own output past it.
+    sky130_fd_sc_hd__dfrtp_1 step_last_copy (
+        .CLK     (step_clk),
+        .D       (step[30]),
+        .RESET_B (stage_run),
+        .Q       (step_last)
+    );
+
+    // modes
+    assign short_range = ~mode[1] & mode[0];
+    assign stage_cal   = mode[1] & ~mode[0];
+
+    // The calibration stop is a register on the step clock beside the
+    // stages, so it rises on the very edge that sets stage cal[4:0]. A pick of
+    // one stage in 32 takes more than a period at the slow corner, so it is
+    // split over two edges. A register per group of four stages takes the
+    // data of stage cal - 1, one edge ahead, and cal_stop takes the or of the
+    // groups. Stage 0 has no edge before it, so cal = 0 reaches cal_stop
+    // directly.
+    assign chain   = {step[STAGES-2:0], 1'b1};
+    assign tap     = stage_cal ? (STAGES'(1) << cal) >> 1 : '0;
+    assign first   = stage_cal & (cal == 5'd0);
+
+    // abc maps a pick on the static cal pins to mux4 cells, which alone take
+    // most of a period at the slow corner, so the and-or of each group and
+    // the or of the groups are kit cells.
+    for (genvar group = 0; group < GROUPS; group++) begin : tap_group
+        logic [GROUP/2-1:0] pair_n;
+
+        for (genvar pair = 0; pair < GROUP / 2; pair++) begin : tap_pair
+            localparam int LOW = group * GROUP + 2 * pair;
+
+            sky130_fd_sc_hd__a22oi_2 pick (
+                .A1 (tap[LOW]),
+                .A2 (chain[LOW]),
+                .B1 (tap[LOW+1]),
+                .B2 (chain[LOW+1]),
+                .Y  (pair_n[pair])
+            );
+        end
+
+        sky130_fd_sc_hd__nand2_1 merge (
+            .A (pair_n[0]),
+            .B (pair_n[1]),
+            .Y (group_next[group])
+        );
+    end
+
+    always_ff @(posedge step_clk or negedge stage_run)
+        if (!stage_run)
+            cal_group <= '0;
+        else
+            cal_group <= group_next;
+
+    for (genvar pair = 0; pair < 3; pair++) begin : groups_pair
+        sky130_fd_sc_hd__nor2_1 either (
+            .A (cal_group[2*pair]),
+            .B (cal_group[2*pair+1]),
+            .Y (groups_n[pair])
+        );
+    end
+
+    sky130_fd_sc_hd__nor3_1 groups_last (
+        .A (cal_group[6]),
+        .B (cal_group[7]),
+        .C (first),
+        .Y (groups_n[3])
+    );
+
+    sky130_fd_sc_hd__nand4_1 groups_merge (
+        .A (groups_n[0]),
+        .B (groups_n[1]),
+        .C (groups_n[2]),
+        .D (groups_n[3]),
+        .Y (cal_next)
+    );
+
+    // the stages only rise during a frame, so cal_next needs no hold
+    always_ff @(posedge step_clk or negedge stage_run)
+        if (!stage_run)
+            cal_stop <= 1'b0;
+        else
+            cal_stop <= cal_next;
+
+    // the front end's stop: the pin, log_end in short range, and the stage
+    // in calibration
+    // cal_stop takes the inverting input of a nand alone, because an or of
+    // the three misses the output budget from the step clock at the slow
+    // corner.
+    assign pin_stop_n = ~(stop | (short_range & log_end));
+
+    sky130_fd_sc_hd__nand2b_1 stop_merge (
+        .A_N (cal_stop),
+        .B   (pin_stop_n),
+        .Y   (fe_stop)
+    );
+
+    // calibration blinds the front end to its SPAD and sets hit
+    sky130_fd_sc_hd__buf_2 cal_drive (
+        .A (mode[1]),
+        .X (fe_cal)
+    );
 
 endmodule

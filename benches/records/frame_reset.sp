@@ -38,12 +38,13 @@ xcore vdda 0 plin ibias ramp track trackb ghold gdump out tac_core
 xphase vdda 0 ibias pretrack det_en log_end track trackb ghold gdump tac_phase
 xslow1 stop 0 0 vdda vdda stop_mid sky130_fd_sc_hd__dlygate4sd3_1
 xslow2 stop_mid 0 0 vdda vdda stop_fe sky130_fd_sc_hd__dlygate4sd3_1
-xfe vdda 0 ibias spad_an arm stop_fe rst_n det_en hit tac_spad_fe
+xfe vdda 0 ibias spad_an arm stop_fe 0 rst_n det_en hit tac_spad_fe
 xseq vddd 0 clk rst_n start stop ramp_en log_end pretrack arm
 + step0 step1 step2 step3 step4 step5 step6 step7
 + step8 step9 step10 step11 step12 step13 step14 step15
 + step16 step17 step18 step19 step20 step21 step22 step23
 + step24 step25 step26 step27 step28 step29 step30 step31
++ fe_stop fe_cal 0 0 0 0 0 0 0
 + tac_seq
 xadc out 0 vdda 0 adc_input
 
