@@ -22,6 +22,14 @@ LIGHT_SPEED = 299_792_458.0
 ADC_BITS = 8
 ADC_LSB = 7.7e-3
 
+# calibration frames
+# delay from a stage's line to det_en falling in a calibration frame, cal_lag_ns of the pair's
+# frame bench at tt (0.24 ns in both columns, 0.26 ns in the single converter's at ss_cold)
+CAL_STAGE_LAG = 0.24e-9
+CAL_LINEAR_TIMES = (0.1e-6, 0.3e-6, 1.0e-6, 1.9e-6)
+CAL_DISTANCES = (0.5, 1.0, 3.0, 10.0, 30.0, 100.0)
+CAL_TIME_TOLERANCE = 1e-12
+
 PARAMETERS = {
     "corner": str,
     "law_current_a": list,
@@ -285,6 +293,99 @@ def time_of(distance):
     return 2 * np.asarray(distance, dtype=float) / LIGHT_SPEED
 
 
+def frame_times(log_step=5e-12, linear_step=0.2e-9):
+    return np.concatenate([np.arange(0, LOG_WINDOW, log_step),
+                           np.arange(LOG_WINDOW, LINEAR_END, linear_step)])
+
+
+# calibration
+def stage_times():
+    return STEP_TIME * np.arange(STEPS) + CAL_STAGE_LAG
+
+
+def calibration_codes(transfer, linear_times=CAL_LINEAR_TIMES):
+    """Times and noiseless codes of a die's calibration frames, every stage and the linear times."""
+    times = np.concatenate([stage_times(), np.asarray(linear_times, dtype=float)])
+    return times, quantise(transfer.transfer(times))
+
+
+def check_calibration(times, codes):
+    """Split calibration points into the 32 stage points and the linear points, each in time order."""
+    times, codes = np.asarray(times), np.asarray(codes)
+    if times.dtype.kind not in "iuf" or codes.dtype.kind not in "iuf":
+        raise ModelError("calibration times and codes must be numbers")
+    if times.ndim != 1 or times.shape != codes.shape:
+        raise ModelError("calibration needs one code for each time")
+    times, whole = times.astype(float), codes.astype(float)
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(whole)):
+        raise ModelError("a calibration time or code is not a number")
+    if np.any(whole != np.round(whole)):
+        raise ModelError("calibration codes must be whole numbers")
+    codes = whole.astype(int)
+    outside = (codes < 0) | (codes > 2 ** ADC_BITS - 1)
+    if np.any(outside):
+        raise ModelError(f"code {codes[outside][0]} is outside 0 to {2 ** ADC_BITS - 1}")
+    late = (times < 0) | (times > LINEAR_END)
+    if np.any(late):
+        raise ModelError(f"calibration time {times[late][0]:.4g} s is outside the frame")
+
+    order = np.argsort(times, kind="stable")
+    times, codes = times[order], codes[order]
+    falling = np.nonzero(np.diff(codes) < 0)[0]
+    if falling.size:
+        index = falling[0]
+        raise ModelError(f"code {codes[index]} at {times[index]:.4g} s is followed by "
+                         f"code {codes[index + 1]} at {times[index + 1]:.4g} s")
+
+    stage = np.round((times - CAL_STAGE_LAG) / STEP_TIME).astype(int)
+    on_grid = ((stage >= 0) & (stage < STEPS)
+               & (np.abs(times - stage_times()[np.clip(stage, 0, STEPS - 1)]) <= CAL_TIME_TOLERANCE))
+    stray = ~on_grid & (times < LOG_WINDOW)
+    if np.any(stray):
+        raise ModelError(f"calibration time {times[stray][0]:.4g} s is off the stage grid")
+    if np.sum(on_grid) != STEPS or np.unique(stage[on_grid]).size != STEPS:
+        raise ModelError(f"calibration needs exactly one code at each of the {STEPS} stages, "
+                         f"got {np.sum(on_grid)} codes at {np.unique(stage[on_grid]).size} stages")
+    linear = ~on_grid
+    if np.sum(linear) < 2:
+        raise ModelError("calibration needs at least two linear points")
+    if np.unique(times[linear]).size != np.sum(linear):
+        raise ModelError("two linear calibration points share a time")
+    return (times[on_grid], codes[on_grid]), (times[linear], codes[linear])
+
+
+def extended_line(time, known_times, known_values):
+    """Straight lines between known points, the end segments carried on past them."""
+    index = np.clip(np.searchsorted(known_times, time, side="right") - 1, 0, known_times.size - 2)
+    slope = (known_values[index + 1] - known_values[index]) / (known_times[index + 1] - known_times[index])
+    return known_values[index] + slope * (time - known_times[index])
+
+
+def calibrated_out(times, stage, linear):
+    """Held output on a time grid, estimated from the calibration codes.
+
+    Each code stands for the middle of its LSB, and the output is taken to rise evenly from one
+    point to the next. The fast rise at a step's start comes 0.2 ns before a stage point at tt but
+    0.5 ns after it at ss_cold, so a rise shaped to place code edges well at one corner misplaces
+    them at the other.
+    """
+    times = np.asarray(times, dtype=float)
+    (stage_points, stage_codes), (linear_points, linear_codes) = stage, linear
+    stage_out = (stage_codes + 0.5) * ADC_LSB
+    linear_out = (linear_codes + 0.5) * ADC_LSB
+
+    # log window, settled after the last stage
+    out = extended_line(times, stage_points, stage_out)
+    out = np.where(times > stage_points[-1], stage_out[-1], out)
+
+    # linear window, through every linear point to show the bend
+    late = times >= LOG_WINDOW
+    out[late] = extended_line(times[late], linear_points, linear_out)
+
+    # the line carried back to the log window's end can start below the last stage's code
+    return np.maximum.accumulate(out)
+
+
 class Decoder:
     """Codes to range through a transfer sampled on a time grid."""
 
@@ -298,9 +399,15 @@ class Decoder:
 
     @classmethod
     def from_transfer(cls, transfer, log_step=5e-12, linear_step=0.2e-9):
-        times = np.concatenate([np.arange(0, LOG_WINDOW, log_step),
-                                np.arange(LOG_WINDOW, LINEAR_END, linear_step)])
+        times = frame_times(log_step, linear_step)
         return cls(times, transfer.transfer(times))
+
+    @classmethod
+    def from_calibration(cls, times, codes, log_step=5e-12, linear_step=0.2e-9):
+        """Decoder of one die, from the most frequent code of its calibration frames."""
+        stage, linear = check_calibration(times, codes)
+        grid = frame_times(log_step, linear_step)
+        return cls(grid, calibrated_out(grid, stage, linear))
 
     def code(self, distance):
         time = float(time_of(distance))
@@ -323,3 +430,19 @@ class Decoder:
         index = int(np.searchsorted(self.times, high, side="left"))
         step = float(grid[min(index, grid.size - 1)])
         return float(range_of(high - low + step))
+
+
+def calibration_error(transfer, decoder=None, distances=CAL_DISTANCES, linear_times=CAL_LINEAR_TIMES):
+    """Calibrated decode against the transfer's own, as (distance, difference, code width) in metres.
+
+    The code at each distance is the one the transfer gives, and the width is the transfer's own.
+    """
+    if decoder is None:
+        decoder = Decoder.from_transfer(transfer)
+    calibrated = Decoder.from_calibration(*calibration_codes(transfer, linear_times))
+    rows = []
+    for distance in distances:
+        code = decoder.code(distance)
+        difference = calibrated.distance(code) - decoder.distance(code)
+        rows.append((float(distance), difference, decoder.resolution(distance)))
+    return rows

@@ -257,7 +257,26 @@ def figures(folder):
         "pedestal_mv": 1e3 * float(transfer.pedestal(parameters["pedestal_log_v"][0])),
         "join_mv": 1e3 * float(join),
         "noise_log_mv": 1e3 * parameters["noise_log_v"],
+        **calibration_figures(transfer, decoder),
     }
+
+
+def distance_label(distance):
+    return f"{distance:g}".replace(".", "p") + "m"
+
+
+def calibration_figures(transfer, decoder=None):
+    """The die's calibrated decode against the transfer's own, in metres and in code widths."""
+    found = {}
+    ratios = []
+    for distance, difference, width in model.calibration_error(transfer, decoder):
+        label = distance_label(distance)
+        ratios.append(abs(difference) / width)
+        found[f"cal_diff_{label}_m"] = difference
+        found[f"cal_width_{label}_m"] = width
+        found[f"cal_diff_widths_{label}"] = ratios[-1]
+    found["cal_diff_widths"] = max(ratios)
+    return found
 
 
 def main():
