@@ -13,10 +13,11 @@ test: seq layout
 	signoff sim signoff/tac.toml edges --corner tt,ss_cold,ff_hot --samples 0 || status=1; \
 	signoff run signoff/tac_core.toml || status=1; \
 	signoff run signoff/tac_ramp.toml || status=1; \
+	signoff run signoff/tac_spad_fe.toml || status=1; \
 	signoff run signoff/tac_pair.toml || status=1; \
 	$(PYTHON) -m tac.bounds build/signoff/tac build/signoff/tac.sim.edges build/signoff/tac_pair || status=1; \
 	$(PYTHON) scripts/bench_times.py build/signoff/tac build/signoff/tac.sim.edges build/signoff/tac_core \
-		build/signoff/tac_ramp build/signoff/tac_pair; exit $$status
+		build/signoff/tac_ramp build/signoff/tac_spad_fe build/signoff/tac_pair; exit $$status
 
 # one miss frame and two detection frames of the whole converter at tt
 frame: seq layout
@@ -26,6 +27,7 @@ signoff: seq layout
 	signoff run signoff/tac.toml
 	signoff run signoff/tac_core.toml
 	signoff run signoff/tac_ramp.toml
+	signoff run signoff/tac_spad_fe.toml
 	signoff run signoff/tac_pair.toml
 
 # device sweeps, corner crossings and the sequencer alone, recorded outside ci

@@ -1,4 +1,4 @@
-.subckt tac_spad_fe vdd vss nbias spad_an arm stop rst_n det_en hit
+.subckt tac_spad_fe vdd vss nbias spad_an arm stop cal rst_n det_en hit
 
 * passive quench
 * copy of the bias diode, 1 uA barely loads the avalanche and settles what the recharge leaves
@@ -92,13 +92,15 @@ xmqn1 q set_n q_s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * two in series, sized for the photon path
 xmqn2 q_s1 q_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* enable latch, clear side, nand of q, rst_n, fire_n and clear_n
+* enable latch, clear side, nand of q, rst_n, (fire_n or cal) and clear_n
 * parallel pfets carry the photon and stop paths, widened for speed
 xmrp1 q_n q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * parallel pfets carry the photon and stop paths, widened for speed
 xmrp2 q_n rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* parallel pfets carry the photon and stop paths, widened for speed
-xmrp3 q_n fire_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* photon pfet, twice the former single width so that the pair in series is as strong as it was
+xmrp3 q_n fire_n photon_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* cal opens the photon path, so calibration never lets the SPAD drop det_en; as wide as its partner
+xmrp5 photon_s cal vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * parallel pfets carry the photon and stop paths, widened for speed
 xmrp4 q_n clear_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * four in series, set path only
@@ -107,6 +109,8 @@ xmrn1 q_n q q_s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xmrn2 q_s2 rst_n q_s3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * four in series, set path only
 xmrn3 q_s3 fire_n q_s4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* cal bypasses the photon device, so q holds in calibration whatever the anode does
+xmrn5 q_s3 cal q_s4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * four in series, set path only
 xmrn4 q_s4 clear_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -117,8 +121,8 @@ xmon det_en q_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xmop det_en q_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hit register, clocked by det_en falling
-* The master follows fire while det_en is high and closes two inverters after det_en falls, so a
-* photon that drops det_en has already raised fire there and stop finds it low. hit then holds until
+* The master follows sense while det_en is high and closes two inverters after det_en falls, so a
+* photon that drops det_en has already raised sense there and stop finds it low. hit then holds until
 * the next frame ends, and rst_n clears it through both nands.
 xckn enb det_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xckp enb det_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -127,9 +131,20 @@ xcbp det_en_d enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xcdn enb_d det_en_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcdp enb_d det_en_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* sensed input, nand of fire_n and cal_n: a photon, or high in calibration (R29)
+* minimum pfets, each as fast as the inverter that makes fire
+xsnp1 sense fire_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsnp2 sense cal_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* two in series, doubled to fall as fast as one
+xsnn1 sense fire_n sense_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsnn2 sense_s cal_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* cal is static during a frame, so a minimum inverter makes its complement
+xcln cal_n cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclp cal_n cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * master, open while det_en is high
-xm1n fire det_en_d master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1p fire enb_d master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n sense det_en_d master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p sense enb_d master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm2p master_n master vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm3p master_n rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm2n master_n master master_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -151,6 +166,4 @@ xs4n slave_s rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xs5n slave_f det_en_d slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs5p slave_f enb_d slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimate
-cw_det_en det_en vss 2f
 .ends tac_spad_fe
