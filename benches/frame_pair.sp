@@ -1,4 +1,4 @@
-two converter columns on one ramp over four frames, with hit checked through the next frame
+two converter columns on one ramp over compressive, calibration and short-range frames, with hit checked through the next frame
 
 * supplies through the on-chip grid, the bench drivers on their own rail
 vdda_in vdda_in 0 {vdd}
@@ -15,12 +15,25 @@ ibias vdda ibias 1u
 vclk1 clk_1 0 pulse(0 {vdd} 14.975n 50p 50p 0.95n 2n 70)
 vclk2 clk_2 clk_1 pulse(0 {vdd} 2484.975n 50p 50p 0.95n 2n 55)
 vclk3 clk_3 clk_2 pulse(0 {vdd} 4954.975n 50p 50p 0.95n 2n 55)
-vclk4 clk_src clk_3 pulse(0 {vdd} 7424.975n 50p 50p 0.95n 2n 35)
+vclk4 clk_4 clk_3 pulse(0 {vdd} 7424.975n 50p 50p 0.95n 2n 52)
+vclk5 clk_5 clk_4 pulse(0 {vdd} 7724.975n 50p 50p 0.95n 2n 51)
+vclk6 clk_6 clk_5 pulse(0 {vdd} 8024.975n 50p 50p 0.95n 2n 51)
+vclk7 clk_7 clk_6 pulse(0 {vdd} 8324.975n 50p 50p 0.95n 2n 51)
+vclk8 clk_src clk_7 pulse(0 {vdd} 8624.975n 50p 50p 0.95n 2n 61)
 
-* frame controls, shots at 49, 2519, 4989 and 7459 ns
-* The fourth frame runs only past its photons, far enough to show hit from the
-* third frame holding until the fourth frame ends.
-vstart start_src 0 pulse(0 {vdd} 19.975n 50p 50p 1.95n 2470n 4)
+* frame controls, compressive shots at 49, 2519, 4989 and 7459 ns, a calibration frame at stage 5
+* with its shot at 7759 ns, and short-range shots at 8059, 8359 and 8659 ns, each start 300 ns
+* after the last once the compressive frames are over
+vstart start_src 0 pwl(0 0 19.975n 0 20.025n {vdd} 21.975n {vdd} 22.025n 0
++ 2489.975n 0 2490.025n {vdd} 2491.975n {vdd} 2492.025n 0 4959.975n 0 4960.025n {vdd} 4961.975n {vdd} 4962.025n 0
++ 7429.975n 0 7430.025n {vdd} 7431.975n {vdd} 7432.025n 0 7729.975n 0 7730.025n {vdd} 7731.975n {vdd} 7732.025n 0
++ 8029.975n 0 8030.025n {vdd} 8031.975n {vdd} 8032.025n 0 8329.975n 0 8330.025n {vdd} 8331.975n {vdd} 8332.025n 0
++ 8629.975n 0 8630.025n {vdd} 8631.975n {vdd} 8632.025n 0)
+* modes, changed between frames only
+vmode0 mode0_src 0 pwl(0 0 7930n 0 7930.05n {vdd})
+vmode1 mode1_src 0 pwl(0 0 7630n 0 7630.05n {vdd} 7930n {vdd} 7930.05n 0)
+vcal0 cal0_src 0 pwl(0 0 7630n 0 7630.05n {vdd})
+vcal2 cal2_src 0 pwl(0 0 7630n 0 7630.05n {vdd})
 vstop stop_src 0 pulse(0 {vdd} 2048.975n 50p 50p 3.95n 2470n 3)
 vrst rst_src 0 pwl(0 0 4n 0 4.05n {vdd})
 vsample sample_src 0 pulse(0 {vdd} 2058.975n 50p 50p 189.95n 2470n 3)
@@ -30,21 +43,37 @@ xbstart start_src 0 0 vdrv vdrv start sky130_fd_sc_hd__buf_2
 xbstop stop_src 0 0 vdrv vdrv stop sky130_fd_sc_hd__buf_2
 xbrst rst_src 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2
 xbsample sample_src 0 0 vdrv vdrv sample sky130_fd_sc_hd__buf_2
+xbmode0 mode0_src 0 0 vdrv vdrv mode0 sky130_fd_sc_hd__buf_2
+xbmode1 mode1_src 0 0 vdrv vdrv mode1 sky130_fd_sc_hd__buf_2
+xbcal0 cal0_src 0 0 vdrv vdrv cal0 sky130_fd_sc_hd__buf_2
+xbcal1 0 0 0 vdrv vdrv cal1 sky130_fd_sc_hd__buf_2
+xbcal2 cal2_src 0 0 vdrv vdrv cal2 sky130_fd_sc_hd__buf_2
+xbcal3 0 0 0 vdrv vdrv cal3 sky130_fd_sc_hd__buf_2
+xbcal4 0 0 0 vdrv vdrv cal4 sky130_fd_sc_hd__buf_2
 
 * photons
 * frame 1: a in step 1, b at 500 ns in the linear window
 * frame 2: none, a miss in both columns
 * frames 3 and 4: a in step 2 and b in step 5
+* frame 5, calibration: a in step 1 and b in step 3, both to be ignored
+* short-range frames 6 to 8: a in step 2 and b in step 5, then b in step 2, then a in step 2
 * Each photon comes 1.7 ns after its step's clock edge, which is past the step
 * current's edge at tt and past det_en rising after the shot at every corner.
-vphoton_a photon_a 0 pwl(0 0 50.7n 0 50.75n 1 51.2n 1 51.25n 0
-+ 4992.7n 0 4992.75n 1 4993.2n 1 4993.25n 0 7462.7n 0 7462.75n 1 7463.2n 1 7463.25n 0)
+* Only the first frame's photon in step 1 comes 1.95 ns after the shot edge,
+* because the drawn front end raises det_en 1.68 ns after it at ss_cold.
+vphoton_a photon_a 0 pwl(0 0 50.95n 0 51n 1 51.45n 1 51.5n 0
++ 4992.7n 0 4992.75n 1 4993.2n 1 4993.25n 0 7462.7n 0 7462.75n 1 7463.2n 1 7463.25n 0
++ 7760.7n 0 7760.75n 1 7761.2n 1 7761.25n 0 8062.7n 0 8062.75n 1 8063.2n 1 8063.25n 0
++ 8662.7n 0 8662.75n 1 8663.2n 1 8663.25n 0)
 vphoton_b photon_b 0 pwl(0 0 549n 0 549.05n 1 549.5n 1 549.55n 0
-+ 4998.7n 0 4998.75n 1 4999.2n 1 4999.25n 0 7468.7n 0 7468.75n 1 7469.2n 1 7469.25n 0)
++ 4998.7n 0 4998.75n 1 4999.2n 1 4999.25n 0 7468.7n 0 7468.75n 1 7469.2n 1 7469.25n 0
++ 7764.7n 0 7764.75n 1 7765.2n 1 7765.25n 0 8068.7n 0 8068.75n 1 8069.2n 1 8069.25n 0
++ 8362.7n 0 8362.75n 1 8363.2n 1 8363.25n 0)
 xspad_a spad_an_a photon_a spad_model
 xspad_b spad_an_b photon_b spad_model
 
-xpair vdda vddd 0 ibias clk rst_n start stop spad_an_a spad_an_b out_a out_b hit_a hit_b tac_pair
+xpair vdda vddd 0 ibias clk rst_n start stop spad_an_a spad_an_b out_a out_b hit_a hit_b
++ mode0 mode1 cal0 cal1 cal2 cal3 cal4 tac_pair
 xadc_a out_a sample vdda 0 adc_input
 xadc_b out_b sample vdda 0 adc_input
 
@@ -53,9 +82,9 @@ xadc_b out_b sample vdda 0 adc_input
 .option klu
 .save v(clk) v(vdda_in) v(start) v(stop) v(out_a) v(out_b) v(spad_an_a) v(spad_an_b) v(hit_a) v(hit_b)
 + v(xpair.det_en_a) v(xpair.det_en_b) v(xpair.track_a) v(xpair.track_b)
-+ v(xpair.log_end) v(xpair.arm) v(xpair.pretrack) v(xpair.step0) v(xpair.step31)
++ v(xpair.log_end) v(xpair.arm) v(xpair.pretrack) v(xpair.step0) v(xpair.step5) v(xpair.step31)
 + i(vdda_in) i(vddd_in)
-.tran 2n 7490n
+.tran 2n 8745n
 
 .control
 run
@@ -73,6 +102,11 @@ set column = ( $column track_stop1 track_stop2 track_stop3 held1 held1_late held
 set column = ( $column top2 kept2 late2 )
 set column = ( $column hit_before1 t_hit_rise1 hit_after1 hit_next1 t_hit_fall2 hit_after2 hit_next2 )
 set column = ( $column t_hit_rise3 hit_after3 hit_next3 )
+set shared = ( $shared t_start5 t_start6 t_start7 t_start8 t_step5_rise5 )
+set shared = ( $shared t_log_end7 t_log_end8 q_short_vdda q_short_vddd )
+set column = ( $column t_det_rise5 det_min5 t_det_fall5 held5 out_line2 t_det_fall6 t_det_fall7 t_det_fall8 )
+set column = ( $column held6 held7 held8 hit_cal5 hit_short6 hit_short8 )
+set shared = ( $shared hit_short7_a hit_short7_b hit_short8_high_a )
 set measured = ( $shared )
 foreach side a b
   foreach name $column
@@ -282,7 +316,7 @@ foreach side a b
   meas tran t_hit_rise3_$side when v(hit_$side)=vh rise=1 from=t_start3
   let after = t_det_fall3_$side + 1n
   meas tran hit_after3_$side min v(hit_$side) from=after to=t_start4
-  meas tran hit_next3_$side min v(hit_$side) from=t_start4 to=7490n
+  meas tran hit_next3_$side min v(hit_$side) from=t_start4 to=t_det_fall4_$side
 
   let hit_rise1_ns = (t_hit_rise1_$side - t_det_fall1_$side) * 1e9
   let hit_fall2_ns = (t_hit_fall2_$side - t_det_fall2_$side) * 1e9
@@ -329,7 +363,7 @@ foreach side a b
   end
   if hit_next3_$side < vh
     let errors = errors + 1
-    echo "check failed: hit of column $side falls during or after frame 4"
+    echo "check failed: hit of column $side falls during frame 4"
   end
 end
 
@@ -359,6 +393,131 @@ echo "power_vdda_uw_column = $&power_vdda_uw_column"
 echo "power_vddd_uw_column = $&power_vddd_uw_column"
 echo "power_period_uw_column = $&power_period_uw_column"
 echo "power_uw_column = $&power_uw_column"
+
+* frame 5, calibration at stage 5
+* Both columns ignore their photons and stop on stage 5's edge, and both hold the same value.
+meas tran t_start5 when v(start)=vh rise=1 from=7720n
+meas tran t_step5_rise5 when v(xpair.step5)=vh rise=1 from=t_start5
+foreach side a b
+  meas tran t_det_rise5_$side when v(xpair.det_en_$side)=vh rise=1 from=t_start5
+  let ignore_from = t_det_rise5_$side + 0.3n
+  let ignore_to = t_step5_rise5 - 0.1n
+  meas tran det_min5_$side min v(xpair.det_en_$side) from=ignore_from to=ignore_to
+  meas tran t_det_fall5_$side when v(xpair.det_en_$side)=vh fall=1 from=t_start5
+  meas tran held5_$side find v(out_$side) at=7787n
+  let cal_lag_ns = (t_det_fall5_$side - t_step5_rise5) * 1e9
+  echo "cal_lag_ns_$side = $&cal_lag_ns"
+  if det_min5_$side < 0.8 * vsup
+    let errors = errors + 1
+    echo "check failed: a photon drops det_en of column $side in the calibration frame"
+  end
+  if cal_lag_ns < 0 | cal_lag_ns > 1
+    let errors = errors + 1
+    echo "check failed: det_en of column $side does not fall on the calibration stage's edge"
+  end
+  if held5_$side < held3_a + 1m | held5_$side > top2_$side - 0.1
+    let errors = errors + 1
+    echo "check failed: column $side does not hold the log value of stage 5 in the calibration frame"
+  end
+end
+let cal_columns_mv = (held5_a - held5_b) * 1e3
+echo "cal_columns_mv = $&cal_columns_mv"
+if abs(cal_columns_mv) > 2
+  let errors = errors + 1
+  echo "check failed: the columns hold different values in the calibration frame"
+end
+
+* frames 6 to 8, short range, starts 300 ns apart
+* Frame 6 repeats frame 3 (a in step 2, b in step 5), so each column must hold what it held there.
+* A miss stops at log_end and holds the step-32 level with the steering step of a stop: column a
+* misses in frame 7 and column b in frame 8.
+meas tran t_start6 when v(start)=vh rise=1 from=8020n
+meas tran t_start7 when v(start)=vh rise=1 from=8320n
+meas tran t_start8 when v(start)=vh rise=1 from=8620n
+meas tran t_log_end7 when v(xpair.log_end)=vh rise=1 from=t_start7
+meas tran t_log_end8 when v(xpair.log_end)=vh rise=1 from=t_start8
+foreach side a b
+  let t_line = t_log_end2 + 2n
+  meas tran out_line2_$side find v(out_$side) at=t_line
+  meas tran t_det_fall6_$side when v(xpair.det_en_$side)=vh fall=1 from=t_start6
+  meas tran t_det_fall7_$side when v(xpair.det_en_$side)=vh fall=1 from=t_start7
+  meas tran t_det_fall8_$side when v(xpair.det_en_$side)=vh fall=1 from=t_start8
+  meas tran held6_$side find v(out_$side) at=8087n
+  meas tran held7_$side find v(out_$side) at=8440n
+  meas tran held8_$side find v(out_$side) at=8740n
+  let short_after_mv = (held6_$side - held3_$side) * 1e3
+  echo "short_after_mv_$side = $&short_after_mv"
+  if abs(short_after_mv) > 0.5
+    let errors = errors + 1
+    echo "check failed: the short-range detection of column $side differs from the compressive one"
+  end
+end
+let short_stop_ns_a = (t_det_fall7_a - t_log_end7) * 1e9
+let short_stop_ns_b = (t_det_fall8_b - t_log_end8) * 1e9
+let short_top_mv_a = (held7_a - out_line2_a - kept2_a + top2_a) * 1e3
+let short_top_mv_b = (held8_b - out_line2_b - kept2_b + top2_b) * 1e3
+foreach side a b
+  let short_stop_ns = short_stop_ns_$side
+  let short_top_mv = short_top_mv_$side
+  echo "short_stop_ns_$side = $&short_stop_ns"
+  echo "short_top_mv_$side = $&short_top_mv"
+  if short_stop_ns < 0 | short_stop_ns > 1
+    let errors = errors + 1
+    echo "check failed: det_en of column $side does not fall at log_end in its short-range miss"
+  end
+  if abs(short_top_mv) > 2
+    let errors = errors + 1
+    echo "check failed: the short-range miss of column $side does not hold the step-32 level"
+  end
+end
+
+* a late event in the other column
+* Column a detects in step 2 in frames 6 and 8, and column b detects in step 5 in frame 6 and misses
+* in frame 8. The difference is crosstalk from b's later photon into a's held value, which the
+* design review bounds at 0.5 mV like the crosstalk of pair_log. It is printed here and checked
+* by python3 -m tac.bounds, not counted as an error of the frame.
+let late_crosstalk_mv = (held8_a - held6_a) * 1e3
+echo "late_crosstalk_mv = $&late_crosstalk_mv"
+
+* hit through the next frame in calibration and short range
+* a: set by calibration, a photon, a miss, then a photon
+* b: set by calibration, a photon, a photon, then a miss
+foreach side a b
+  let after = t_det_fall5_$side + 1n
+  meas tran hit_cal5_$side min v(hit_$side) from=after to=t_det_fall6_$side
+  let after = t_det_fall6_$side + 1n
+  meas tran hit_short6_$side min v(hit_$side) from=after to=t_det_fall7_$side
+  let after = t_det_fall8_$side + 1n
+  meas tran hit_short8_$side max v(hit_$side) from=after to=8745n
+end
+let after = t_det_fall7_a + 1n
+meas tran hit_short7_a max v(hit_a) from=after to=t_det_fall8_a
+let after = t_det_fall7_b + 1n
+meas tran hit_short7_b min v(hit_b) from=after to=t_det_fall8_b
+let after = t_det_fall8_a + 1n
+meas tran hit_short8_high_a min v(hit_a) from=after to=8745n
+foreach name hit_cal5_a hit_cal5_b hit_short6_a hit_short6_b hit_short7_b hit_short8_high_a
+  if $name < 0.8 * vsup
+    let errors = errors + 1
+    echo "check failed: $name, hit is low where it must be high"
+  end
+end
+foreach name hit_short7_a hit_short8_b
+  if $name > 0.2 * vsup
+    let errors = errors + 1
+    echo "check failed: $name, hit is high after a short-range miss"
+  end
+end
+
+* power of short-range frames back to back, start to start
+* The free clock's cost is added for the 198 ns of the period where the bench stops its clock.
+meas tran q_short_vdda integ i(vdda_in) from=t_start7 to=t_start8
+meas tran q_short_vddd integ i(vddd_in) from=t_start7 to=t_start8
+let short_period = t_start8 - t_start7
+let power_short_vddd_uw = -q_short_vddd / short_period * vsup * 1e6 + clock_idle_uw * 198n / short_period
+let power_short_uw_column = (-q_short_vdda / short_period * vsup * 1e6 + power_short_vddd_uw) / 2
+echo "power_short_uw_column = $&power_short_uw_column"
+echo "power_short_vddd_uw = $&power_short_vddd_uw"
 
 foreach name $measured
   if $name = -999

@@ -13,11 +13,13 @@ BOUNDS = {
     ("linear", "join_fall_mv"): (None, 0.05),
     ("edges", "edge_fall_mv"): (None, 0.2),
     ("pair_log", "crosstalk_mv"): (None, 0.5),
+    ("frame_pair", "late_crosstalk_mv"): (-0.5, 0.5),
 }
 
 # bounds that may miss without failing, each while its row stays in signoff/pending
 LISTED = {
     ("pair_log", "crosstalk_mv"): "pair_crosstalk",
+    ("frame_pair", "late_crosstalk_mv"): "pair_crosstalk",
 }
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 

@@ -6,7 +6,8 @@ from tac.measure import MeasureError
 GOOD = {"logcurve": {"bias_kick_mv": 0.02, "step_sag_mv": 0.0},
         "linear": {"first_gap_mv": 0.3, "join_fall_mv": 0.0},
         "edges": {"edge_fall_mv": 0.1},
-        "pair_log": {"crosstalk_mv": 0.2}}
+        "pair_log": {"crosstalk_mv": 0.2},
+        "frame_pair": {"late_crosstalk_mv": -0.1}}
 
 
 def write_runs(root, corners):
