@@ -113,8 +113,15 @@ Pins
        250 fF sampling capacitor)
    * - hit
      - output
-     - high after a frame that a photon ended, low after a miss or rst_n,
-       registered on det_en falling and held until the next frame ends
+     - high after a frame that a photon or a calibration stop ended, low
+       after a miss or rst_n, registered on det_en falling and held until
+       the next frame ends
+   * - mode[1:0]
+     - input
+     - frame mode (see Modes), static during a frame
+   * - cal[4:0]
+     - input
+     - calibration stage in mode 10, static during a frame
 
 Operating conditions
 --------------------
@@ -187,10 +194,126 @@ is fired on it.
    * - 2470 ns
      - next start (frame rate 400 kHz).
 
+det_en rises one arm delay after the shot edge (the first row of the table in
+Modes), and a photon before it is not detected. In the model's time, whose
+zero is stage 1's line, the window opens at most 0.6 ns into step 1 (ss_cold).
+
 After power-up the linear current's bias lines charge from 0.1 uA. They are
 within 0.02 mV of their final level 5 us after power-up (frame_reset record,
 schematic), so the first start must come at least 5 us after power-up with
 ibias flowing. A start while rst_n is low does nothing.
+
+Modes
+-----
+
+The mode pins are read by the sequencer and must not change while a frame
+runs. They may change once the previous frame's ramp_en has fallen and before
+the next start. Between frames the sequencer is idle whatever the mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 72
+
+   * - mode
+     - Name
+     - Frame
+   * - 00
+     - compressive
+     - det_en falls at the photon or at stop, as in Frame timing.
+   * - 01
+     - short range
+     - det_en also falls at log_end, so a miss holds the step-32 level and
+       the linear current never charges the hold node. The next start may
+       come 300 ns after the last.
+   * - 10
+     - calibration at a stage
+     - The front end ignores its SPAD. det_en falls on the clock edge that
+       sets stage cal[4:0], 2 cal ns after the shot, or at stop if that comes
+       first.
+   * - 11
+     - calibration by stop
+     - The front end ignores its SPAD, and only stop lowers det_en, at any
+       time in the linear window.
+
+In both calibration modes hit is set when the frame ends, so the readout
+histograms the calibration codes, and 63 calibration frames at one time give
+that time's most frequent code with a count of 63. The SPAD still fires on
+ambient photons and is quenched and recharged as usual, but its comparator
+output reaches neither the enable latch nor the hit register.
+
+The front end's stop is made in the sequencer (fe_stop): the stop pin, log_end
+in short range, and in calibration at a stage a register on the step clock
+that rises on the edge that sets stage cal. That register takes the or of
+eight group registers, each of which picks its four stages one edge ahead, so
+no counter runs on the 500 MHz clock and the pick closes in one period at the
+slow corner. fe_cal, mode[1] through a kit buffer, blinds the front ends.
+
+Mode timing and power, from the ``frame`` and ``frame_pair`` benches in the .ci/run of commit a5106a7 on a clean clone, tac_ramp, tac_core and tac_spad_fe extracted:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - det_en rises after the shot edge, the window's start (ns)
+     - 1.02
+     - 1.56
+     - 0.77
+   * - stage line to det_en, calibration at stage 5 (ns)
+     - 0.17
+     - 0.26
+     - 0.13
+   * - stop to det_en, calibration by stop (ns)
+     - 0.42
+     - 0.66
+     - 0.30
+   * - calibration by stop at 300 ns against the miss frame's line (mV)
+     - 0.51
+     - 0.19
+     - 0.94
+   * - log_end to det_en, short-range miss (ns)
+     - 0.56
+     - 0.82
+     - 0.36
+   * - short-range miss against the step-32 level (mV)
+     - -0.64
+     - -0.63
+     - -0.68
+   * - short-range detection against the compressive one (mV)
+     - -0.03
+     - -0.03
+     - -0.04
+   * - power, compressive, start to stop (uW)
+     - 76.3
+     - 63.9
+     - 101.0
+   * - power, compressive, 2470 ns frames (uW)
+     - 71.8
+     - 60.5
+     - 94.3
+   * - power, calibration at a stage, 2470 ns frames (uW)
+     - 72.4
+     - 60.6
+     - 96.0
+   * - power, short range, 300 ns frames (uW)
+     - 222.4
+     - 174.7
+     - 316.6
+   * - of which vddd (uW)
+     - 171.0
+     - 129.6
+     - 252.8
+   * - pair, short range, 300 ns frames, per column (uW)
+     - 114.7
+     - 90.6
+     - 162.6
+
+The power row of the specification is held in compressive frames. Short-range
+frames cost more because the sequencer and the ramp run every 300 ns, and most
+of the difference is vddd.
 
 Transfer
 --------
@@ -260,7 +383,7 @@ Specification
 
 .. results table: scripts/results_table.py
 
-Figures from the .ci/run of commit ba0ff6f on a clean clone.
+Figures from the .ci/run of commit a5106a7 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -318,19 +441,19 @@ Figures from the .ci/run of commit ba0ff6f on a clean clone.
      - at most 0
      - 0
      - tt
-     - extracted core and ramp, other blocks schematic
+     - extracted core, ramp and front end, other blocks schematic
      - met
    * - Whole-circuit frames that fail a functional check, every corner
      - at most 0
      - 0
      - tt
-     - extracted core and ramp, other blocks schematic
+     - extracted core, ramp and front end, other blocks schematic
      - met
    * - Supply power averaged over a 2 us frame with one detection
      - at most 90 uW
-     - 71.37 uW
+     - 76.33 uW
      - tt
-     - extracted core and ramp, other blocks schematic
+     - extracted core, ramp and front end, other blocks schematic
      - met
    * - Largest difference between the model's held voltage and the transistors', over all 32 steps
      - at most 3 mV
@@ -358,13 +481,13 @@ Figures from the .ci/run of commit ba0ff6f on a clean clone.
      - met
    * - Worst setup or hold slack of the routed sequencer at the slow corner
      - at least 0 ns
-     - 0.0598 ns
+     - 0.0367 ns
      - ss, 1.60 V, -40 C Liberty
      - routed sequencer, OpenROAD
      - met
    * - Worst setup or hold slack of the routed sequencer at the fast corner
      - at least 0 ns
-     - 0.0126 ns
+     - 0.1068 ns
      - ff, 1.95 V, 100 C Liberty
      - routed sequencer, OpenROAD
      - met
@@ -391,6 +514,12 @@ Figures from the .ci/run of commit ba0ff6f on a clean clone.
      - 1.346 mV
      - ss_cold
      - extracted ramp, other blocks schematic
+     - met
+   * - Front-end checks that fail (det_en set by arm, dropped by the first photon or by stop, recharge before the next photon), with tac_spad_fe drawn and extracted
+     - at most 0
+     - 0
+     - tt
+     - extracted front end
      - met
 
 .. end of results table
@@ -576,6 +705,77 @@ at ff_hot.
 
 .. image:: resolution.png
 
+Calibration and decode from calibration codes
+---------------------------------------------
+
+Every die is decoded through its own measured transfer. The system records one
+code at each of the 32 stage times and at a few linear times, each the most
+frequent code of 63 calibration frames in the readout's histogram:
+
+#. mode 10, cal = k, for k = 0 to 31. det_en falls on the edge of stage k,
+   which stands for a photon at 2k ns plus the calibration lag in the model's
+   time (the delay from a step line's edge to det_en falling, 0.24 ns in tac.model.CAL_STAGE_LAG, from ``frame_pair`` at tt).
+#. mode 11, with stop at 0.1, 0.3, 1.0 and 1.9 us after the shot. Two linear
+   points fix the line, and the others show its bend.
+
+tac.model.Decoder.from_calibration takes these times and codes and builds the
+decode. The held output is taken at the middle of each code's LSB and runs
+straight between the calibration points, in the log window from one stage to
+the next and in the linear window through every linear point. The decode then
+inverts codes into range as the simulated decode does. It fails on a missing
+or extra stage point, fewer than two linear points, codes that fall with time,
+a code outside 0 to 255 or a time outside the frame.
+
+The model bench builds a die's calibration codes from the transfer at the
+corner (noiseless, which the most frequent code of 63 frames stands for) and
+compares the calibrated decode with the decode built from the simulated
+parameters:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Distance
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.5 m
+     - +0.076 m of 0.261 m
+     - -0.040 m of 0.304 m
+     - -0.094 m of 0.221 m
+   * - 1 m
+     - +0.122 m of 0.301 m
+     - -0.025 m of 0.303 m
+     - +0.103 m of 0.271 m
+   * - 3 m
+     - +0.038 m of 0.606 m
+     - +0.014 m of 0.644 m
+     - +0.097 m of 0.561 m
+   * - 10 m
+     - -0.992 m of 4.852 m
+     - -0.752 m of 4.424 m
+     - -0.899 m of 4.587 m
+   * - 30 m
+     - -0.480 m of 5.276 m
+     - -2.024 m of 6.206 m
+     - -0.375 m of 4.617 m
+   * - 100 m
+     - +0.989 m of 5.306 m
+     - -2.758 m of 6.206 m
+     - +0.165 m of 4.617 m
+   * - largest, in code widths
+     - 0.41
+     - 0.44
+     - 0.43
+
+The figures are from the model (``model`` bench in the .ci/run of commit a5106a7 on a clean clone, tac_ramp, tac_core and tac_spad_fe extracted). Each entry is the calibrated decode's
+distance less the simulated one, of the code's width there.
+
+The calibrated decode stays within half a code width at every listed
+distance. Near 1 m the code edges sit just after the stage points, where the
+straight interpolation puts them mid-step, and in the linear window each
+calibration code is known only to half an LSB.
+
 Two columns on one ramp
 -----------------------
 
@@ -601,7 +801,7 @@ the shared log node").
 
 .. pair results table: scripts/results_table.py
 
-Figures from the .ci/run of commit ba0ff6f on a clean clone.
+Figures from the .ci/run of commit a5106a7 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -617,19 +817,19 @@ Figures from the .ci/run of commit ba0ff6f on a clean clone.
      - at most 0
      - 0
      - tt
-     - extracted ramp and both cores, other blocks schematic
+     - extracted ramp, both cores and both front ends, other blocks schematic
      - met
    * - Frames of the pair that fail a functional check in either column, every corner
      - at most 0
      - 0
      - tt
-     - extracted ramp and both cores, other blocks schematic
+     - extracted ramp, both cores and both front ends, other blocks schematic
      - met
    * - Supply power of the pair averaged over a 2 us frame with one detection in each column, per column
      - at most 90 uW
-     - 36.61 uW
+     - 41.01 uW
      - tt
-     - extracted ramp and both cores, other blocks schematic
+     - extracted ramp, both cores and both front ends, other blocks schematic
      - met
    * - Column b's deviation from a fitted a + b ln(t + t0), 2 to 64 ns, as a share of the log swing, the worse of column a missing and column a detecting in step 1
      - at most 4 %
@@ -663,13 +863,13 @@ Figures from the .ci/run of commit ba0ff6f on a clean clone.
      - met
    * - Worst setup or hold slack of the routed readout at the slow corner
      - at least 0 ns
-     - 0.1545 ns
+     - 0.2172 ns
      - ss, 1.60 V, -40 C Liberty
      - routed readout, OpenROAD
      - met
    * - Worst setup or hold slack of the routed readout at the fast corner
      - at least 0 ns
-     - 0.1614 ns
+     - 0.1742 ns
      - ff, 1.95 V, 100 C Liberty
      - routed readout, OpenROAD
      - met
@@ -853,3 +1053,18 @@ bench, the 32 detections with the extracted ramp and the other blocks as
 schematics.
 
 .. image:: tac_ramp_layout.png
+
+tac_spad_fe is drawn by layout/tac_spad_fe.py in one row, 53.8 x 10.0 um
+(540 um2), with the nfets below a wiring channel and the pfets above it. The
+quench device, the recharge device and the anode's threshold inverter sit at
+the left end, so the anode is about 2 um of li, and det_en and hit leave at
+the right end, 30 and 50 um away from it. Nets run on six met2 tracks and two
+li lanes through the channel, each placed in the script. signoff/tac_spad_fe.toml
+runs the same DRC (no error) and LVS (81 devices, match) and the front end's
+check bench on the extracted front end, whose wiring adds 89.7 fF. Drawn, the
+hold-off after an avalanche is 4.18, 4.38 and 4.19 ns at tt, ss_cold and
+ff_hot against 2.6 ns on the schematic at tt, and the anode is recharged to
+within 2.4 mV of vss before the next photon (``spadfe`` in the .ci/run of commit
+a5106a7, and the spadfe_check record for the schematic).
+
+.. image:: tac_spad_fe_layout.png

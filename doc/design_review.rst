@@ -382,9 +382,10 @@ Review of the plan for two columns, the readout and the modes
 
 The pair's figures are from ``pair_log`` and ``frame_pair`` in
 ``signoff/tac_pair.toml`` with tac_ramp and both tac_core extracted, and the
-readout's from ``hist`` and ``hist_flow`` in the same configuration. R29, R33
-and R34 belong to the modes, which are not built yet (``pair_modes`` in
-signoff/pending).
+readout's from ``hist`` and ``hist_flow`` in the same configuration, and the
+modes' from ``frame`` in signoff/tac.toml, ``frame_pair``, ``logic`` and
+``flow``, all in the .ci/run of commit a5106a7, with tac_ramp, tac_core and
+tac_spad_fe extracted.
 
 .. list-table::
    :header-rows: 1
@@ -427,15 +428,22 @@ signoff/pending).
        ADC sample at every corner. ``spadfe_check`` checks it through
        power-up with rst_n low, photon and stop frames and a reset that
        clears it after a photon, at the corners and crossings. ``hist`` changes
-       hit at each frame's end with code_valid one conversion later. The
-       short-range case waits for the modes.
+       hit at each frame's end with code_valid one conversion later.
+       ``frame_pair`` runs three short-range frames 300 ns apart, in which
+       each column's hit holds after a detection through a miss and after a
+       miss through a detection, with no failed check at any corner.
    * - R29
      - Calibration frames would count as misses.
      - serious
-     - Not built yet: calibration mode and the mode and cal pins.
-     - ``hist`` already takes a calibration stream (one code, hit high, 63
-       frames) and expects a count of 63. The frame bench's calibration
-       frame comes with the modes.
+     - tac_seq, tac_top and tac_pair have mode[1:0] and cal[4:0]. In
+       calibration (mode 10 and 11) the sequencer's fe_cal cuts the photon
+       path into each front end's enable latch, and its hit register samples
+       a constant high, so hit is set when the calibration stop drops det_en.
+     - ``hist`` takes a calibration stream (one code, hit high, 63 frames) and
+       expects a count of 63. ``frame`` and ``frame_pair`` run a calibration
+       frame at stage 5 with photons before the stage, which must not drop
+       det_en, and check hit through the next frame. ``spadfe_check`` adds
+       calibration cycles ended by stop and by rst_n.
    * - R30
      - Gating only the bins leaves about 120 uW of readout clock.
      - serious
@@ -454,7 +462,9 @@ signoff/pending).
        node").
      - ``pair_log``: crosstalk 0.66, 0.64 and 0.44 mV, over the 0.5 mV bound,
        with the log node's step at b's photon 1.29, 2.78 and 1.35 mV. Listed
-       in signoff/pending as ``pair_crosstalk``.
+       in signoff/pending as ``pair_crosstalk``. ``frame_pair`` also prints
+       late_crosstalk_mv, column a's step 2 value with b missing against b
+       detecting in step 5 after it: -1.13, -0.89, -1.56 mV, listed with the same row.
    * - R32
      - At ff_hot the top of the transfer reaches code 189, close to a window
        that ends at 191.
@@ -467,15 +477,25 @@ signoff/pending).
    * - R33
      - Short-range frames at 3.3 MHz would break the power row.
      - moderate
-     - Not built yet. The power row is held in compressive frames.
-     - ``frame_pair`` prints the compressive power per column. Short-range
-       power comes with the modes.
+     - The power row is held in compressive frames, and the datasheet states
+       each mode's power at its own frame rate.
+     - ``frame`` prints short-range frames at 300 ns: 222.4 uW at tt, of
+       which 171.0 uW is vddd, and a calibration frame at a stage over
+       a 2470 ns period, 72.4 uW. ``frame_pair`` prints 114.7 uW a
+       column for short-range frames.
    * - R34
      - A calibration count across the linear window needs the 500 MHz clock
        for 2 us.
      - moderate
-     - Not built yet.
-     - Comes with the modes.
+     - Log-window points come from the stages: a register on the step clock
+       rises on the edge that sets stage cal[4:0], from eight group
+       registers that pick their stages one edge ahead. Linear points are
+       mode 11, where only stop lowers det_en. No counter runs beyond the
+       window.
+     - ``flow``: slack 0.0367 ns at the slow corner and 0.1068 ns at the fast
+       corner with the calibration logic routed. ``frame`` times the
+       calibration frame: det_en falls 0.17, 0.26 and 0.13 ns after stage 5's line at
+       tt, ss_cold and ff_hot, and ``frame_pair`` gives 0.24, 0.42 and 0.14 ns.
    * - R35
      - A shared plinc jumps at a's photon and moves b's hold cascode gate.
      - serious

@@ -418,3 +418,83 @@ The crosstalk stays listed in signoff/pending. Meeting 0.5 mV at every corner
 needs a node whose settling does not depend on how many holds track it, which
 is the buffer between the ramp generator and the samplers named as later work
 in the architecture.
+
+Calibration stage pick too slow for one step period
+---------------------------------------------------
+
+The calibration stop was first a register on the step clock whose data picked
+stage cal - 1 out of the 32 stages. yosys and abc mapped the pick on the cal
+pins to mux4 cells, and the routed sequencer failed setup at the slow corner
+by 1.80 ns (``flow``, before the mode pins were constrained). The pick is now
+split over two edges: eight group registers, each an and-or of four stages
+built from kit a22oi and nand cells, take the data of stage cal - 1 one edge
+ahead, and the calibration stop takes the or of the groups. cal = 0 has no
+edge before it and enters the stop directly. The new registers meet setup with
+0.09 ns or more at the slow corner.
+
+Stage 31's ramp line load on the end of the window
+---------------------------------------------------
+
+With the calibration registers on the step clock, the path from stage 31 to
+log_end_n, which crosses from the step clock to gclk, missed setup by 0.008 ns
+at the slow corner (``flow``). Stage 31's output also drives its ramp line
+(10 fF in the constraints) and took 0.92 ns from the clock. Giving the
+calibration registers their own clock buffer, so the stages' clock had its
+old load, did not recover it. log_end_n now ends the window from a copy of
+stage 31 (a kit dfrtp_1 on the step clock with stage 30 as its data) that
+drives nothing else, and the slack is 0.061 ns at the slow corner and
+0.096 ns at the fast corner. With the copy in place the separate buffer was
+no longer needed and was taken out again, which gave 0.043 ns and 0.105 ns
+(``flow``, run once outside CI with the step clock's gate at its final size).
+
+Mode frames started too soon after the last frame
+-------------------------------------------------
+
+In the first pair frame bench with modes, the calibration frame started 120 ns
+after the last compressive start and the first short-range frame 130 ns after
+the calibration frame. Column a's short-range detection in step 2 then held
+0.69 mV below the compressive one (``frame_pair`` at tt), against 0.5 mV,
+while two short-range frames 300 ns apart agreed within 0.29 mV. The ramp and
+the hold had 34 ns between the calibration frame's ramp_en falling and the
+next pre-track. Every start in the frame benches now comes at least 300 ns
+after the previous start or stop, as short-range operation specifies.
+
+Step clock gate without an edge at ss_cold
+------------------------------------------
+
+With the window's copy of stage 31 and the nine calibration registers, the
+step clock's gate, a dlclkp_1 in the RTL, drove 42 clock pins. In the pair's
+frame bench at ss_cold the stages never set (no step0 edge in any frame) and
+log_end rose only at stop, and the sequencer alone gave the same
+(``seq_window`` record at ss_cold). The routed sequencer was not affected,
+because the flow had always replaced the gate by a dlclkp_4. The RTL now
+instantiates the dlclkp_4 itself, so the mapped netlist that the benches
+simulate has the gate the flow gives it, and ``seq_window`` passes at ss_cold
+with stage 1 set 1.11 ns after the shot edge.
+
+A short-range detection that depended on the other column
+---------------------------------------------------------
+
+In the pair's frame bench column a's short-range detection in step 2 held
+0.75 mV below its compressive detection in frame 3 at tt (1.13 mV at ff_hot),
+against 0.5 mV. The two frames differed in column b, which detected in step 5
+in frame 3 and missed in the short-range frame. The same bench run once at tt
+outside CI with b detecting in step 5 in the short-range frame too gave
+-0.105 mV, so the mode is not the cause. Column a's held value depends on what
+column b does after a has sampled, which is crosstalk in the other direction
+from the one that ``pair_log`` measures. The bench now repeats frame 3 in its
+first short-range frame, so the mode is checked on its own, and prints the
+crosstalk as late_crosstalk_mv, which ``python3 -m tac.bounds`` holds to the
+review's 0.5 mV under the pending row ``pair_crosstalk``.
+
+Step 1 photon ahead of det_en with the front end drawn
+-------------------------------------------------------
+
+The pair's first frame has column a's photon 1.7 ns after the shot edge, which
+was past det_en rising at every corner on the schematic. With the front end
+drawn, det_en rises 0.76 ns after arm at ss_cold, 1.68 ns after the shot edge,
+and the photon came 0.03 ns before it (``frame_pair`` at ss_cold). det_en rose
+and fell again within 0.47 ns, and hit stayed low. A photon before det_en
+rises is outside the detection window by design, so the bench moves that
+photon to 1.95 ns after the shot edge, and the datasheet states the start of
+the window at each corner.

@@ -2,7 +2,7 @@
 """Write the table of results into README.md and doc/datasheet.rst from a signoff run.
 
 usage: scripts/results_table.py RUN_ROOT LABEL
-RUN_ROOT holds the run folders tac, tac_core, tac_ramp and tac_pair (build/signoff), LABEL names the run.
+RUN_ROOT holds the run folders tac, tac_core, tac_ramp, tac_spad_fe and tac_pair (build/signoff), LABEL names the run.
 Each table replaces what lies between its marker lines in both files, so the two always agree.
 """
 
@@ -14,7 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATIONS = (("tac", "signoff/tac.limits.toml"), ("tac_core", "signoff/tac_core.limits.toml"),
-                  ("tac_ramp", "signoff/tac_ramp.limits.toml"))
+                  ("tac_ramp", "signoff/tac_ramp.limits.toml"), ("tac_spad_fe", "signoff/tac_spad_fe.limits.toml"))
 PAIR_CONFIGURATIONS = (("tac_pair", "signoff/tac_pair.limits.toml"),)
 
 # what each row's figure is simulated on, where it is not the usual mix
@@ -28,11 +28,15 @@ SOURCE = {
     "flow_slack_fast": "routed sequencer, OpenROAD",
     "droop_core": "extracted core, other blocks schematic",
     "ramp_min_step": "extracted ramp, other blocks schematic",
+    "fe_function": "extracted front end",
+    "function_typical": "extracted core, ramp and front end, other blocks schematic",
+    "function": "extracted core, ramp and front end, other blocks schematic",
+    "power": "extracted core, ramp and front end, other blocks schematic",
     "pair_log_deviation": "extracted ramp and both cores, other blocks schematic",
     "pair_log_min_step": "extracted ramp and both cores, other blocks schematic",
-    "pair_function_typical": "extracted ramp and both cores, other blocks schematic",
-    "pair_function": "extracted ramp and both cores, other blocks schematic",
-    "pair_power": "extracted ramp and both cores, other blocks schematic",
+    "pair_function_typical": "extracted ramp, both cores and both front ends, other blocks schematic",
+    "pair_function": "extracted ramp, both cores and both front ends, other blocks schematic",
+    "pair_power": "extracted ramp, both cores and both front ends, other blocks schematic",
     "hist_bench": "RTL and mapped gates, Icarus",
     "hist_unknown": "RTL and mapped gates, Icarus",
     "hist_flow_violations": "routed readout, OpenROAD",

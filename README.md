@@ -55,7 +55,9 @@ linear from 64 ns to 2 us, on a single hold capacitor. It runs from 1.62 to
 | stop | input | ends the linear window 2 us after the shot |
 | spad_an | inout | SPAD anode |
 | out | output | held voltage, drives the column ADC input |
-| hit | output | high after a frame that a photon ended, low after a miss or reset, held until the next frame ends |
+| hit | output | high after a frame that a photon or a calibration stop ended, low after a miss or reset, held until the next frame ends |
+| mode[1:0] | input | 00 compressive, 01 short range, 10 calibration at stage cal, 11 calibration by stop, static during a frame |
+| cal[4:0] | input | calibration stage in mode 10, static during a frame |
 
 ## Results
 
@@ -74,7 +76,7 @@ decode.
 
 <!-- results table: scripts/results_table.py -->
 
-Figures from the .ci/run of commit ba0ff6f on a clean clone.
+Figures from the .ci/run of commit a5106a7 on a clean clone.
 
 | Row | Limit | Worst | Where | Simulated on | Status |
 |---|---|---|---|---|---|
@@ -85,19 +87,20 @@ Figures from the .ci/run of commit ba0ff6f on a clean clone.
 | Linear segment swing, 64 ns to 2 us | at least 300 mV | 359.6 mV | ss_cold | extracted core and ramp, other blocks schematic | met |
 | Linear segment INL, as a share of its swing | at most 1 % | 0.1688 % | ff_hot | extracted core and ramp, other blocks schematic | met |
 | Held-output droop over 2 us at 105 C | at most 8 mV | 0.536 mV | ff_hot temp=105 | extracted core and ramp, other blocks schematic | met |
-| Whole-circuit frames that fail a functional check, typical corner | at most 0 | 0 | tt | extracted core and ramp, other blocks schematic | met |
-| Whole-circuit frames that fail a functional check, every corner | at most 0 | 0 | tt | extracted core and ramp, other blocks schematic | met |
-| Supply power averaged over a 2 us frame with one detection | at most 90 uW | 71.37 uW | tt | extracted core and ramp, other blocks schematic | met |
+| Whole-circuit frames that fail a functional check, typical corner | at most 0 | 0 | tt | extracted core, ramp and front end, other blocks schematic | met |
+| Whole-circuit frames that fail a functional check, every corner | at most 0 | 0 | tt | extracted core, ramp and front end, other blocks schematic | met |
+| Supply power averaged over a 2 us frame with one detection | at most 90 uW | 76.33 uW | tt | extracted core, ramp and front end, other blocks schematic | met |
 | Largest difference between the model's held voltage and the transistors', over all 32 steps | at most 3 mV | 1.905 mV | ss_cold | model against extracted core and ramp | met |
 | Failed checks of the sequencer bench (log_end timing, reset) | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
 | Outputs of the sequencer that are unknown after reset | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
 | Routing and DRC violations left by the sequencer's OpenROAD flow | at most 0 | 0 | routed layout | routed sequencer, OpenROAD | met |
-| Worst setup or hold slack of the routed sequencer at the slow corner | at least 0 ns | 0.0598 ns | ss, 1.60 V, -40 C Liberty | routed sequencer, OpenROAD | met |
-| Worst setup or hold slack of the routed sequencer at the fast corner | at least 0 ns | 0.0126 ns | ff, 1.95 V, 100 C Liberty | routed sequencer, OpenROAD | met |
+| Worst setup or hold slack of the routed sequencer at the slow corner | at least 0 ns | 0.0367 ns | ss, 1.60 V, -40 C Liberty | routed sequencer, OpenROAD | met |
+| Worst setup or hold slack of the routed sequencer at the fast corner | at least 0 ns | 0.1068 ns | ff, 1.95 V, 100 C Liberty | routed sequencer, OpenROAD | met |
 | Held-output noise, rms, as a .noise estimate | at most 1 mV | 0.929 mV | ff_hot | extracted core and ramp, other blocks schematic | met (stretch) |
 | Model range resolution at 1 m | at most 0.35 m | 0.3005 m | tt | model | met (stretch) |
 | Held-output droop over 2 us at 105 C, with tac_core drawn and extracted | at most 8 mV | 0.538 mV | ff_hot temp=105 | extracted core, other blocks schematic | met |
 | Smallest of the 31 steps between successive detections (monotonic transfer), with tac_ramp drawn and extracted | at least 0.5 mV | 1.346 mV | ss_cold | extracted ramp, other blocks schematic | met |
+| Front-end checks that fail (det_en set by arm, dropped by the first photon or by stop, recharge before the next photon), with tac_spad_fe drawn and extracted | at most 0 | 0 | tt | extracted front end | met |
 
 <!-- end of results table -->
 
@@ -169,20 +172,20 @@ eight bins.
 
 <!-- pair results table: scripts/results_table.py -->
 
-Figures from the .ci/run of commit ba0ff6f on a clean clone.
+Figures from the .ci/run of commit a5106a7 on a clean clone.
 
 | Row | Limit | Worst | Where | Simulated on | Status |
 |---|---|---|---|---|---|
-| Frames of the pair that fail a functional check in either column, typical corner | at most 0 | 0 | tt | extracted ramp and both cores, other blocks schematic | met |
-| Frames of the pair that fail a functional check in either column, every corner | at most 0 | 0 | tt | extracted ramp and both cores, other blocks schematic | met |
-| Supply power of the pair averaged over a 2 us frame with one detection in each column, per column | at most 90 uW | 36.61 uW | tt | extracted ramp and both cores, other blocks schematic | met |
+| Frames of the pair that fail a functional check in either column, typical corner | at most 0 | 0 | tt | extracted ramp, both cores and both front ends, other blocks schematic | met |
+| Frames of the pair that fail a functional check in either column, every corner | at most 0 | 0 | tt | extracted ramp, both cores and both front ends, other blocks schematic | met |
+| Supply power of the pair averaged over a 2 us frame with one detection in each column, per column | at most 90 uW | 41.01 uW | tt | extracted ramp, both cores and both front ends, other blocks schematic | met |
 | Column b's deviation from a fitted a + b ln(t + t0), 2 to 64 ns, as a share of the log swing, the worse of column a missing and column a detecting in step 1 | at most 4 % | 2.456 % | ss_cold | extracted ramp and both cores, other blocks schematic | met |
 | Smallest of column b's 31 steps between successive detections, the worse of column a missing and column a detecting in step 1 | at least 0.5 mV | 1.345 mV | ss_cold | extracted ramp and both cores, other blocks schematic | met |
 | Failed checks of the readout's bench against its reference model | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
 | Outputs of the readout that are unknown after reset | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
 | Routing and DRC violations left by the readout's OpenROAD flow | at most 0 | 0 | routed layout | routed readout, OpenROAD | met |
-| Worst setup or hold slack of the routed readout at the slow corner | at least 0 ns | 0.1545 ns | ss, 1.60 V, -40 C Liberty | routed readout, OpenROAD | met |
-| Worst setup or hold slack of the routed readout at the fast corner | at least 0 ns | 0.1614 ns | ff, 1.95 V, 100 C Liberty | routed readout, OpenROAD | met |
+| Worst setup or hold slack of the routed readout at the slow corner | at least 0 ns | 0.2172 ns | ss, 1.60 V, -40 C Liberty | routed readout, OpenROAD | met |
+| Worst setup or hold slack of the routed readout at the fast corner | at least 0 ns | 0.1742 ns | ff, 1.95 V, 100 C Liberty | routed readout, OpenROAD | met |
 
 <!-- end of pair results table -->
 
@@ -197,9 +200,11 @@ signoff/pending (0.66 mV at tt against 0.5 mV).
 
 ## Use
 
-The whole converter runs one miss frame and two detection frames at the
-typical corner, printing its held output (held_mv, the output after a photon
-3 ns into the frame), the top of the miss frame and its checks:
+The whole converter runs one miss frame and two detection frames, then a
+calibration frame at stage 5, a calibration frame ended by stop and three
+short-range frames 300 ns apart, at the typical corner. It prints its held
+output (held_mv, the output after a photon 3 ns into the frame), the top of
+the miss frame, each mode's power at its own frame rate and its checks:
 
     make frame
 
@@ -215,6 +220,13 @@ the decode reads them:
     decoder = model.Decoder.from_transfer(transfer)
     decoder.distance(decoder.code(12.0))    # middle of the code's range, m
     decoder.resolution(1.0)                 # range width of one code at 1 m
+
+A die is decoded through its own calibration codes: one code at each of the
+32 stage times (mode 10) and at the linear times of stop (mode 11), each the
+most frequent code of 63 calibration frames:
+
+    times = model.stage_times().tolist() + list(model.CAL_LINEAR_TIMES)
+    decoder = model.Decoder.from_calibration(times, codes)
 
 The sequencer goes through the kit's OpenROAD flow at 500 MHz with the slow
 and fast Liberty corners and a 5 % derate, and its routed layout is timed one
@@ -236,18 +248,21 @@ generator, run the measurement code's unit tests, the sign-off of the whole
 converter (signoff/tac.toml), the edges bench at the three corners (which no
 row uses, so `signoff sim` runs it), the design review's bounds on the bench
 figures (`python3 -m tac.bounds`), the sign-off of the drawn core
-(signoff/tac_core.toml) and of the drawn ramp generator
-(signoff/tac_ramp.toml), and then the sign-off of the pair and its readout
-(signoff/tac_pair.toml). A review bound that misses while its row stays in
+(signoff/tac_core.toml), of the drawn ramp generator
+(signoff/tac_ramp.toml) and of the drawn front end (signoff/tac_spad_fe.toml),
+and then the sign-off of the pair and its readout (signoff/tac_pair.toml). A review bound that misses while its row stays in
 signoff/pending is printed as a listed miss and does not fail the run:
 
     make test
 
-The .ci/run of commit ba0ff6f took 149 CPU-minutes and 35 minutes on 8 cores
-with an empty HOME. The simulators took 5517 s of it, the faults included, and
-the readout's OpenROAD flow 3364 s (18 minutes of wall time), the longest
-single bench. The extracted ramp generator makes every bench that holds it
-about three times slower than its schematic.
+The .ci/run of commit a5106a7 took 70 minutes on 8 cores with an empty HOME,
+over the 30 minutes that CI aims at. The benches and flows printed 17168 CPU
+seconds, the faults included. The longest single benches are the frame benches
+with their calibration and short-range frames: 1370, 1101 and 1856 s for the
+single converter at tt, ss_cold and ff_hot, and 1080 to 1145 s for the pair,
+beside the readout's OpenROAD flow at 3676 CPU seconds. Each clock edge of a
+frame costs about 2 s of simulation, and the extracted ramp generator makes
+every bench that holds it about three times slower than its schematic.
 `make records` runs the device sweeps, the corner
 crossings, the sequencer alone over a frame and the reset cases, and keeps
 their output in records/results.
