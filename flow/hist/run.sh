@@ -27,9 +27,12 @@ rm -rf "$work"
 mkdir -p "$work/timing" "$work/power"
 
 # flow, with abc's temporary files under a short path
+# The time-out only guards against a hung flow: on 2.0 GHz cores the detailed
+# router's first pass alone took 13 minutes, and it passes again after each
+# antenna repair.
 export TMPDIR=/tmp
 TIMEFORMAT='%R %U %S'
-if ! { time timeout 1800 make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" \
+if ! { time timeout 5400 make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" \
         NUM_CORES=$threads "$stage/6_report.log" > "$work/flow.log" 2>&1; } 2> "$work/time.txt"; then
     tail -n 20 "$work/flow.log" >&2
     fail "make stopped or timed out, see $work/flow.log"
