@@ -248,7 +248,7 @@ eight group registers, each of which picks its four stages one edge ahead, so
 no counter runs on the 500 MHz clock and the pick closes in one period at the
 slow corner. fe_cal, mode[1] through a kit buffer, blinds the front ends.
 
-Mode timing and power, from the ``frame`` and ``frame_pair`` benches in the .ci/run of commit a5106a7 on a clean clone, tac_ramp, tac_core and tac_spad_fe extracted:
+Mode timing and power, from the ``frame`` and ``frame_pair`` benches in the .ci/run of commit 7f7cf45 on a clean clone, tac_ramp, tac_core and tac_spad_fe extracted:
 
 .. list-table::
    :header-rows: 1
@@ -383,7 +383,7 @@ Specification
 
 .. results table: scripts/results_table.py
 
-Figures from the .ci/run of commit a5106a7 on a clean clone.
+Figures from the .ci/run of commit 7f7cf45 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -481,13 +481,13 @@ Figures from the .ci/run of commit a5106a7 on a clean clone.
      - met
    * - Worst setup or hold slack of the routed sequencer at the slow corner
      - at least 0 ns
-     - 0.0367 ns
+     - 0.0434 ns
      - ss, 1.60 V, -40 C Liberty
      - routed sequencer, OpenROAD
      - met
    * - Worst setup or hold slack of the routed sequencer at the fast corner
      - at least 0 ns
-     - 0.1068 ns
+     - 0.1046 ns
      - ff, 1.95 V, 100 C Liberty
      - routed sequencer, OpenROAD
      - met
@@ -768,7 +768,7 @@ parameters:
      - 0.44
      - 0.43
 
-The figures are from the model (``model`` bench in the .ci/run of commit a5106a7 on a clean clone, tac_ramp, tac_core and tac_spad_fe extracted). Each entry is the calibrated decode's
+The figures are from the model (``model`` bench in the .ci/run of commit 7f7cf45 on a clean clone, tac_ramp, tac_core and tac_spad_fe extracted). Each entry is the calibrated decode's
 distance less the simulated one, of the code's width there.
 
 The calibrated decode stays within half a code width at every listed
@@ -801,7 +801,7 @@ the shared log node").
 
 .. pair results table: scripts/results_table.py
 
-Figures from the .ci/run of commit a5106a7 on a clean clone.
+Figures from the .ci/run of commit 7f7cf45 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -926,7 +926,7 @@ Power is the pair's supply energy over the frame with one detection in each
 column, averaged over the 2470 ns frame period and halved, with the free
 clock's cost on the first clock gate added (``frame_pair``). The ramp
 generator, the bias block and the sequencer are shared, so a column takes
-about half of the single converter's power. The readout adds 17.4 uW for
+about half of the single converter's power. The readout adds 17.7 uW for
 both columns.
 
 The history check of ``frame_pair`` (column a in step 2 after a miss frame
@@ -1006,8 +1006,8 @@ stream and a target at 295 m at ff_hot with the linear slope 3 sigma high
 (peak at code 194) are added. The OpenROAD flow (flow/hist/run.sh) places and
 routes it at 25 MHz with the slow and fast Liberty corners and a 5 % derate,
 and gives the routed readout's power at tt with the testbench's activity,
-read from a VCD of the routed netlist: 17.4 uW (flip-flops 2.3 uW, clock
-3.7 uW, logic 11.4 uW).
+read from a VCD of the routed netlist: 17.7 uW in the .ci/run of commit 7f7cf45 (flip-flops 2.3 uW, clock
+3.8 uW, logic 11.6 uW).
 
 The decoded peak of each target's 63-frame histogram at 2470 ns frames, on the
 mapped netlist, is within 0.16 m of the target at 1 and 3 m, and within 3 m
@@ -1065,6 +1065,6 @@ check bench on the extracted front end, whose wiring adds 89.7 fF. Drawn, the
 hold-off after an avalanche is 4.18, 4.38 and 4.19 ns at tt, ss_cold and
 ff_hot against 2.6 ns on the schematic at tt, and the anode is recharged to
 within 2.4 mV of vss before the next photon (``spadfe`` in the .ci/run of commit
-a5106a7, and the spadfe_check record for the schematic).
+7f7cf45, and the spadfe_check record for the schematic).
 
 .. image:: tac_spad_fe_layout.png

@@ -384,7 +384,7 @@ The pair's figures are from ``pair_log`` and ``frame_pair`` in
 ``signoff/tac_pair.toml`` with tac_ramp and both tac_core extracted, and the
 readout's from ``hist`` and ``hist_flow`` in the same configuration, and the
 modes' from ``frame`` in signoff/tac.toml, ``frame_pair``, ``logic`` and
-``flow``, all in the .ci/run of commit a5106a7, with tac_ramp, tac_core and
+``flow``, all in the .ci/run of commit 7f7cf45, with tac_ramp, tac_core and
 tac_spad_fe extracted.
 
 .. list-table::
@@ -450,7 +450,7 @@ tac_spad_fe extracted.
      - One dlclkp opened by code_valid passes the whole readout clock. Behind
        it one dlclkp a group of eight bins opens only for the group that
        takes the code, or for an occupied group at the last frame.
-     - ``hist_flow``: 17.4 uW routed at tt with the bench's activity (VCD of
+     - ``hist_flow``: 17.7 uW routed at tt with the bench's activity (VCD of
        the routed netlist), 67.4 uW with the first gate alone.
    * - R31
      - Column a's photon kicks the node that column b tracks.
@@ -492,7 +492,7 @@ tac_spad_fe extracted.
        registers that pick their stages one edge ahead. Linear points are
        mode 11, where only stop lowers det_en. No counter runs beyond the
        window.
-     - ``flow``: slack 0.0367 ns at the slow corner and 0.1068 ns at the fast
+     - ``flow``: slack 0.0434 ns at the slow corner and 0.1046 ns at the fast
        corner with the calibration logic routed. ``frame`` times the
        calibration frame: det_en falls 0.17, 0.26 and 0.13 ns after stage 5's line at
        tt, ss_cold and ff_hot, and ``frame_pair`` gives 0.24, 0.42 and 0.14 ns.

@@ -61,10 +61,11 @@ linear from 64 ns to 2 us, on a single hold capacitor. It runs from 1.62 to
 
 ## Results
 
-Every figure is from the `.ci/run` of commit b742070 on a clean clone (signoff
+Every figure is from the `.ci/run` of commit 7f7cf45 on a clean clone (signoff
 1.6c, corners tt, ss_cold and ff_hot of the specification), where
-signoff/tac.toml, signoff/tac_core.toml and signoff/tac_ramp.toml all end
-SIGNOFF PASS. tac_core and tac_ramp are simulated as extracted from their
+signoff/tac.toml, signoff/tac_core.toml, signoff/tac_ramp.toml,
+signoff/tac_spad_fe.toml and signoff/tac_pair.toml all end SIGNOFF PASS.
+tac_core, tac_ramp and tac_spad_fe are simulated as extracted from their
 layouts (capacitance only), and every other block as kit transistors from its
 schematic, with the sequencer as sky130_fd_sc_hd cells in the frame bench.
 signoff prints such rows as met on the schematic, because not every block is
@@ -76,7 +77,7 @@ decode.
 
 <!-- results table: scripts/results_table.py -->
 
-Figures from the .ci/run of commit a5106a7 on a clean clone.
+Figures from the .ci/run of commit 7f7cf45 on a clean clone.
 
 | Row | Limit | Worst | Where | Simulated on | Status |
 |---|---|---|---|---|---|
@@ -94,8 +95,8 @@ Figures from the .ci/run of commit a5106a7 on a clean clone.
 | Failed checks of the sequencer bench (log_end timing, reset) | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
 | Outputs of the sequencer that are unknown after reset | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
 | Routing and DRC violations left by the sequencer's OpenROAD flow | at most 0 | 0 | routed layout | routed sequencer, OpenROAD | met |
-| Worst setup or hold slack of the routed sequencer at the slow corner | at least 0 ns | 0.0367 ns | ss, 1.60 V, -40 C Liberty | routed sequencer, OpenROAD | met |
-| Worst setup or hold slack of the routed sequencer at the fast corner | at least 0 ns | 0.1068 ns | ff, 1.95 V, 100 C Liberty | routed sequencer, OpenROAD | met |
+| Worst setup or hold slack of the routed sequencer at the slow corner | at least 0 ns | 0.0434 ns | ss, 1.60 V, -40 C Liberty | routed sequencer, OpenROAD | met |
+| Worst setup or hold slack of the routed sequencer at the fast corner | at least 0 ns | 0.1046 ns | ff, 1.95 V, 100 C Liberty | routed sequencer, OpenROAD | met |
 | Held-output noise, rms, as a .noise estimate | at most 1 mV | 0.929 mV | ff_hot | extracted core and ramp, other blocks schematic | met (stretch) |
 | Model range resolution at 1 m | at most 0.35 m | 0.3005 m | tt | model | met (stretch) |
 | Held-output droop over 2 us at 105 C, with tac_core drawn and extracted | at most 8 mV | 0.538 mV | ff_hot temp=105 | extracted core, other blocks schematic | met |
@@ -172,7 +173,7 @@ eight bins.
 
 <!-- pair results table: scripts/results_table.py -->
 
-Figures from the .ci/run of commit a5106a7 on a clean clone.
+Figures from the .ci/run of commit 7f7cf45 on a clean clone.
 
 | Row | Limit | Worst | Where | Simulated on | Status |
 |---|---|---|---|---|---|
@@ -189,13 +190,11 @@ Figures from the .ci/run of commit a5106a7 on a clean clone.
 
 <!-- end of pair results table -->
 
-In that run the power row was the pair's energy over the whole 2470 ns period.
-It is now the energy from start to stop, as the single converter's power row
-is, which gives 38.50 uW a column at tt (`signoff sim signoff/tac_pair.toml
-frame_pair --corner tt` at commit bca6258). tac_ramp and both tac_core are
+The pair's power row is its energy from start to stop, as the single
+converter's power row is. tac_ramp, both tac_core and both tac_spad_fe are
 extracted from their layouts, and the readout's slack and violations are from
 its routed layout. Its routed power at tt with the testbench's activity is
-17.4 uW for both columns, and the crosstalk bound is listed in
+17.7 uW for both columns, and the crosstalk bound is listed in
 signoff/pending (0.66 mV at tt against 0.5 mV).
 
 ## Use
@@ -255,14 +254,19 @@ signoff/pending is printed as a listed miss and does not fail the run:
 
     make test
 
-The .ci/run of commit a5106a7 took 70 minutes on 8 cores with an empty HOME,
-over the 30 minutes that CI aims at. The benches and flows printed 17168 CPU
-seconds, the faults included. The longest single benches are the frame benches
-with their calibration and short-range frames: 1370, 1101 and 1856 s for the
-single converter at tt, ss_cold and ff_hot, and 1080 to 1145 s for the pair,
-beside the readout's OpenROAD flow at 3676 CPU seconds. Each clock edge of a
-frame costs about 2 s of simulation, and the extracted ramp generator makes
-every bench that holds it about three times slower than its schematic.
+The .ci/run of commit 7f7cf45 took 117 minutes on 8 cores at 2.0 GHz with an
+empty HOME. That is at the edge of the 120 minutes that CI allows and far over
+the 30 that it aims at. Two frame runs at the crossings, outside CI, shared
+the cores for its last 50 minutes. The benches and flows printed 46055 CPU
+seconds, the faults included, with the pair's sign-off beside the single
+converter's. The longest single benches are the frame benches with their
+calibration and short-range frames: 3253, 2667 and 4034 s for the single
+converter at tt, ss_cold and ff_hot, and 3176 to 3298 s for the pair, beside
+the readout's OpenROAD flow at 6985 CPU seconds. The clean-clone run of
+d31c2aa, with the sign-offs one after the other, took 118 minutes and failed
+only because the readout's flow passed its own 30-minute time-out. Each clock edge of a frame costs
+about 2 s of simulation on faster cores, and the extracted ramp generator
+makes every bench that holds it about three times slower than its schematic.
 `make records` runs the device sweeps, the corner
 crossings, the sequencer alone over a frame and the reset cases, and keeps
 their output in records/results.
