@@ -46,6 +46,12 @@ records: seq layout
 	$(call RECORD,seq_check,tt)
 	$(call RECORD,seq_window,ss_cold$(COMMA)ff_cold$(COMMA)ff_hot_lowvdd$(COMMA)ss_hot_lowvdd)
 	$(call RECORD,frame_reset,tt$(COMMA)ss_cold$(COMMA)ff_hot)
+	# the whole converter's frames at two crossings, the front end from its schematic; signoff
+	# prints the first figures only, so the checks and errors of each run follow
+	mkdir -p records/results; signoff sim records/sweeps.toml frame --corner ss_hot_lowvdd,ff_hot_lowvdd \
+		> records/results/frame.txt 2>&1; status=$$?; \
+	grep -H -E 'check failed|^errors =|^cal_lag_ns|^power_' build/signoff/sweeps.sim.frame/spec/frame/*/run.log \
+		>> records/results/frame.txt; cat records/results/frame.txt; exit $$status
 	$(call RECORD,linear,$(CROSSINGS))
 	$(call RECORD,logcurve,ff_cold$(COMMA)$(CROSSINGS))
 	$(call RECORD,edges,ff_cold$(COMMA)$(CROSSINGS))

@@ -498,3 +498,23 @@ and fell again within 0.47 ns, and hit stayed low. A photon before det_en
 rises is outside the detection window by design, so the bench moves that
 photon to 1.95 ns after the shot edge, and the datasheet states the start of
 the window at each corner.
+
+Calibration stop ahead of its stage line at a fast, hot, low-supply crossing
+-----------------------------------------------------------------------------
+
+The frame bench run once outside CI at the crossings ss_hot_lowvdd and
+ff_hot_lowvdd (``frame`` in records/sweeps.toml, tac_core and tac_ramp drawn,
+the front end from its schematic, records/results/frame.txt) failed one check
+at ff_hot_lowvdd: det_en fell 0.083 ns before stage 5's line rose in the
+calibration frame (cal_lag_ns = -0.083, against the bench's 0 to 1 ns). At
+ss_hot_lowvdd it fell 0.158 ns after the line. The calibration stop and stage 5
+are registers on the same step clock edge. The stage's output drives its ramp
+line into tac_ramp and is slow to cross half the supply at 1.62 V, while the
+stop reaches det_en through one nand and the front end's latch. With the front
+end drawn, as the sign-off simulates it (records/frame_drawn.toml), its wiring
+delays det_en: the lag is 0.336 ns at ss_hot_lowvdd. The same run at
+ff_hot_lowvdd had not ended after an hour and is not recorded. No fix is made
+yet. The case stays listed as ``cal_lag_crossing`` in signoff/pending. The
+fix in view is to make the order certain rather than a race: a delay on the
+calibration stop sized against the loaded stage line, checked against the 1 ns
+upper bound at ss_cold.
