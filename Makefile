@@ -7,22 +7,9 @@ include rtl/seq.mk
 include rtl/hist.mk
 include layout/layout.mk
 
-# The pair's sign-off runs beside the single converter's, whose frame bench
-# leaves most cores idle for its last forty minutes. Run one after the other
-# on the 2.0 GHz cores seen on 2026-12-24 they took over two hours. The pair's
-# output is shown once it ends.
 test: seq layout
 	$(PYTHON) -m pytest -q tests
-	mkdir -p build; signoff run signoff/tac_pair.toml > build/tac_pair.signoff.log 2>&1 & pair=$$!; \
-	signoff run signoff/tac.toml; status=$$?; \
-	signoff sim signoff/tac.toml edges --corner tt,ss_cold,ff_hot --samples 0 || status=1; \
-	signoff run signoff/tac_core.toml || status=1; \
-	signoff run signoff/tac_ramp.toml || status=1; \
-	signoff run signoff/tac_spad_fe.toml || status=1; \
-	wait $$pair || status=1; cat build/tac_pair.signoff.log; \
-	$(PYTHON) -m tac.bounds build/signoff/tac build/signoff/tac.sim.edges build/signoff/tac_pair || status=1; \
-	$(PYTHON) scripts/bench_times.py build/signoff/tac build/signoff/tac.sim.edges build/signoff/tac_core \
-		build/signoff/tac_ramp build/signoff/tac_spad_fe build/signoff/tac_pair; exit $$status
+	bash scripts/signoff_all.sh
 
 # one miss frame and two detection frames of the whole converter at tt
 frame: seq layout

@@ -67,7 +67,9 @@ xadc out sample vdda 0 adc_input
 .save v(clk) v(vdda) v(out) v(photon) v(spad_an) v(stop) v(start)
 + v(xtop.det_en) v(xtop.log_end) v(xtop.arm) v(xtop.pretrack) v(xtop.ramp_en)
 + v(xtop.step0) v(xtop.step5) v(xtop.step31) v(xtop.track) v(xtop.fe_stop) v(hit) i(vdda) i(vddd)
-.tran 2n 6845n
+* A 2 ns step between the clock bursts fails to converge and is cut back, at
+* about forty Newton iterations for each point kept, so the step is held to 0.5 ns.
+.tran 2n 6845n 0 0.5n
 
 .control
 run

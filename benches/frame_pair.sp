@@ -84,7 +84,9 @@ xadc_b out_b sample vdda 0 adc_input
 + v(xpair.det_en_a) v(xpair.det_en_b) v(xpair.track_a) v(xpair.track_b)
 + v(xpair.log_end) v(xpair.arm) v(xpair.pretrack) v(xpair.step0) v(xpair.step5) v(xpair.step31)
 + i(vdda_in) i(vddd_in)
-.tran 2n 8745n
+* A 2 ns step between the clock bursts fails to converge and is cut back, at
+* about forty Newton iterations for each point kept, so the step is held to 0.5 ns.
+.tran 2n 8745n 0 0.5n
 
 .control
 run
