@@ -17,8 +17,14 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(HIST_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(HIST_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.55
+# A free site each side of every cell gives the router room to reach the pins
+# of the small cells. Without it the detailed router takes three times as long
+# clearing met1 shorts, and pin access ten times as long. The core grows to
+# hold the padding.
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Global routing leaves half of met1 to the cells' own pins, because the
 # detailed router otherwise spends several passes clearing met1 shorts.
@@ -46,3 +52,6 @@ override export MATCH_CELL_FOOTPRINT = 0
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(HIST_FLOW)/post_cts.tcl
 export HIST_SDC     = $(SDC_FILE)
+
+# skip the stage reports, because run.sh times and measures the layout itself
+export SKIP_REPORT_METRICS = 1

@@ -27,9 +27,8 @@ rm -rf "$work"
 mkdir -p "$work/timing" "$work/power"
 
 # flow, with abc's temporary files under a short path
-# The time-out only guards against a hung flow: on 2.0 GHz cores the detailed
-# router's first pass alone took 13 minutes, and it passes again after each
-# antenna repair.
+# The time-out only guards against a hung flow. On 2.0 GHz cores the flow took
+# 16 minutes, most of it in detailed routing and its passes after antenna repair.
 export TMPDIR=/tmp
 TIMEFORMAT='%R %U %S'
 if ! { time timeout 5400 make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" \
