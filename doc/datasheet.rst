@@ -383,7 +383,7 @@ Specification
 
 .. results table: scripts/results_table.py
 
-Figures from the .ci/run of commit 7f7cf45 on a clean clone.
+Figures from the .ci/run of commit ebaa3e4 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -451,7 +451,7 @@ Figures from the .ci/run of commit 7f7cf45 on a clean clone.
      - met
    * - Supply power averaged over a 2 us frame with one detection
      - at most 90 uW
-     - 76.33 uW
+     - 76.32 uW
      - tt
      - extracted core, ramp and front end, other blocks schematic
      - met
@@ -801,7 +801,7 @@ the shared log node").
 
 .. pair results table: scripts/results_table.py
 
-Figures from the .ci/run of commit 7f7cf45 on a clean clone.
+Figures from the .ci/run of commit ebaa3e4 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -863,13 +863,13 @@ Figures from the .ci/run of commit 7f7cf45 on a clean clone.
      - met
    * - Worst setup or hold slack of the routed readout at the slow corner
      - at least 0 ns
-     - 0.2172 ns
+     - 0.3058 ns
      - ss, 1.60 V, -40 C Liberty
      - routed readout, OpenROAD
      - met
    * - Worst setup or hold slack of the routed readout at the fast corner
      - at least 0 ns
-     - 0.1742 ns
+     - 0.1641 ns
      - ff, 1.95 V, 100 C Liberty
      - routed readout, OpenROAD
      - met
@@ -926,7 +926,7 @@ Power is the pair's supply energy over the frame with one detection in each
 column, averaged over the 2470 ns frame period and halved, with the free
 clock's cost on the first clock gate added (``frame_pair``). The ramp
 generator, the bias block and the sequencer are shared, so a column takes
-about half of the single converter's power. The readout adds 17.7 uW for
+about half of the single converter's power. The readout adds 17.5 uW for
 both columns.
 
 The history check of ``frame_pair`` (column a in step 2 after a miss frame
@@ -1006,8 +1006,9 @@ stream and a target at 295 m at ff_hot with the linear slope 3 sigma high
 (peak at code 194) are added. The OpenROAD flow (flow/hist/run.sh) places and
 routes it at 25 MHz with the slow and fast Liberty corners and a 5 % derate,
 and gives the routed readout's power at tt with the testbench's activity,
-read from a VCD of the routed netlist: 17.7 uW in the .ci/run of commit 7f7cf45 (flip-flops 2.3 uW, clock
-3.8 uW, logic 11.6 uW).
+read from a VCD of the routed netlist: 17.5 uW in the .ci/run of commit ebaa3e4 (flip-flops 2.3 uW, clock
+3.6 uW, logic 11.6 uW). Every cell is padded by one site, so that the
+detailed router reaches the pins of the small cells in a third of the time.
 
 The decoded peak of each target's 63-frame histogram at 2470 ns frames, on the
 mapped netlist, is within 0.16 m of the target at 1 and 3 m, and within 3 m

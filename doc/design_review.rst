@@ -450,7 +450,7 @@ tac_spad_fe extracted.
      - One dlclkp opened by code_valid passes the whole readout clock. Behind
        it one dlclkp a group of eight bins opens only for the group that
        takes the code, or for an occupied group at the last frame.
-     - ``hist_flow``: 17.7 uW routed at tt with the bench's activity (VCD of
+     - ``hist_flow``: 17.5 uW routed at tt with the bench's activity (VCD of
        the routed netlist), 67.4 uW with the first gate alone.
    * - R31
      - Column a's photon kicks the node that column b tracks.

@@ -77,7 +77,7 @@ decode.
 
 <!-- results table: scripts/results_table.py -->
 
-Figures from the .ci/run of commit 7f7cf45 on a clean clone.
+Figures from the .ci/run of commit ebaa3e4 on a clean clone.
 
 | Row | Limit | Worst | Where | Simulated on | Status |
 |---|---|---|---|---|---|
@@ -90,7 +90,7 @@ Figures from the .ci/run of commit 7f7cf45 on a clean clone.
 | Held-output droop over 2 us at 105 C | at most 8 mV | 0.536 mV | ff_hot temp=105 | extracted core and ramp, other blocks schematic | met |
 | Whole-circuit frames that fail a functional check, typical corner | at most 0 | 0 | tt | extracted core, ramp and front end, other blocks schematic | met |
 | Whole-circuit frames that fail a functional check, every corner | at most 0 | 0 | tt | extracted core, ramp and front end, other blocks schematic | met |
-| Supply power averaged over a 2 us frame with one detection | at most 90 uW | 76.33 uW | tt | extracted core, ramp and front end, other blocks schematic | met |
+| Supply power averaged over a 2 us frame with one detection | at most 90 uW | 76.32 uW | tt | extracted core, ramp and front end, other blocks schematic | met |
 | Largest difference between the model's held voltage and the transistors', over all 32 steps | at most 3 mV | 1.905 mV | ss_cold | model against extracted core and ramp | met |
 | Failed checks of the sequencer bench (log_end timing, reset) | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
 | Outputs of the sequencer that are unknown after reset | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
@@ -173,7 +173,7 @@ eight bins.
 
 <!-- pair results table: scripts/results_table.py -->
 
-Figures from the .ci/run of commit 7f7cf45 on a clean clone.
+Figures from the .ci/run of commit ebaa3e4 on a clean clone.
 
 | Row | Limit | Worst | Where | Simulated on | Status |
 |---|---|---|---|---|---|
@@ -185,8 +185,8 @@ Figures from the .ci/run of commit 7f7cf45 on a clean clone.
 | Failed checks of the readout's bench against its reference model | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
 | Outputs of the readout that are unknown after reset | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
 | Routing and DRC violations left by the readout's OpenROAD flow | at most 0 | 0 | routed layout | routed readout, OpenROAD | met |
-| Worst setup or hold slack of the routed readout at the slow corner | at least 0 ns | 0.2172 ns | ss, 1.60 V, -40 C Liberty | routed readout, OpenROAD | met |
-| Worst setup or hold slack of the routed readout at the fast corner | at least 0 ns | 0.1742 ns | ff, 1.95 V, 100 C Liberty | routed readout, OpenROAD | met |
+| Worst setup or hold slack of the routed readout at the slow corner | at least 0 ns | 0.3058 ns | ss, 1.60 V, -40 C Liberty | routed readout, OpenROAD | met |
+| Worst setup or hold slack of the routed readout at the fast corner | at least 0 ns | 0.1641 ns | ff, 1.95 V, 100 C Liberty | routed readout, OpenROAD | met |
 
 <!-- end of pair results table -->
 
@@ -194,7 +194,7 @@ The pair's power row is its energy from start to stop, as the single
 converter's power row is. tac_ramp, both tac_core and both tac_spad_fe are
 extracted from their layouts, and the readout's slack and violations are from
 its routed layout. Its routed power at tt with the testbench's activity is
-17.7 uW for both columns, and the crosstalk bound is listed in
+17.5 uW for both columns, and the crosstalk bound is listed in
 signoff/pending (0.66 mV at tt against 0.5 mV).
 
 ## Use
@@ -254,19 +254,20 @@ signoff/pending is printed as a listed miss and does not fail the run:
 
     make test
 
-The .ci/run of commit 7f7cf45 took 117 minutes on 8 cores at 2.0 GHz with an
-empty HOME. That is at the edge of the 120 minutes that CI allows and far over
-the 30 that it aims at. Two frame runs at the crossings, outside CI, shared
-the cores for its last 50 minutes. The benches and flows printed 46055 CPU
-seconds, the faults included, with the pair's sign-off beside the single
-converter's. The longest single benches are the frame benches with their
-calibration and short-range frames: 3253, 2667 and 4034 s for the single
-converter at tt, ss_cold and ff_hot, and 3176 to 3298 s for the pair, beside
-the readout's OpenROAD flow at 6985 CPU seconds. The clean-clone run of
-d31c2aa, with the sign-offs one after the other, took 118 minutes and failed
-only because the readout's flow passed its own 30-minute time-out. Each clock edge of a frame costs
-about 2 s of simulation on faster cores, and the extracted ramp generator
-makes every bench that holds it about three times slower than its schematic.
+All sign-offs and the edges bench start together (scripts/signoff_all.sh).
+The .ci/run of commit ebaa3e4 took 91 minutes on 8 cores at 2.0 GHz with an
+empty HOME, against the 120 minutes that CI allows and the 30 that it aims at.
+The benches and flows printed 51176 CPU seconds, the faults included, most of
+them with twice as many runs as cores. signoff starts the benches in the order
+of the rows, so the single converter's frame bench starts about 23 minutes in,
+behind the mismatch samples of the log curve, and its faults follow it. The
+frame benches hold their step to 0.5 ns, because a 2 ns step between the clock
+bursts failed to converge and was cut back at about forty Newton iterations a
+point. That took the frame bench at tt from 51 to 28 minutes beside other
+runs, with its figures within 0.02 mV. The readout's OpenROAD flow pads every
+cell by one site and took 47 minutes of wall time and 4492 CPU seconds in that
+run, against 6985 CPU seconds before.
+
 `make records` runs the device sweeps, the corner
 crossings, the sequencer alone over a frame and the reset cases, and keeps
 their output in records/results.
