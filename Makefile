@@ -9,7 +9,7 @@ include layout/layout.mk
 
 test: seq layout
 	$(PYTHON) -m pytest -q tests
-	bash scripts/signoff_all.sh
+	PYTHON=$(PYTHON) bash scripts/signoff_all.sh
 
 # one miss frame and two detection frames of the whole converter at tt
 frame: seq layout

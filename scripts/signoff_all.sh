@@ -6,9 +6,10 @@ set -u
 cd "$(dirname "$0")/.."
 mkdir -p build
 
-configs=(tac tac_core tac_ramp tac_spad_fe tac_pair)
+python=${PYTHON:-python3}
+configs=(tac_pair tac tac_core tac_ramp tac_spad_fe)
 declare -A job
-for config in tac_pair tac tac_core tac_ramp tac_spad_fe; do
+for config in "${configs[@]}"; do
     signoff run "signoff/$config.toml" > "build/$config.signoff.log" 2>&1 &
     job[$config]=$!
 done
@@ -23,7 +24,7 @@ done
 wait "$edges" || status=1
 cat build/tac.edges.log
 
-python3 -m tac.bounds build/signoff/tac build/signoff/tac.sim.edges build/signoff/tac_pair || status=1
-python3 scripts/bench_times.py build/signoff/tac build/signoff/tac.sim.edges build/signoff/tac_core \
+"$python" -m tac.bounds build/signoff/tac build/signoff/tac.sim.edges build/signoff/tac_pair || status=1
+"$python" scripts/bench_times.py build/signoff/tac build/signoff/tac.sim.edges build/signoff/tac_core \
     build/signoff/tac_ramp build/signoff/tac_spad_fe build/signoff/tac_pair
 exit $status
