@@ -11,8 +11,10 @@ xmbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 * logic inputs through kit buffers
 varm_in arm_in 0 pwl(0 0 35n 0 35.1n {vdd} 45n {vdd} 45.1n 0 100n 0 100.1n {vdd} 170n {vdd} 170.1n 0
 + 200n 0 200.1n {vdd} 270n {vdd} 270.1n 0 300n 0 300.1n {vdd} 370n {vdd} 370.1n 0 400n 0 400.1n {vdd} 440n {vdd} 440.1n 0
-+ 475n 0 475.1n {vdd} 535n {vdd} 535.1n 0 550n 0 550.1n {vdd} 600n {vdd} 600.1n 0 615n 0 615.1n {vdd} 650n {vdd} 650.1n 0)
-vstop_in stop_in 0 pwl(0 0 240n 0 240.1n {vdd} 260n {vdd} 260.1n 0 510n 0 510.1n {vdd} 520n {vdd} 520.1n 0)
++ 475n 0 475.1n {vdd} 535n {vdd} 535.1n 0 550n 0 550.1n {vdd} 600n {vdd} 600.1n 0 615n 0 615.1n {vdd} 650n {vdd} 650.1n 0
++ 680n 0 680.1n {vdd} 740n {vdd} 740.1n 0 750n 0 750.1n {vdd} 800n {vdd} 800.1n 0 820n 0 820.1n {vdd} 870n {vdd} 870.1n 0)
+vstop_in stop_in 0 pwl(0 0 240n 0 240.1n {vdd} 260n {vdd} 260.1n 0 510n 0 510.1n {vdd} 520n {vdd} 520.1n 0
++ 850n 0 850.1n {vdd} 860n {vdd} 860.1n 0)
 vrst_in rst_in 0 pwl(0 0 60n 0 60.1n {vdd} 320n {vdd} 320.1n 0 330n 0 330.1n {vdd} 446n {vdd} 446.1n 0 448n 0 448.1n {vdd}
 + 570n {vdd} 570.1n 0 575n 0 575.1n {vdd})
 * calibration in the two cycles from 475n, changed only while arm is low
@@ -23,11 +25,15 @@ xbrst rst_in 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2
 xbcal cal_in 0 0 vdrv vdrv cal sky130_fd_sc_hd__buf_2
 
 * photons: two in the first arm cycle, one after stop, one in the fifth cycle,
-* three in the calibration cycle that stop ends, one in the one that rst_n ends, one in the last cycle
+* three in the calibration cycle that stop ends, one in the one that rst_n ends, one in the seventh cycle,
+* then a photon that sets hit, and two cycles whose SPAD fires 1.5 ns before arm, the first with a
+* return 20 ns after arm and the second with none
 vphoton photon 0 pwl(0 0 110n 0 110.05n 1 110.5n 1 110.55n 0 130n 0 130.05n 1 130.5n 1 130.55n 0
 + 250n 0 250.05n 1 250.5n 1 250.55n 0 410n 0 410.05n 1 410.5n 1 410.55n 0
 + 485n 0 485.05n 1 485.5n 1 485.55n 0 500n 0 500.05n 1 500.5n 1 500.55n 0 525n 0 525.05n 1 525.5n 1 525.55n 0
-+ 560n 0 560.05n 1 560.5n 1 560.55n 0 625n 0 625.05n 1 625.5n 1 625.55n 0)
++ 560n 0 560.05n 1 560.5n 1 560.55n 0 625n 0 625.05n 1 625.5n 1 625.55n 0
++ 690n 0 690.05n 1 690.5n 1 690.55n 0 748.5n 0 748.55n 1 749n 1 749.05n 0 770n 0 770.05n 1 770.5n 1 770.55n 0
++ 818.5n 0 818.55n 1 819n 1 819.05n 0)
 xspad spad_an photon spad_model
 .include spad_model.spice
 
@@ -40,7 +46,7 @@ chit hit 0 5f
 * core gate load
 cload det_en 0 20f
 
-.tran 10p 660n 0 25p
+.tran 10p 880n 0 25p
 
 .control
 set num_threads=1
@@ -126,6 +132,45 @@ foreach t 485n 500n 560n
   end
 end
 echo "errors = $&errors"
+
+* SPAD busy at arm
+* The SPAD fires 1.5 ns before arm in the last two cycles. The frame must still open, the return
+* in the first must drop det_en and set hit, and hit must be low after the second, which times no
+* photon, although hit was high when it began.
+let busy_errors = 0
+foreach t 752n 760n 769.5n 822n 830n 849.5n
+  meas tran v_chk find v(det_en) at=$t
+  if v_chk < 0.8 * vdd_v
+    let busy_errors = busy_errors + 1
+    echo "busy at arm: det_en low at $t"
+  end
+end
+foreach t 772n 790n 852n 865n
+  meas tran v_chk find v(det_en) at=$t
+  if v_chk > 0.2 * vdd_v
+    let busy_errors = busy_errors + 1
+    echo "busy at arm: det_en high at $t"
+  end
+end
+foreach t 692n 745n 772n 790n 815n 830n 849.5n
+  meas tran v_chk find v(hit) at=$t
+  if v_chk < 0.8 * vdd_v
+    let busy_errors = busy_errors + 1
+    echo "busy at arm: hit low at $t"
+  end
+end
+foreach t 853n 865n 878n
+  meas tran v_chk find v(hit) at=$t
+  if v_chk > 0.2 * vdd_v
+    let busy_errors = busy_errors + 1
+    echo "busy at arm: hit high at $t"
+  end
+end
+meas tran t_an_busy when v(spad_an)=half_vex rise=1 from=745n
+meas tran t_arm_busy when v(arm)=half_vdd rise=1 from=745n
+let busy_lead_ns = (t_arm_busy - t_an_busy) * 1e9
+echo "busy_lead_ns = $&busy_lead_ns"
+echo "busy_errors = $&busy_errors"
 
 * anode recharged before the second photon
 meas tran v_an_rest find v(spad_an) at=129n
