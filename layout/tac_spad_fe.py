@@ -41,6 +41,16 @@ COLUMNS = [
     (G("hold", 0.5, 0.42), G("hold", 2, 0.42)),
     (C("vdd"), C("vss")),
 
+    # photon delay
+    (C("fire_d1"), C("fire_d1")),
+    (G("fire", 0.15, 0.42), G("fire", 0.15, 0.42)),
+    (C("vdd"), C("vss")),
+    (G("fire_d1", 0.5, 0.42), G("fire_d1", 0.5, 0.42)),
+    (C("fire_d2"), C("fire_d2")),
+    (C("fire_dn"), C("fire_dn")),
+    (G("fire_d2", 0.5, 0.42), G("fire_d2", 0.5, 0.42)),
+    (C("vdd"), C("vss")),
+
     # arm delay
     (C("arm_d1"), C("arm_d1")),
     (G("arm", 0.5, 0.42), G("arm", 0.5, 0.42)),
@@ -79,22 +89,29 @@ COLUMNS = [
     (None, C("vss")),
     (G("q_n", 0.15, 0.42), G("q_n", 0.15, 0.84)),
     (C("q"), None),
-    (G("set_n", 0.15, 0.42), G("set_n", 0.15, 0.84)),
+    (G("set_n", 0.15, 0.84), G("set_n", 0.15, 0.84)),
     (C("vdd"), C("q")),
 
-    # enable latch, clear side, with the calibration bypass in its own strip
+    # blank, after the set side so that set_n and cal_n share a track
+    (None, C("vss")),
+    (G("fire_dn", 0.15, 0.42), G("fire_dn", 0.15, 0.84)),
+    (C("blank"), None),
+    (G("cal_n", 0.15, 0.42), G("cal_n", 0.15, 0.84)),
+    (C("vdd"), C("blank")),
+
+    # enable latch, clear side, with the blank bypass in its own strip
     (None, C("q_n")),
     (G("q", 0.15, 0.42), G("q", 0.15, 0.84)),
     (C("q_n"), None),
     (G("rst_n", 0.15, 0.42), G("rst_n", 0.15, 0.84)),
     (C("vdd"), C("q_s3")),
-    (G("cal", 0.15, 1.68), None),
+    (G("blank", 0.15, 1.68), None),
     (G("fire_n", 0.15, 1.68), G("fire_n", 0.15, 0.84)),
     (C("q_n"), C("q_s4")),
     (G("clear_n", 0.15, 0.84), G("clear_n", 0.15, 0.84)),
     (C("vdd"), C("vss")),
     (None, C("q_s4")),
-    (None, G("cal", 0.15, 0.84)),
+    (None, G("blank", 0.15, 0.84)),
     (None, C("q_s3")),
 
     # det_en driver
@@ -103,13 +120,13 @@ COLUMNS = [
     (C("det_en"), C("det_en")),
 
     # register clocks
-    (C("enb"), C("enb")),
-    (G("det_en", 0.15, 0.42), G("det_en", 0.15, 0.42)),
+    (C("q_b"), C("q_b")),
+    (G("q", 0.15, 0.42), G("q", 0.15, 0.42)),
     (C("vdd"), C("vss")),
-    (G("enb", 0.15, 0.42), G("enb", 0.15, 0.42)),
-    (C("det_en_d"), C("det_en_d")),
-    (C("enb_d"), C("enb_d")),
-    (G("det_en_d", 0.15, 0.42), G("det_en_d", 0.15, 0.42)),
+    (G("q_b", 0.15, 0.42), G("q_b", 0.15, 0.42)),
+    (C("q_d"), C("q_d")),
+    (C("q_bd"), C("q_bd")),
+    (G("q_d", 0.15, 0.42), G("q_d", 0.15, 0.42)),
     (C("vdd"), C("vss")),
 
     # cal inverter and sensed input
@@ -125,9 +142,9 @@ COLUMNS = [
     (None, C("vss")),
     (None, G("master_n", 0.15, 0.42)),
     (C("sense"), C("master_f")),
-    (G("enb_d", 0.15, 0.42), G("enb_d", 0.15, 0.42)),
+    (G("q_bd", 0.15, 0.42), G("q_bd", 0.15, 0.42)),
     (C("master"), C("master")),
-    (G("det_en_d", 0.15, 0.42), G("det_en_d", 0.15, 0.42)),
+    (G("q_d", 0.15, 0.42), G("q_d", 0.15, 0.42)),
     (C("master_f"), C("sense")),
     (G("master_n", 0.15, 0.42), None),
     (C("vdd"), C("vss")),
@@ -141,9 +158,9 @@ COLUMNS = [
     (None, G("rst_n", 0.15, 0.42)),
     (None, G("hit", 0.15, 0.42)),
     (C("master_n"), C("slave_f")),
-    (G("det_en_d", 0.15, 0.42), G("det_en_d", 0.15, 0.42)),
+    (G("q_d", 0.15, 0.42), G("q_d", 0.15, 0.42)),
     (C("slave"), C("slave")),
-    (G("enb_d", 0.15, 0.42), G("enb_d", 0.15, 0.42)),
+    (G("q_bd", 0.15, 0.42), G("q_bd", 0.15, 0.42)),
     (C("slave_f"), C("master_n")),
     (G("hit", 0.15, 0.42), None),
     (C("vdd"), None),
@@ -157,17 +174,18 @@ COLUMNS = [
 # how each net is wired: li along the low or the high lane, or a met2 track in the channel
 # A lone contact on the far lane's net takes li straight across the channel, so no segment of the
 # other lane may pass over its column (q at the set side, master_f and slave_f).
-LOW = ("spad_an", "fire", "hold", "arm_d1", "arm_d2", "stop_d1", "stop_d2", "q_s3", "det_en", "cal_n", "master_f",
-       "slave")
-HIGH = ("recharge", "arm_dn", "stop_dn", "q", "enb", "slave_f")
+LOW = ("spad_an", "fire_d1", "fire_d2", "hold", "arm_d1", "arm_d2", "stop_d1", "stop_d2", "q_s3", "det_en", "q_b",
+       "master_f", "slave")
+HIGH = ("recharge", "arm_dn", "stop_dn", "q", "slave_f")
 # q_n must run above q_s4, because the two share a column
 TRACK = {
-    "nbias": 0, "arm": 0, "stop": 0, "q_s4": 0, "sense": 0, "hit": 0,
+    "nbias": 0, "arm": 0, "stop": 0, "q_s4": 0, "cal": 0, "sense": 0, "hit": 0,
     "fire_n": 1, "master": 1,
-    "rst_n": 2,
-    "set_n": 3, "cal": 3, "master_n": 3,
-    "clear_n": 4, "det_en_d": 4,
-    "q_n": 5, "enb_d": 5,
+    "fire": 2, "rst_n": 2,
+    "set_n": 3, "cal_n": 3, "master_n": 3,
+    "clear_n": 4, "q_d": 4,
+    "q_n": 5, "q_bd": 5,
+    "fire_dn": 6, "blank": 6,
 }
 SUPPLIES = ("vdd", "vss")
 
