@@ -29,7 +29,9 @@ xramp vdd 0 pbias vbnc ramp_en
 + steps steps steps steps steps steps steps steps
 + steps steps steps steps steps steps steps steps
 + ramp tac_ramp
-xcore vdd 0 plin ibias ramp track trackb ghold gdump out tac_core
+* plin reaches the core through a 0 V source, so that tf gives the gain from the line to the hold node
+vplin plin plin_core 0
+xcore vdd 0 plin_core ibias ramp track trackb ghold gdump out tac_core
 xphase vdd 0 ibias pretrack det_en log_end track trackb ghold gdump tac_phase
 xadc out sample vdd 0 adc_input
 
@@ -70,11 +72,20 @@ op
 tf v(xcore.hold) ibias
 let hold_impedance = output_impedance_at_v(xcore.hold)
 set hold_impedance = "$&hold_impedance"
+tf v(xcore.hold) vplin
+let plin_gain = transfer_function
+set plin_gain = "$&plin_gain"
 noise v(xcore.hold) ibias dec 5 10 10meg 1
 setplot previous
 set wr_vecnames
 set wr_singlescale
 wrdata linear.txt all
+destroy all
+
+* the bias block's noise on the linear source's gate line, read on that line
+noise v(plin) ibias dec 5 10 10meg 1
+setplot previous
+wrdata plin.txt all
 destroy all
 
 * hold capacitance and follower gain in the linear phase
@@ -102,6 +113,7 @@ echo "hold_full_v = $hold_full" > scalars.txt
 echo "hold_floor_v = $hold_floor" >> scalars.txt
 echo "linear_current_a = $&linear_current" >> scalars.txt
 echo "hold_impedance_ohm = $hold_impedance" >> scalars.txt
+echo "plin_to_hold = $plin_gain" >> scalars.txt
 echo "linear_slope_v_s = $slope" >> scalars.txt
 echo "output_slope_v_s = $out_slope" >> scalars.txt
 echo "end of run" >> scalars.txt

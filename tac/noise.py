@@ -17,11 +17,15 @@ ELEMENTARY_CHARGE = 1.602176634e-19
 # xbias.xref sets the follower's sink current, so its noise is counted here in full, although part
 # of it also reaches out through the hold node and is then counted twice.
 HELD_OUTSIDE = ("xbias.xref.", "xadc.")
+# the bias block's devices on the linear source's gate line: the reference diode, the ten-unit stack
+# and the plin diode. Their noise is read on plin and carried to the hold node by the dc gain from
+# plin, because on the hold node itself the reference's noise also arrives through the ramp.
+PLIN_DEVICES = ("xbias.xref.", "xbias.xln", "xbias.xld.")
 CORE = "tac_core"
 CORE_INSTANCE = "xcore"
 
 SCALARS = ("hold_full_v", "hold_floor_v", "linear_current_a",
-           "hold_impedance_ohm", "linear_slope_v_s", "output_slope_v_s")
+           "hold_impedance_ohm", "plin_to_hold", "linear_slope_v_s", "output_slope_v_s")
 
 _LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 _TOTAL = "onoise_total.m."
@@ -173,13 +177,22 @@ def figures(folder):
         held_full = read_listing((folder / "held_full.txt").read_text())
         held_floor = read_listing((folder / "held_floor.txt").read_text())
         frequency, columns = read_density((folder / "linear.txt").read_text())
+        plin_frequency, plin_columns = read_density((folder / "plin.txt").read_text())
     except OSError as error:
         raise MeasureError(f"missing bench output: {error}") from error
 
     held_devices = core_held + HELD_OUTSIDE
     held = max(group_rms(held_full, held_devices), group_rms(held_floor, held_devices))
-    density = current_density(columns, scalars["hold_impedance_ohm"], core_linear)
+    if plin_frequency.shape != frequency.shape or not np.allclose(plin_frequency, frequency):
+        raise MeasureError("the plin and hold densities are not on the same frequencies")
+    impedance = scalars["hold_impedance_ohm"]
+    if not abs(scalars["plin_to_hold"]) > 0:
+        raise MeasureError("the gain from plin to the hold node must not be zero")
+    density = current_density(columns, impedance, core_linear)
+    bias_density = current_density(plin_columns, impedance / abs(scalars["plin_to_hold"]), PLIN_DEVICES)
+    density = density + bias_density
     charge = integrated_charge(frequency, density, LINEAR_TIME)
+    bias_charge = integrated_charge(frequency, bias_density, LINEAR_TIME)
 
     current = scalars["linear_current_a"]
     slope = scalars["linear_slope_v_s"]
@@ -190,6 +203,7 @@ def figures(folder):
         raise MeasureError(f"the follower gain {gain:.3g} is not that of a follower")
     capacitance = current / slope
     shot = charge / capacitance
+    bias_shot = bias_charge / capacitance
     full_shot = math.sqrt(ELEMENTARY_CHARGE * current * LINEAR_TIME) / capacitance
 
     log, linear, worst = combine(scalars["hold_full_v"], scalars["hold_floor_v"], held, shot, gain)
@@ -202,6 +216,7 @@ def figures(folder):
         "linear_current_na": 1e9 * current,
         "shot_mv": 1e3 * shot,
         "shot_ratio": shot / full_shot,
+        "bias_shot_mv": 1e3 * bias_shot,
         "log_mv": 1e3 * log,
         "lin_mv": 1e3 * linear,
         "out_mv": 1e3 * worst,

@@ -143,6 +143,7 @@ def write_run(folder, slope=2e5, gain=0.9, end=True, swap=False):
         "hold_floor_v = 0.0004",
         f"linear_current_a = {current}",
         f"hold_impedance_ohm = {impedance}",
+        "plin_to_hold = -0.5",
         f"linear_slope_v_s = {slope}",
         f"output_slope_v_s = {gain * slope}",
     ]
@@ -160,6 +161,10 @@ def write_run(folder, slope=2e5, gain=0.9, end=True, swap=False):
     columns = {"onoise.m.xcore.xlch.msky130_fd_pr__pfet_01v8": volts,
                "onoise.m.xcore.xlog.msky130_fd_pr__nfet_01v8": 10 * volts}
     (folder / "linear.txt").write_text(density_file(frequency, columns))
+    # the bias block's part, as large again as the source's own once carried to the hold node
+    plin = {"onoise.m.xbias.xln3.msky130_fd_pr__nfet_01v8": volts / 0.5,
+            "onoise.m.xbias.xpb1.xu1.msky130_fd_pr__nfet_01v8": 100 * volts}
+    (folder / "plin.txt").write_text(density_file(frequency, plin))
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -167,11 +172,12 @@ def test_figures_of_a_known_run(tmp_path, swap):
     write_run(tmp_path, swap=swap)
     values = noise.figures(tmp_path)
     capacitance = 5e-9 / 2e5
-    shot = math.sqrt(noise.ELEMENTARY_CHARGE * 5e-9 * noise.LINEAR_TIME) / capacitance
+    shot = math.sqrt(2 * noise.ELEMENTARY_CHARGE * 5e-9 * noise.LINEAR_TIME) / capacitance
     held = math.sqrt(100**2 + 80**2 + 90**2) * 1e-6
     assert values["linear_cap_ff"] == pytest.approx(25.0)
     assert values["follower_gain"] == pytest.approx(0.9)
-    assert values["shot_ratio"] == pytest.approx(1.0, rel=0.01)
+    assert values["shot_ratio"] == pytest.approx(math.sqrt(2), rel=0.01)
+    assert values["bias_shot_mv"] == pytest.approx(1e3 * shot / math.sqrt(2), rel=0.01)
     assert values["shot_mv"] == pytest.approx(1e3 * shot, rel=0.01)
     assert values["held_mv"] == pytest.approx(1e3 * held, rel=1e-5)
     assert values["log_mv"] == pytest.approx(1e3 * math.hypot(0.9 * 0.5e-3, held), rel=1e-5)
