@@ -44,11 +44,18 @@ records: seq layout
 	$(call RECORD,edges,ff_cold$(COMMA)$(CROSSINGS))
 	$(call RECORD,noise,ff_cold$(COMMA)$(CROSSINGS))
 	$(call RECORD,spadfe_check,ss_cold$(COMMA)ff_cold$(COMMA)$(CROSSINGS))
+	# the front end drawn, at every crossing, with its checks and errors after signoff's summary
+	mkdir -p records/results; signoff sim records/frame_drawn.toml spadfe_check --corner $(FE_CROSSINGS) \
+		> records/results/spadfe_drawn.txt 2>&1; status=$$?; \
+	grep -H -E 'busy at arm|calibration at stage 0|det_en (low|high) at|hit (low|high) at|^errors =|^busy_errors =|^holdoff_ns =|^cal0_det_max_v =' \
+		build/signoff/frame_drawn.sim.spadfe_check/spec/spadfe_check/*/run.log \
+		>> records/results/spadfe_drawn.txt; cat records/results/spadfe_drawn.txt; exit $$status
 	$(call RECORD,model,ff_cold$(COMMA)$(CROSSINGS))
 	$(call RECORD,pair_log,ff_cold$(COMMA)$(CROSSINGS))
 
 COMMA := ,
 CROSSINGS := ss_cold_caplow$(COMMA)ss_hot_lowvdd$(COMMA)ff_hot_lowvdd$(COMMA)ff_hot_lowvdd_caphigh
+FE_CROSSINGS := ff_cold$(COMMA)$(CROSSINGS)$(COMMA)tt_hot_lowvdd$(COMMA)tt_cold_highvdd$(COMMA)ss_cold_highvdd$(COMMA)sf$(COMMA)fs$(COMMA)ss_cold_vexlow$(COMMA)ff_hot_vexhigh
 
 clean:
 	rm -rf build

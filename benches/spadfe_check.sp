@@ -12,13 +12,15 @@ xmbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 varm_in arm_in 0 pwl(0 0 35n 0 35.1n {vdd} 45n {vdd} 45.1n 0 100n 0 100.1n {vdd} 170n {vdd} 170.1n 0
 + 200n 0 200.1n {vdd} 270n {vdd} 270.1n 0 300n 0 300.1n {vdd} 370n {vdd} 370.1n 0 400n 0 400.1n {vdd} 440n {vdd} 440.1n 0
 + 475n 0 475.1n {vdd} 535n {vdd} 535.1n 0 550n 0 550.1n {vdd} 600n {vdd} 600.1n 0 615n 0 615.1n {vdd} 650n {vdd} 650.1n 0
-+ 680n 0 680.1n {vdd} 740n {vdd} 740.1n 0 750n 0 750.1n {vdd} 800n {vdd} 800.1n 0 820n 0 820.1n {vdd} 870n {vdd} 870.1n 0)
++ 680n 0 680.1n {vdd} 740n {vdd} 740.1n 0 750n 0 750.1n {vdd} 800n {vdd} 800.1n 0 820n 0 820.1n {vdd} 870n {vdd} 870.1n 0
++ 890n 0 890.1n {vdd} 920n {vdd} 920.1n 0)
 vstop_in stop_in 0 pwl(0 0 240n 0 240.1n {vdd} 260n {vdd} 260.1n 0 510n 0 510.1n {vdd} 520n {vdd} 520.1n 0
-+ 850n 0 850.1n {vdd} 860n {vdd} 860.1n 0)
++ 850n 0 850.1n {vdd} 860n {vdd} 860.1n 0 890.25n 0 890.35n {vdd} 900n {vdd} 900.1n 0)
 vrst_in rst_in 0 pwl(0 0 60n 0 60.1n {vdd} 320n {vdd} 320.1n 0 330n 0 330.1n {vdd} 446n {vdd} 446.1n 0 448n 0 448.1n {vdd}
 + 570n {vdd} 570.1n 0 575n 0 575.1n {vdd})
-* calibration in the two cycles from 475n, changed only while arm is low
-vcal_in cal_in 0 pwl(0 0 465n 0 465.1n {vdd} 605n {vdd} 605.1n 0)
+* calibration in the two cycles from 475n and in the last, changed only while arm is low
+* The last is calibration at stage 0, whose stop comes 0.25 ns after arm.
+vcal_in cal_in 0 pwl(0 0 465n 0 465.1n {vdd} 605n {vdd} 605.1n 0 880n 0 880.1n {vdd})
 xbarm arm_in 0 0 vdrv vdrv arm sky130_fd_sc_hd__buf_2
 xbstop stop_in 0 0 vdrv vdrv stop sky130_fd_sc_hd__buf_2
 xbrst rst_in 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2
@@ -46,7 +48,7 @@ chit hit 0 5f
 * core gate load
 cload det_en 0 20f
 
-.tran 10p 880n 0 25p
+.tran 10p 935n 0 25p
 
 .control
 set num_threads=1
@@ -129,6 +131,17 @@ foreach t 485n 500n 560n
   if v_peak < half_vex
     let errors = errors + 1
     echo "no avalanche at $t"
+  end
+end
+* calibration at stage 0 sets hit, after a frame that left it low, although stop comes with arm
+meas tran cal0_det_max max v(det_en) from=889n to=900n
+let cal0_det_max_v = cal0_det_max
+echo "cal0_det_max_v = $&cal0_det_max_v"
+foreach t 905n 930n
+  meas tran v_chk find v(hit) at=$t
+  if v_chk < 0.8 * vdd_v
+    let errors = errors + 1
+    echo "calibration at stage 0: hit low at $t"
   end
 end
 echo "errors = $&errors"
