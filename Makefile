@@ -44,6 +44,7 @@ records: seq layout
 	$(call RECORD,edges,ff_cold$(COMMA)$(CROSSINGS))
 	$(call RECORD,noise,ff_cold$(COMMA)$(CROSSINGS))
 	$(call RECORD,spadfe_check,ss_cold$(COMMA)ff_cold$(COMMA)$(CROSSINGS))
+	$(call RECORD,fe_pulse,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ss_cold_vexlow$(COMMA)ff_hot_vexhigh)
 	# the front end drawn, at every crossing, with its checks and errors after signoff's summary
 	mkdir -p records/results; signoff sim records/frame_drawn.toml spadfe_check --corner $(FE_CROSSINGS) \
 		> records/results/spadfe_drawn.txt 2>&1; status=$$?; \

@@ -92,9 +92,10 @@ xmqn1 q set_n q_s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * two in series, sized for the photon path
 xmqn2 q_s1 q_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* photon edge, a copy of fire delayed by three long inverters and gated with cal
-* blank rises three long-channel stages after an avalanche, so the photon path clears the latch only on
-* the first few hundred picoseconds of an avalanche, and a SPAD still recovering at arm lets the frame open
+* photon edge, fire delayed by three inverters and gated with cal
+* blank rises 0.36 to 0.82 ns after fire_n falls, against 0.12 to 0.28 ns for the latch to clear
+* (fe_pulse record), so only the start of an avalanche clears the latch and a SPAD still held off at
+* arm lets the frame open
 * minimum size, so that fire, which also times the hold-off, sees little more load
 xmf1n fire_d1 fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum size
