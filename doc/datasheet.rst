@@ -64,7 +64,7 @@ Block diagram
        log_end
    * - tac_spad_fe
      - passive quench, active recharge, enable latch that drops det_en at the
-       first photon or at stop
+       first photon or at stop, hit register (drawn, 628 um2)
    * - tac_seq
      - SystemVerilog mapped to sky130_fd_sc_hd: pre-track counter, two
        latch-based clock gates, 32-stage thermometer shift register, log_end
@@ -114,8 +114,8 @@ Pins
    * - hit
      - output
      - high after a frame that a photon or a calibration stop ended, low
-       after a miss or rst_n, registered on det_en falling and held until
-       the next frame ends
+       after a miss or rst_n, registered when the enable latch clears and
+       held until the next frame ends
    * - mode[1:0]
      - input
      - frame mode (see Modes), static during a frame
@@ -198,6 +198,21 @@ det_en rises one arm delay after the shot edge (the first row of the table in
 Modes), and a photon before it is not detected. In the model's time, whose
 zero is stage 1's line, the window opens at most 0.6 ns into step 1 (ss_cold).
 
+Only the first 0.36 to 0.82 ns of an avalanche can clear the enable latch,
+which clears in 0.12 to 0.28 ns (``fe_pulse`` record, schematic, over the
+corners and the excess bias). A SPAD that fired on an ambient photon
+earlier than that before the shot is still held off at arm, so the frame
+opens all the same and the first photon after the SPAD's recharge drops
+det_en. An avalanche that begins less than that before arm can still clear
+the latch at the shot, as a photon at the shot would, a case that was not
+simulated. In the ``ambient``
+bench (``signoff sim`` at commit ca8ef73, whole converter, core, ramp and front
+end drawn) an ambient photon 1.5 ns before the shot and a return 20 ns after
+it hold 0.56, 0.23 and 0.79 mV above the same return after a clean shot at tt,
+ss_cold and ff_hot, below the smallest step between successive detections
+(1.36 mV), and a frame with an ambient photon before the shot and no return
+leaves hit low.
+
 After power-up the linear current's bias lines charge from 0.1 uA. They are
 within 0.02 mV of their final level 5 us after power-up (frame_reset record,
 schematic), so the first start must come at least 5 us after power-up with
@@ -239,7 +254,13 @@ In both calibration modes hit is set when the frame ends, so the readout
 histograms the calibration codes, and 63 calibration frames at one time give
 that time's most frequent code with a count of 63. The SPAD still fires on
 ambient photons and is quenched and recharged as usual, but its comparator
-output reaches neither the enable latch nor the hit register.
+output reaches neither the enable latch nor the hit register. At cal = 0 the
+calibration stop comes with arm, 0.23, 0.47 and 0.22 ns after it at tt,
+ss_cold and ff_hot, so det_en rises to at most 0.32 V and out holds the floor
+level. hit is set all the same, because the hit register is clocked by the
+enable latch's output, which the arm pulse raises in every frame (``ambient``
+at commit ca8ef73, and ``spadfe`` at commit c6892d7 and its record at twelve
+crossings).
 
 The front end's stop is made in the sequencer (fe_stop): the stop pin, log_end
 in short range, and in calibration at a stage a register on the step clock
@@ -320,7 +341,9 @@ Transfer
 
 The held output at the ADC input is one rising curve of time of flight. In
 the log segment a photon in step k holds the log node's level after k units,
-so out follows a + b ln(t + t0) within 1.2 % of its swing. From 64 ns the
+so for a photon 1.7 ns after its step line's edge out follows a + b ln(t + t0)
+within 1.2 % of its swing. A photon earlier in its step holds a level that is
+still settling (Decode and range resolution). From 64 ns the
 linear current raises the held level from the full-ramp value at a constant
 slope until the photon or stop. The figures below are from the transistors
 (``logcurve`` and ``linear`` benches, tac_core and tac_ramp extracted, in
@@ -351,7 +374,8 @@ curve from the same run.
      - 50.9, 6.77
      - 44.3, 6.86
      - 61.3, 7.43
-   * - deviation from the fit (% of the swing)
+   * - deviation from the fit (% of the swing), photon 1.7 ns after its
+       step line's edge
      - 1.16
      - 1.13
      - 1.17
@@ -524,11 +548,17 @@ Figures from the .ci/run of commit ebaa3e4 on a clean clone.
 
 .. end of results table
 
-Every locked row is met at tt, ss_cold and ff_hot, and both stretch rows are
-met. The held-output noise is largest at ff_hot, where the linear current's
-own noise over the 2 us window sets 0.93 mV on the 4.2 x 4.2 um hold
-capacitor. Noise is a .noise estimate, because ngspice has no periodic noise
-analysis and its devices are silent in transient.
+Every locked row is met at tt, ss_cold and ff_hot. The resolution stretch
+row is met and the noise stretch row is missed, listed in signoff/pending. The
+held-output noise is largest at ff_hot, 1.33 mV, where the linear current's
+noise over the 2 us window sets it on the 4.2 x 4.2 um hold capacitor. Of that
+current noise, tac_bias's reference diode, ten-unit stack and plin diode on
+the linear source's gate line give 1.08 mV alone, most of it flicker, and the
+source itself the rest (``noise`` of ``signoff sim`` at commit 77e52ba).
+Noise is a .noise estimate, because ngspice has no periodic noise analysis and
+its devices are silent in transient. The bias block's part is read on plin and
+carried to the hold node by the dc gain from plin, because on the hold node
+itself the reference's noise also arrives through the ramp.
 
 Transfer model
 --------------
@@ -625,10 +655,10 @@ of commit b742070 on a clean clone:
      - 0.209
      - 0.285
    * - held-output noise, log and linear detections (mV rms, .noise
-       estimate)
-     - 0.40, 0.77
-     - 0.30, 0.63
-     - 0.50, 0.93
+       estimate, ``noise`` at commit 77e52ba)
+     - 0.40, 1.18
+     - 0.30, 1.07
+     - 0.50, 1.33
    * - largest error over the 32 steps (mV)
      - 0.75
      - 1.90
@@ -714,7 +744,8 @@ frequent code of 63 calibration frames in the readout's histogram:
 
 #. mode 10, cal = k, for k = 0 to 31. det_en falls on the edge of stage k,
    which stands for a photon at 2k ns plus the calibration lag in the model's
-   time (the delay from a step line's edge to det_en falling, 0.24 ns in tac.model.CAL_STAGE_LAG, from ``frame_pair`` at tt).
+   time (the delay from a step line's edge to det_en falling, 0.24 ns in tac.model.CAL_STAGE_LAG, from ``frame_pair`` at tt). At
+   k = 0 the stop comes with arm and out holds the floor level.
 #. mode 11, with stop at 0.1, 0.3, 1.0 and 1.9 us after the shot. Two linear
    points fix the line, and the others show its bend.
 
@@ -1055,17 +1086,19 @@ schematics.
 
 .. image:: tac_ramp_layout.png
 
-tac_spad_fe is drawn by layout/tac_spad_fe.py in one row, 53.8 x 10.0 um
-(540 um2), with the nfets below a wiring channel and the pfets above it. The
+tac_spad_fe is drawn by layout/tac_spad_fe.py in one row, 59.8 x 10.5 um
+(628 um2), with the nfets below a wiring channel and the pfets above it. The
 quench device, the recharge device and the anode's threshold inverter sit at
 the left end, so the anode is about 2 um of li, and det_en and hit leave at
-the right end, 30 and 50 um away from it. Nets run on six met2 tracks and two
+the right, 37 and 56 um away from it. Nets run on seven met2 tracks and two
 li lanes through the channel, each placed in the script. signoff/tac_spad_fe.toml
-runs the same DRC (no error) and LVS (81 devices, match) and the front end's
-check bench on the extracted front end, whose wiring adds 89.7 fF. Drawn, the
-hold-off after an avalanche is 4.18, 4.38 and 4.19 ns at tt, ss_cold and
-ff_hot against 2.6 ns on the schematic at tt, and the anode is recharged to
-within 2.4 mV of vss before the next photon (``spadfe`` in the .ci/run of commit
-7f7cf45, and the spadfe_check record for the schematic).
+runs the same DRC (no error) and LVS (91 devices, match) and the front end's
+check bench on the extracted front end, whose wiring adds 107.3 fF. The check
+bench feeds nbias from a bias diode of its own. There, drawn, the anode stays
+above half of vex for 4.50, 4.75 and 4.52 ns after an avalanche at tt, ss_cold
+and ff_hot, and it is recharged to within 2.7 mV of vss before the next
+photon (``spadfe`` of ``signoff sim`` at commit c6892d7). In tac_top, whose
+nbias is the shared ibias line, the anode stays above half of vex for 5.79,
+5.95 and 5.92 ns (``ambient`` at commit ca8ef73).
 
 .. image:: tac_spad_fe_layout.png

@@ -146,7 +146,8 @@ Review of the first blocks
    * - R13
      - tac_bias left the ramp mirror gate undriven.
      - serious
-     - tac_bias drives pbias at the 0.6 uA step unit, pcasc is gone.
+     - tac_bias drives pbias from a diode of the step unit's size (0.52 uA a unit
+       at tt), pcasc is gone.
      - ``frame`` (function_typical) with every bias from tac_bias.
    * - R14
      - The sequencer's SPICE check took over 30 minutes and read {vdd}
@@ -421,9 +422,9 @@ tac_spad_fe extracted.
    * - R28
      - hit fell at the next start, before code_valid took the frame's code.
      - serious
-     - hit is a register in the front end, clocked by det_en falling: high
-       when a photon ended the frame, low after stop or rst_n, and held until
-       the next frame ends.
+     - hit is a register in the front end, clocked when the enable latch
+       clears: high when a photon ended the frame, low after stop or rst_n,
+       and held until the next frame ends.
      - ``frame_pair`` checks hit over each frame end, the next start and the
        ADC sample at every corner. ``spadfe_check`` checks it through
        power-up with rst_n low, photon and stop frames and a reset that
@@ -503,3 +504,23 @@ tac_spad_fe extracted.
        line.
      - ``pair_log``: b's photon at 500 ns with a 0.5, 1, 2 and 5 ns earlier
        moves b's held output by 0.15 mV at most at every corner.
+
+Cases found in the built converter
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - An avalanche 1.5 ns before the shot keeps det_en low, and hit repeats
+       the last frame.
+     - serious
+     - Only an avalanche's first few hundred picoseconds clear the latch, and
+       the latch output clocks the hit register.
+     - ``ambient`` and ``spadfe``, every corner.

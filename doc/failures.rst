@@ -518,3 +518,44 @@ yet. The case stays listed as ``cal_lag_crossing`` in signoff/pending. The
 fix in view is to make the order certain rather than a race: a delay on the
 calibration stop sized against the loaded stage line, checked against the 1 ns
 upper bound at ss_cold.
+
+SPAD busy at the shot blinded the frame
+---------------------------------------
+
+A SPAD that fired on an ambient photon 1.5 ns before the shot kept the frame
+closed. Its return 20 ns after the shot was not converted, out held the floor
+level, 59.7, 67.6 and 49.5 mV below the same return after a clean shot at tt,
+ss_cold and ff_hot, and after a frame with no return hit stayed high from the
+frame before (``ambient`` at commit 353d8e4, the whole converter with the
+front end drawn). The front end alone gave the same at every corner
+(``spadfe`` at commit 8d0dc15, nine failed checks). The enable latch's clear
+side took fire_n as a level, so while the anode was still above the
+threshold at arm it held q_n high and the latch fell back when the set pulse
+ended. The hit register was clocked by det_en falling, and a frame whose
+det_en never rose left hit as it was.
+
+The photon path now clears the latch only while an avalanche is younger than
+three long-channel inverter delays. fire is delayed to blank, which opens the
+path as cal does, so a SPAD still held off at arm lets the frame open and the
+first photon after its recharge drops det_en. The hit register is clocked by
+the latch output q, which the set pulse raises in every frame even where the
+latch cannot hold, so every frame ends with an edge and hit follows what the
+frame sensed. The first drawing put the delay chain between the threshold
+inverter and the hold-off stage, which lengthened the recharge lane and the
+hold-off by 0.7 ns. The chain now follows the hold-off stage, and the hold-off
+is 0.3 ns longer than before, from the load on fire. The extra load on q
+slowed arm to det_en to 1.00 ns at ss_cold, so the set side's pfet is doubled,
+which brings it back to 0.85 ns.
+
+The ambient bench first compared the return after the ambient photon with the
+same return in the first frame after the operating point, whose linear bias
+is still recovering from the first pre-track, and read 0.57 to 0.93 mV. It now
+takes its reference from a second clean frame, against which the first frame
+differs by 0.01 to 0.11 mV and the return after the ambient photon by 0.23 to
+0.79 mV (``ambient`` at commit ca8ef73).
+
+Calibration at stage 0 is one more frame in which det_en never rises or rises
+for less than half a nanosecond, because the calibration stop comes with arm.
+With the register on det_en such a frame could not be relied on to set hit, so
+the stage-0 code could be missing from the readout. With the register on q,
+calibration at stage 0 sets hit at every corner (``spadfe`` and ``ambient``).

@@ -40,8 +40,10 @@ from the extracted tac_core, the other columns from the schematic.
      - 0.87 at the top
 
 The log node columns come from the ``sweep_log`` record, a DC sweep of the
-16/0.15 log device through a cascode at the floor (three units, 1.8 uA) and at
-full ramp (21 uA). The held output comes from the ``linear`` bench in the
+16/0.15 log device through a cascode with 1.8 uA forced for the floor and
+21 uA for the full ramp. Both lie above the currents that flow, 1.56 uA at the
+floor and 18.2 uA at full ramp at tt (three and 35 units of 0.521 uA, the
+model table in doc/datasheet.rst). The held output comes from the ``linear`` bench in the
 sign-off run of commit b742070, whose first photon lies in log step 32 and
 whose last lies at 1990 ns, and for the low MIM from the ``linear`` record at
 that crossing. The follower columns come from the
@@ -66,7 +68,10 @@ cold. Every result is in records/results, made by ``make records``. The
 tac_core and tac_ramp as drawn and extracted, with the other blocks as
 schematics, and were run on the design as it stands. ``spadfe_check``,
 ``pair_log`` simulates the pair on the same drawn ramp and cores, and
-``spadfe_check`` was run again once the front end gained its hit register.
+``spadfe_check`` was run again once the front end gained its hit register,
+and with the front end drawn once its photon path was cut to an avalanche's
+leading edge. The ``noise`` record was run again when the estimate took in the
+bias block's noise on the linear current.
 ``seq_window`` and ``frame_reset`` were run on earlier states of the analog
 blocks (``frame_reset`` before the linear stack went from thirteen to eleven
 units and then to seven) and were not run again, because the front end and
@@ -93,8 +98,9 @@ corners. It is listed in signoff/pending. The pair's crosstalk misses its
        over the 0.2 mV bound at ss_cold_caplow (listed in signoff/pending)
    * - ``noise`` (bias, ramp, core)
      - the same five
-     - held-output noise 0.83, 0.77, 0.70, 0.90 and 0.75 mV (.noise
-       estimate)
+     - held-output noise 1.40, 1.34, 1.00, 1.29 and 1.04 mV (.noise
+       estimate with tac_bias's noise on the linear source's gate line, run
+       again at commit 77e52ba), over the 1 mV stretch row as at the corners
    * - ``linear`` (core)
      - ss_cold_caplow, ss_hot_lowvdd, ff_hot_lowvdd, ff_hot_lowvdd_caphigh
      - swing 456, 349, 452 and 359 mV, INL 0.15, 0.19, 0.49 and 0.32 %,
@@ -109,6 +115,14 @@ corners. It is listed in signoff/pending. The pair's crosstalk misses its
        ff_hot_lowvdd_caphigh
      - no state error, hit right through every frame end, photon to det_en
        0.25 to 0.35 ns
+   * - ``spadfe_check`` (front end drawn, records/frame_drawn.toml)
+     - ff_cold, the four crossings, 1.62 V at 105 C for tt, 1.98 V at -40 C
+       for tt and ss, sf and fs at 1.8 V and 27 C, ss_cold with vex 1.3 V and
+       ff_hot with vex 1.7 V
+     - no failed check, with the SPAD firing 1.5 ns before arm and with
+       calibration at stage 0 (records/results/spadfe_drawn.txt, run once the
+       photon path was cut to an avalanche's leading edge), hold-off 4.08 to
+       5.00 ns
    * - ``pair_log`` (bias, ramp, two cores)
      - ff_cold and the four crossings
      - column b's deviation 2.30, 1.87, 3.80, 2.50 and 3.06 %, smallest step

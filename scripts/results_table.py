@@ -3,7 +3,8 @@
 
 usage: scripts/results_table.py RUN_ROOT LABEL
 RUN_ROOT holds the run folders tac, tac_core, tac_ramp, tac_spad_fe and tac_pair (build/signoff), LABEL names the run.
-Each table replaces what lies between its marker lines in both files, so the two always agree.
+Each table holds the rows of the limits file and then those of the configuration itself, and replaces what lies
+between its marker lines in both files, so the two always agree.
 """
 
 import csv
@@ -29,6 +30,8 @@ SOURCE = {
     "droop_core": "extracted core, other blocks schematic",
     "ramp_min_step": "extracted ramp, other blocks schematic",
     "fe_function": "extracted front end",
+    "fe_busy_at_arm": "extracted front end",
+    "ambient_function": "extracted core, ramp and front end, other blocks schematic",
     "function_typical": "extracted core, ramp and front end, other blocks schematic",
     "function": "extracted core, ramp and front end, other blocks schematic",
     "power": "extracted core, ramp and front end, other blocks schematic",
@@ -44,6 +47,12 @@ SOURCE = {
     "hist_slack_fast": "routed readout, OpenROAD",
 }
 USUAL = "extracted core and ramp, other blocks schematic"
+
+# conditions that hold a row's figure, written beside it
+CONDITION = {
+    "log_deviation": "photon 1.7 ns after its step line's edge",
+    "pair_log_deviation": "photon 1.7 ns after its step line's edge",
+}
 
 # rows whose bench has no process corner, where signoff files the figure under tt
 WHERE = {
@@ -73,14 +82,15 @@ def number(text):
 def rows(run_root, configurations):
     table = []
     for name, limits_path in configurations:
-        limits = tomllib.loads((ROOT / limits_path).read_text())
+        specs = tomllib.loads((ROOT / limits_path).read_text())["spec"]
+        specs += tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text()).get("spec", [])
         values_path = Path(run_root) / name / "spec" / "values.csv"
         try:
             with open(values_path, newline="") as handle:
                 values = list(csv.DictReader(handle))
         except OSError as error:
             sys.exit(f"results_table: {error}")
-        for spec in limits["spec"]:
+        for spec in specs:
             found = [row for row in values if row["row"] == spec["name"]]
             unit = spec.get("unit", "")
             if "max" in spec:
@@ -100,7 +110,10 @@ def rows(run_root, configurations):
                 where = WHERE.get(spec["name"], worst["where"])
             if spec.get("stretch"):
                 status += " (stretch)"
-            table.append((spec["about"], limit, figure, where, SOURCE.get(spec["name"], USUAL), status))
+            source = SOURCE.get(spec["name"], USUAL)
+            if spec["name"] in CONDITION:
+                source += ", " + CONDITION[spec["name"]]
+            table.append((spec["about"], limit, figure, where, source, status))
     return table
 
 

@@ -11,7 +11,7 @@ xpn pmir ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 xpd pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long l for matching
 
-* ramp mirror gate, 0.6 uA step unit
+* ramp mirror gate, a step unit of 0.52 uA at tt
 * three stacks of five reference units in series give 3/5 of ibias
 xpb1 pbias ibias vss tac_bias_fifth
 xpb2 pbias ibias vss tac_bias_fifth

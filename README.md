@@ -6,8 +6,8 @@ first photon into one held voltage, logarithmic in time over the first 64 ns and
 linear from 64 ns to 2 us, on a single hold capacitor. It runs from 1.62 to
 1.98 V over -40 to 105 C, from a 1 uA bias reference and a 500 MHz clock.
 
-- Stepped current ramp of 32 cascoded 0.6 uA mirror pairs above an always-on
-  floor, clocked through a gated thermometer shift register. Every pair flows
+- Stepped current ramp of 32 cascoded mirror pairs of 0.52 uA above an
+  always-on floor of three such units (1.56 uA at tt), clocked through a gated thermometer shift register. Every pair flows
   at all times and is steered to the ramp or to a dump, so the mirror bias
   does not move at the shot
 - Each pair carries a pfet on the ramp, driven on the opposite phase, that
@@ -130,7 +130,7 @@ same run gives these bench figures, which the design review bounds and
 
 tac_pair is two columns on one ramp generator, with the histogramming
 readout tac_hist after their ADCs. Both columns' sample switches sit on the
-one log node, so both hold the same log curve, and the ramp's 20 uA, the bias
+one log node, so both hold the same log curve, and the ramp's 18 uA, the bias
 block and the sequencer are paid once. Each column is its own tac_core,
 tac_phase (with its own steering level, so one column's photon never moves the
 other's hold cascode gate) and tac_spad_fe, whose hit register tells the
@@ -206,6 +206,15 @@ output (held_mv, the output after a photon 3 ns into the frame), the top of
 the miss frame, each mode's power at its own frame rate and its checks:
 
     make frame
+
+The ambient bench runs the whole converter through two frames with a return
+20 ns after the shot, one with an ambient photon 1.5 ns before the shot and
+the same return, one with the ambient photon and no return, and a calibration
+frame at stage 0. It prints how far the return after the ambient photon holds
+from the clean one (busy_held_mv) and checks that every frame opens and that
+hit follows what each frame converted:
+
+    signoff sim signoff/tac.toml ambient --corner tt
 
 The transfer model (tac/model.py) takes its parameters from block simulations
 at one corner and compares its held output with the transistors' 32 held
