@@ -549,7 +549,7 @@ which brings it back to 0.85 ns.
 
 The ambient bench first compared the return after the ambient photon with the
 same return in the first frame after the operating point, whose linear bias
-is still recovering from the first pre-track, and read 0.57 to 0.93 mV. It now
+is still recovering from the first pre-track, and read 0.50 to 0.93 mV. It now
 takes its reference from a second clean frame, against which the first frame
 differs by 0.01 to 0.11 mV and the return after the ambient photon by 0.23 to
 0.79 mV (``ambient`` at commit ca8ef73).
