@@ -407,7 +407,7 @@ Specification
 
 .. results table: scripts/results_table.py
 
-Figures from the .ci/run of commit ebaa3e4 on a clean clone.
+Figures from the .ci/run of commit 4a28ebc on a clean clone, whose pair sign-off failed because its frame bench ran past 100 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -423,7 +423,7 @@ Figures from the .ci/run of commit ebaa3e4 on a clean clone.
      - at most 4 %
      - 1.156 %
      - tt
-     - extracted core and ramp, other blocks schematic
+     - extracted core and ramp, other blocks schematic, photon 1.7 ns after its step line's edge
      - met
    * - Log swing from 2 to 64 ns
      - at least 70 mV
@@ -475,7 +475,7 @@ Figures from the .ci/run of commit ebaa3e4 on a clean clone.
      - met
    * - Supply power averaged over a 2 us frame with one detection
      - at most 90 uW
-     - 76.32 uW
+     - 76.27 uW
      - tt
      - extracted core, ramp and front end, other blocks schematic
      - met
@@ -517,16 +517,22 @@ Figures from the .ci/run of commit ebaa3e4 on a clean clone.
      - met
    * - Held-output noise, rms, as a .noise estimate
      - at most 1 mV
-     - 0.929 mV
+     - 1.328 mV
      - ff_hot
      - extracted core and ramp, other blocks schematic
-     - met (stretch)
+     - missed (stretch)
    * - Model range resolution at 1 m
      - at most 0.35 m
      - 0.3005 m
      - tt
      - model
      - met (stretch)
+   * - Whole-circuit frames that fail a functional check when the SPAD fires 1.5 ns before the shot (frame opens, the return 20 ns after the shot holds its level and sets hit, hit low after a frame with no return), and in calibration at stage 0 (hit set)
+     - at most 0
+     - 0
+     - tt
+     - extracted core, ramp and front end, other blocks schematic
+     - met
    * - Held-output droop over 2 us at 105 C, with tac_core drawn and extracted
      - at most 8 mV
      - 0.538 mV
@@ -540,6 +546,12 @@ Figures from the .ci/run of commit ebaa3e4 on a clean clone.
      - extracted ramp, other blocks schematic
      - met
    * - Front-end checks that fail (det_en set by arm, dropped by the first photon or by stop, recharge before the next photon), with tac_spad_fe drawn and extracted
+     - at most 0
+     - 0
+     - tt
+     - extracted front end
+     - met
+   * - Front-end checks that fail when the SPAD fires 1.5 ns before arm (frame opens, the return drops det_en and sets hit, hit low after a frame with no return), with tac_spad_fe drawn and extracted
      - at most 0
      - 0
      - tt
@@ -832,7 +844,7 @@ the shared log node").
 
 .. pair results table: scripts/results_table.py
 
-Figures from the .ci/run of commit ebaa3e4 on a clean clone.
+Figures from the .ci/run of commit 4a28ebc on a clean clone, whose pair sign-off failed because its frame bench ran past 100 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -846,27 +858,27 @@ Figures from the .ci/run of commit ebaa3e4 on a clean clone.
      - Status
    * - Frames of the pair that fail a functional check in either column, typical corner
      - at most 0
-     - 0
-     - tt
+     - 
+     - 
      - extracted ramp, both cores and both front ends, other blocks schematic
-     - met
+     - not measured
    * - Frames of the pair that fail a functional check in either column, every corner
      - at most 0
-     - 0
-     - tt
+     - 
+     - 
      - extracted ramp, both cores and both front ends, other blocks schematic
-     - met
+     - not measured
    * - Supply power of the pair averaged over a 2 us frame with one detection in each column, per column
      - at most 90 uW
-     - 41.01 uW
-     - tt
+     - 
+     - 
      - extracted ramp, both cores and both front ends, other blocks schematic
-     - met
+     - not measured
    * - Column b's deviation from a fitted a + b ln(t + t0), 2 to 64 ns, as a share of the log swing, the worse of column a missing and column a detecting in step 1
      - at most 4 %
      - 2.456 %
      - ss_cold
-     - extracted ramp and both cores, other blocks schematic
+     - extracted ramp and both cores, other blocks schematic, photon 1.7 ns after its step line's edge
      - met
    * - Smallest of column b's 31 steps between successive detections, the worse of column a missing and column a detecting in step 1
      - at least 0.5 mV

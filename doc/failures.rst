@@ -559,3 +559,22 @@ for less than half a nanosecond, because the calibration stop comes with arm.
 With the register on det_en such a frame could not be relied on to set hit, so
 the stage-0 code could be missing from the readout. With the register on q,
 calibration at stage 0 sets hit at every corner (``spadfe`` and ``ambient``).
+
+Pair frame bench stalled under KLU with the redrawn front end
+-------------------------------------------------------------
+
+With the redrawn front end the pair's frame bench at tt had not ended after
+80 minutes, against 36 minutes before. The first 20 ns of the same deck took
+over 900 s with KLU and 212 s with ngspice's default solver, against 262 s and
+209 s with the earlier front end. The front end's schematic, its extraction
+with the coupling capacitances left out, and each quarter of those
+capacitances alone all ran in 212 to 259 s with KLU, so no single element is
+at fault, and KLU cut the step to a few picoseconds from the first point. The
+pair's frame bench was moved to the default solver, which in the first 150 ns
+ran about 1.5 times slower than KLU with the earlier front end. In the
+.ci/run of commit 4a28ebc it then ran past its 100 minutes at every corner,
+so the pair's function and power rows were not measured. The single
+converter's frame and ambient benches keep KLU and ended at every corner in
+that run. Not yet fixed. The next attempts in view are KLU with a shunt
+conductance on every node, and the whole deck's step count under each
+solver, taken from a shorter frame_pair.

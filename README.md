@@ -77,11 +77,11 @@ decode.
 
 <!-- results table: scripts/results_table.py -->
 
-Figures from the .ci/run of commit ebaa3e4 on a clean clone.
+Figures from the .ci/run of commit 4a28ebc on a clean clone, whose pair sign-off failed because its frame bench ran past 100 minutes.
 
 | Row | Limit | Worst | Where | Simulated on | Status |
 |---|---|---|---|---|---|
-| Deviation from a fitted a + b ln(t + t0), 2 to 64 ns, untrimmed, as a share of the log swing | at most 4 % | 1.156 % | tt | extracted core and ramp, other blocks schematic | met |
+| Deviation from a fitted a + b ln(t + t0), 2 to 64 ns, untrimmed, as a share of the log swing | at most 4 % | 1.156 % | tt | extracted core and ramp, other blocks schematic, photon 1.7 ns after its step line's edge | met |
 | Log swing from 2 to 64 ns | at least 70 mV | 91.53 mV | ss_cold | extracted core and ramp, other blocks schematic | met |
 | Smallest of the 31 steps between successive detections (monotonic transfer) | at least 0.5 mV | 1.357 mV | ss_cold | extracted core and ramp, other blocks schematic | met |
 | Smallest step in the fixed-seed mismatch run, every sample | at least 0.5 mV | 1.411 mV | tt sample 1 | extracted core and ramp, other blocks schematic | met |
@@ -90,18 +90,20 @@ Figures from the .ci/run of commit ebaa3e4 on a clean clone.
 | Held-output droop over 2 us at 105 C | at most 8 mV | 0.536 mV | ff_hot temp=105 | extracted core and ramp, other blocks schematic | met |
 | Whole-circuit frames that fail a functional check, typical corner | at most 0 | 0 | tt | extracted core, ramp and front end, other blocks schematic | met |
 | Whole-circuit frames that fail a functional check, every corner | at most 0 | 0 | tt | extracted core, ramp and front end, other blocks schematic | met |
-| Supply power averaged over a 2 us frame with one detection | at most 90 uW | 76.32 uW | tt | extracted core, ramp and front end, other blocks schematic | met |
+| Supply power averaged over a 2 us frame with one detection | at most 90 uW | 76.27 uW | tt | extracted core, ramp and front end, other blocks schematic | met |
 | Largest difference between the model's held voltage and the transistors', over all 32 steps | at most 3 mV | 1.905 mV | ss_cold | model against extracted core and ramp | met |
 | Failed checks of the sequencer bench (log_end timing, reset) | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
 | Outputs of the sequencer that are unknown after reset | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
 | Routing and DRC violations left by the sequencer's OpenROAD flow | at most 0 | 0 | routed layout | routed sequencer, OpenROAD | met |
 | Worst setup or hold slack of the routed sequencer at the slow corner | at least 0 ns | 0.0434 ns | ss, 1.60 V, -40 C Liberty | routed sequencer, OpenROAD | met |
 | Worst setup or hold slack of the routed sequencer at the fast corner | at least 0 ns | 0.1046 ns | ff, 1.95 V, 100 C Liberty | routed sequencer, OpenROAD | met |
-| Held-output noise, rms, as a .noise estimate | at most 1 mV | 0.929 mV | ff_hot | extracted core and ramp, other blocks schematic | met (stretch) |
+| Held-output noise, rms, as a .noise estimate | at most 1 mV | 1.328 mV | ff_hot | extracted core and ramp, other blocks schematic | missed (stretch) |
 | Model range resolution at 1 m | at most 0.35 m | 0.3005 m | tt | model | met (stretch) |
+| Whole-circuit frames that fail a functional check when the SPAD fires 1.5 ns before the shot (frame opens, the return 20 ns after the shot holds its level and sets hit, hit low after a frame with no return), and in calibration at stage 0 (hit set) | at most 0 | 0 | tt | extracted core, ramp and front end, other blocks schematic | met |
 | Held-output droop over 2 us at 105 C, with tac_core drawn and extracted | at most 8 mV | 0.538 mV | ff_hot temp=105 | extracted core, other blocks schematic | met |
 | Smallest of the 31 steps between successive detections (monotonic transfer), with tac_ramp drawn and extracted | at least 0.5 mV | 1.346 mV | ss_cold | extracted ramp, other blocks schematic | met |
 | Front-end checks that fail (det_en set by arm, dropped by the first photon or by stop, recharge before the next photon), with tac_spad_fe drawn and extracted | at most 0 | 0 | tt | extracted front end | met |
+| Front-end checks that fail when the SPAD fires 1.5 ns before arm (frame opens, the return drops det_en and sets hit, hit low after a frame with no return), with tac_spad_fe drawn and extracted | at most 0 | 0 | tt | extracted front end | met |
 
 <!-- end of results table -->
 
@@ -173,14 +175,14 @@ eight bins.
 
 <!-- pair results table: scripts/results_table.py -->
 
-Figures from the .ci/run of commit ebaa3e4 on a clean clone.
+Figures from the .ci/run of commit 4a28ebc on a clean clone, whose pair sign-off failed because its frame bench ran past 100 minutes.
 
 | Row | Limit | Worst | Where | Simulated on | Status |
 |---|---|---|---|---|---|
-| Frames of the pair that fail a functional check in either column, typical corner | at most 0 | 0 | tt | extracted ramp, both cores and both front ends, other blocks schematic | met |
-| Frames of the pair that fail a functional check in either column, every corner | at most 0 | 0 | tt | extracted ramp, both cores and both front ends, other blocks schematic | met |
-| Supply power of the pair averaged over a 2 us frame with one detection in each column, per column | at most 90 uW | 41.01 uW | tt | extracted ramp, both cores and both front ends, other blocks schematic | met |
-| Column b's deviation from a fitted a + b ln(t + t0), 2 to 64 ns, as a share of the log swing, the worse of column a missing and column a detecting in step 1 | at most 4 % | 2.456 % | ss_cold | extracted ramp and both cores, other blocks schematic | met |
+| Frames of the pair that fail a functional check in either column, typical corner | at most 0 |  |  | extracted ramp, both cores and both front ends, other blocks schematic | not measured |
+| Frames of the pair that fail a functional check in either column, every corner | at most 0 |  |  | extracted ramp, both cores and both front ends, other blocks schematic | not measured |
+| Supply power of the pair averaged over a 2 us frame with one detection in each column, per column | at most 90 uW |  |  | extracted ramp, both cores and both front ends, other blocks schematic | not measured |
+| Column b's deviation from a fitted a + b ln(t + t0), 2 to 64 ns, as a share of the log swing, the worse of column a missing and column a detecting in step 1 | at most 4 % | 2.456 % | ss_cold | extracted ramp and both cores, other blocks schematic, photon 1.7 ns after its step line's edge | met |
 | Smallest of column b's 31 steps between successive detections, the worse of column a missing and column a detecting in step 1 | at least 0.5 mV | 1.345 mV | ss_cold | extracted ramp and both cores, other blocks schematic | met |
 | Failed checks of the readout's bench against its reference model | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
 | Outputs of the readout that are unknown after reset | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
@@ -264,6 +266,11 @@ signoff/pending is printed as a listed miss and does not fail the run:
     make test
 
 All sign-offs and the edges bench start together (scripts/signoff_all.sh).
+The .ci/run of commit 4a28ebc on a clean clone took 103 minutes and failed.
+Every configuration but the pair's ended SIGNOFF PASS, and the pair's frame
+bench ran past its 100 minutes on ngspice's default solver at every corner,
+so the pair's function and power rows were not measured (doc/failures.rst,
+"Pair frame bench stalled under KLU with the redrawn front end").
 The .ci/run of commit ebaa3e4 took 91 minutes on 8 cores at 2.0 GHz with an
 empty HOME, against the 120 minutes that CI allows and the 30 that it aims at.
 The benches and flows printed 51176 CPU seconds, the faults included, most of
