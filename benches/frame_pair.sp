@@ -79,8 +79,10 @@ xadc_b out_b sample vdda 0 adc_input
 
 .include $ROOT/spice/tac_pair.spice
 
-* ngspice's default solver, not KLU: with the drawn front ends KLU cut the step to a few
-* picoseconds from the first point, and 20 ns took over 900 s against 212 s without it
+* KLU with a 1 Tohm shunt on every node: with the drawn front ends KLU alone cut the step to a few
+* picoseconds from the first point (20 ns took over 900 s against 198 s with the shunt), and the
+* default solver ran past 100 minutes. The shunt leaks about 0.07 mV from the hold node over 2 us.
+.option klu rshunt=1e12
 .save v(clk) v(vdda_in) v(start) v(stop) v(out_a) v(out_b) v(spad_an_a) v(spad_an_b) v(hit_a) v(hit_b)
 + v(xpair.det_en_a) v(xpair.det_en_b) v(xpair.track_a) v(xpair.track_b)
 + v(xpair.log_end) v(xpair.arm) v(xpair.pretrack) v(xpair.step0) v(xpair.step5) v(xpair.step31)

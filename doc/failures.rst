@@ -575,6 +575,7 @@ ran about 1.5 times slower than KLU with the earlier front end. In the
 .ci/run of commit 4a28ebc it then ran past its 100 minutes at every corner,
 so the pair's function and power rows were not measured. The single
 converter's frame and ambient benches keep KLU and ended at every corner in
-that run. Not yet fixed. The next attempts in view are KLU with a shunt
-conductance on every node, and the whole deck's step count under each
-solver, taken from a shorter frame_pair.
+that run. KLU with a shunt of 1 Tohm on every node ran the first 20 ns in 198 s,
+where a gmin of 1e-10 S did not help, so frame_pair now runs KLU with that
+shunt, which leaks about 0.07 mV from the hold node over 2 us. That version
+has not yet been through a clean-clone run.
