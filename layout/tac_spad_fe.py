@@ -16,6 +16,20 @@ def G(net, length, width):
     return ("g", net, length, width)
 
 
+# three inverters from NET to NET_dn, the first of the given length and the others 0.5 um long
+def delay(net, first):
+    return [
+        (C(net + "_d1"), C(net + "_d1")),
+        (G(net, first, 0.42), G(net, first, 0.42)),
+        (C("vdd"), C("vss")),
+        (G(net + "_d1", 0.5, 0.42), G(net + "_d1", 0.5, 0.42)),
+        (C(net + "_d2"), C(net + "_d2")),
+        (C(net + "_dn"), C(net + "_dn")),
+        (G(net + "_d2", 0.5, 0.42), G(net + "_d2", 0.5, 0.42)),
+        (C("vdd"), C("vss")),
+    ]
+
+
 # one row of columns, the pfet item first and the nfet item second
 # Strips of devices sit on both sides of a wiring channel, n below and p above. A column holds a
 # contact or a gate in each row, or nothing. Two gates next to each other in a row share an
@@ -42,24 +56,10 @@ COLUMNS = [
     (C("vdd"), C("vss")),
 
     # photon delay
-    (C("fire_d1"), C("fire_d1")),
-    (G("fire", 0.15, 0.42), G("fire", 0.15, 0.42)),
-    (C("vdd"), C("vss")),
-    (G("fire_d1", 0.5, 0.42), G("fire_d1", 0.5, 0.42)),
-    (C("fire_d2"), C("fire_d2")),
-    (C("fire_dn"), C("fire_dn")),
-    (G("fire_d2", 0.5, 0.42), G("fire_d2", 0.5, 0.42)),
-    (C("vdd"), C("vss")),
+    *delay("fire", 0.15),
 
     # arm delay
-    (C("arm_d1"), C("arm_d1")),
-    (G("arm", 0.5, 0.42), G("arm", 0.5, 0.42)),
-    (C("vdd"), C("vss")),
-    (G("arm_d1", 0.5, 0.42), G("arm_d1", 0.5, 0.42)),
-    (C("arm_d2"), C("arm_d2")),
-    (C("arm_dn"), C("arm_dn")),
-    (G("arm_d2", 0.5, 0.42), G("arm_d2", 0.5, 0.42)),
-    (C("vdd"), C("vss")),
+    *delay("arm", 0.5),
 
     # set pulse
     (G("rst_n", 0.15, 0.42), G("rst_n", 0.15, 0.84)),
@@ -70,14 +70,7 @@ COLUMNS = [
     (C("set_n"), C("set_n")),
 
     # stop delay
-    (C("stop_d1"), C("stop_d1")),
-    (G("stop", 0.5, 0.42), G("stop", 0.5, 0.42)),
-    (C("vdd"), C("vss")),
-    (G("stop_d1", 0.5, 0.42), G("stop_d1", 0.5, 0.42)),
-    (C("stop_d2"), C("stop_d2")),
-    (C("stop_dn"), C("stop_dn")),
-    (G("stop_d2", 0.5, 0.42), G("stop_d2", 0.5, 0.42)),
-    (C("vdd"), C("vss")),
+    *delay("stop", 0.5),
 
     # clear pulse
     (G("stop_dn", 0.15, 0.42), G("stop_dn", 0.15, 0.84)),
