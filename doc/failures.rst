@@ -577,5 +577,7 @@ so the pair's function and power rows were not measured. The single
 converter's frame and ambient benches keep KLU and ended at every corner in
 that run. KLU with a shunt of 1 Tohm on every node ran the first 20 ns in 198 s,
 where a gmin of 1e-10 S did not help, so frame_pair now runs KLU with that
-shunt, which leaks about 0.07 mV from the hold node over 2 us. That version
-has not yet been through a clean-clone run.
+shunt, which leaks about 0.07 mV from the hold node over 2 us. In the project
+CI's run of commit f0ec5a3 it ended in 3849, 3875 and 3908 s at tt, ff_hot and
+ss_cold, under the full load of the other sign-offs, and the pair's function
+and power rows passed at every corner.
