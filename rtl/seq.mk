@@ -21,5 +21,10 @@ $(SEQ_BUILD)/tac_seq.json $(SEQ_BUILD)/tac_seq.v &: rtl/tac_seq.sv rtl/seq.mk
 	@mkdir -p $(SEQ_BUILD)
 	TMPDIR=/tmp $(SEQ_YOSYS) -q -l $(SEQ_BUILD)/tac_seq.yosys.log -p '$(SEQ_SYNTH)'
 
-$(SEQ_BUILD)/tac_seq.spice: $(SEQ_BUILD)/tac_seq.json scripts/seq_netlist.py
-	python3 scripts/seq_netlist.py $< $@
+# Each kit cell is simulated as Magic extracts it from the kit's layout, with
+# its junctions and inner wiring, which the kit's plain netlists lack.
+$(SEQ_BUILD)/tac_seq_cells.spice: $(SEQ_BUILD)/tac_seq.json scripts/seq_cells.py
+	python3 scripts/seq_cells.py $< $@
+
+$(SEQ_BUILD)/tac_seq.spice: $(SEQ_BUILD)/tac_seq.json $(SEQ_BUILD)/tac_seq_cells.spice scripts/seq_netlist.py
+	python3 scripts/seq_netlist.py $< $@ --cells $(SEQ_BUILD)/tac_seq_cells.spice
