@@ -50,6 +50,12 @@ set_false_path -fall_from [get_ports rst_n]
 # the set can't change it.
 set_false_path -hold -from [get_ports start] -to [get_pins {track_run*/SET_B}]
 
+# start releases the clear of the count through track_run while the count's
+# clock gate is still closed, and that gate opens only behind track_run, so no
+# count-clock edge comes near the release. Its recovery stays timed, its
+# removal is not.
+set_false_path -hold -from [get_ports start] -to [get_pins {count*/RESET_B shot_next*/RESET_B}]
+
 # cal_group and cal_stop are cleared with the stages
 set stage_clears [get_pins {step*/RESET_B cal_group*/RESET_B cal_stop*/RESET_B}]
 
@@ -87,6 +93,15 @@ set_multicycle_path 1 -hold -from [get_cells ramp_run*] -to [get_pins gate_frame
 # may take a second period.
 set_multicycle_path 2 -setup -from [get_cells ramp_run*] -through $stage_clears
 set_multicycle_path 1 -hold -from [get_cells ramp_run*] -through $stage_clears
+
+# A bank's clock gate opens two step-clock edges before the edge that sets its
+# first stage, and its stages take a 1 only from that edge on, so the gate may
+# open on either edge. It closes after its last stage has risen, when every
+# stage of the bank holds 1 and a later edge changes none of them. Its enable
+# may take two periods.
+set bank_gates [get_pins {stage_bank*gate_bank/GATE}]
+set_multicycle_path 2 -setup -to $bank_gates
+set_multicycle_path 1 -hold -to $bank_gates
 
 # variation
 set_timing_derate -early -cell_delay -net_delay 0.95

@@ -1,8 +1,9 @@
-# The gated clocks skip the tree builder, because two gates with a tree after
-# each take most of a period at the slow corner. gclk drives its registers
-# straight from gate_frame, and step_clk goes through one buffer beside
-# gate_step. gate_frame is sized up for its load, and gate_step already has
-# that size in the RTL.
+# The gated clocks skip the tree builder, because three gates with a tree
+# after each take most of a period at the slow corner. gclk drives its
+# registers straight from gate_frame, count_clk drives the count,
+# step_clk drives the five gates after it
+# and the copy of stage 31, and each bank's gate drives its eight stages.
+# gate_frame is sized up for its load.
 replace_cell gate_frame sky130_fd_sc_hd__dlclkp_4
 
 proc place_of {instance} {
@@ -10,10 +11,7 @@ proc place_of {instance} {
   return [list [ord::dbu_to_microns [lindex $origin 0]] [ord::dbu_to_microns [lindex $origin 1]]]
 }
 
-insert_buffer -buffer_cell sky130_fd_sc_hd__clkbuf_16 -net step_clk \
-  -buffer_name step_clk_drive -net_name step_clk_leaf -location [place_of gate_step]
-
-# The copy of stage 31, clocked a gate and a buffer after gclk, clears log_end_n
+# The copy of stage 31, clocked a gate after gclk, clears log_end_n
 # on gclk.
 # A small delay on the clock of log_end_n alone shares the slack of that path
 # with the paths from log_end_n to gate_step and ramp_run.
@@ -23,4 +21,4 @@ insert_buffer -buffer_cell sky130_fd_sc_hd__clkbuf_1 -net gclk \
   -buffer_name log_end_clock_delay -net_name gclk_log_end \
   -location [place_of [get_full_name $log_end_n]]
 
-set_cts_config -skip_nets {gclk gclk_log_end step_clk step_clk_leaf}
+set_cts_config -skip_nets {gclk gclk_log_end count_clk step_clk bank_clk[0] bank_clk[1] bank_clk[2] bank_clk[3] cal_clk}

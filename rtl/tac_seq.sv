@@ -25,15 +25,22 @@ module tac_seq (
     localparam int STAGES = 32;
     localparam int GROUPS = 8;
     localparam int GROUP  = STAGES / GROUPS;
+    localparam int BANKS  = 4;
+    localparam int BANK   = STAGES / BANKS;
 
     logic       gclk;
     logic       track_run;
     logic       ramp_run;
     logic       step_clk;
+    logic [BANKS-1:0] bank_en;
+    logic [BANKS-1:0] bank_clk;
+    logic       cal_clk;
     logic       frame_en;
     logic       stage_run;
     logic       window_en;
     logic       shot;
+    logic       shot_next;
+    logic       count_clk;
     logic       ramp_next;
     logic       log_end_set_n;
     logic       log_end_n;
@@ -65,13 +72,42 @@ module tac_seq (
         .GCLK (gclk)
     );
 
-    // The step clock takes 42 registers, the stages, the window's copy of
-    // stage 31 and the calibration registers. A dlclkp_1 on that load gave no
-    // usable edge at ss_cold, so the gate is the size the flow gives it.
+    // The step clock runs through the log window alone. It drives the window's
+    // copy of stage 31 and five more gates: one for each bank of eight stages,
+    // and one for the calibration registers, so that each of the 33 edges
+    // clocks about ten registers in place of 42. Each register on a bank's
+    // clock that feeds one on the step clock adds the bank gate's delay to its
+    // path, so both gates are sized for speed: a dlclkp_1 took 0.8 ns at the
+    // slow corner against a period of 2 ns, and stage 30's path to the copy of
+    // stage 31 missed by 2 ps in the flow with a dlclkp_2 on each bank.
     sky130_fd_sc_hd__dlclkp_4 gate_step (
         .CLK  (gclk),
         .GATE (window_en),
         .GCLK (step_clk)
+    );
+
+    // A bank's gate opens two edges before its first stage rises and closes
+    // once its last stage has risen. Either of the two edges may take the
+    // opening, and a closed bank's stages all hold 1 until the clear, so the
+    // enable has two periods to settle.
+    for (genvar bank = 0; bank < BANKS; bank++) begin : stage_bank
+        if (bank == 0)
+            assign bank_en[bank] = ~step[BANK-1];
+        else
+            assign bank_en[bank] = step[bank*BANK-2] & ~step[bank*BANK+BANK-1];
+
+        sky130_fd_sc_hd__dlclkp_4 gate_bank (
+            .CLK  (step_clk),
+            .GATE (bank_en[bank]),
+            .GCLK (bank_clk[bank])
+        );
+    end
+
+    // The calibration registers are clocked only in calibration at a stage.
+    sky130_fd_sc_hd__dlclkp_2 gate_cal (
+        .CLK  (step_clk),
+        .GATE (stage_cal),
+        .GCLK (cal_clk)
     );
 
     // pre-track
@@ -88,17 +124,32 @@ module tac_seq (
 
     assign pretrack = track_run & ~ramp_run;
 
+    // The count runs in pre-track alone, on a gate that track_run opens at
+    // start, ahead of the first gated edge, and closes on the edge after arm.
+    sky130_fd_sc_hd__dlclkp_1 gate_count (
+        .CLK  (gclk),
+        .GATE (track_run),
+        .GCLK (count_clk)
+    );
+
     // count[3:0] = n after the n-th gated edge, so the shot is high at 14.
-    // shot is registered beside the count and decoded one count early, which
-    // keeps the decode out of the one-period path to the clock-gate enable.
-    always_ff @(posedge gclk or negedge track_run)
+    // shot_next is decoded beside the count, two counts early, and shot takes
+    // it on gclk with no logic between, which keeps the decode and the count
+    // gate's delay out of the one-period path to the clock-gate enable.
+    always_ff @(posedge count_clk or negedge track_run)
         if (!track_run) begin
-            count <= '0;
-            shot  <= 1'b0;
+            count     <= '0;
+            shot_next <= 1'b0;
         end else begin
-            count <= count + 4'd1;
-            shot  <= (count == 4'd13);
+            count     <= count + 4'd1;
+            shot_next <= (count == 4'd12);
         end
+
+    always_ff @(posedge gclk or negedge track_run)
+        if (!track_run)
+            shot <= 1'b0;
+        else
+            shot <= shot_next;
 
     // shot and log window
     assign ramp_next = shot | (ramp_run & log_end_n);
@@ -140,11 +191,20 @@ module tac_seq (
     // thermometer
     // The stages are held clear outside track_run and ramp_run, which releases
     // them at start and clears them one clock after log_end.
-    always_ff @(posedge step_clk or negedge stage_run)
-        if (!stage_run)
-            step <= '0;
+    for (genvar bank = 0; bank < BANKS; bank++) begin : stage_reg
+        logic carry;
+
+        if (bank == 0)
+            assign carry = 1'b1;
         else
-            step <= {step[30:0], 1'b1};
+            assign carry = step[bank*BANK-1];
+
+        always_ff @(posedge bank_clk[bank] or negedge stage_run)
+            if (!stage_run)
+                step[bank*BANK +: BANK] <= '0;
+            else
+                step[bank*BANK +: BANK] <= {step[bank*BANK +: BANK-1], carry};
+    end
 
     // A copy of stage 31 without the ramp line's load ends the window. The
     // path from the step clock to log_end_n on gclk has little room at the
@@ -160,8 +220,8 @@ module tac_seq (
     assign short_range = ~mode[1] & mode[0];
     assign stage_cal   = mode[1] & ~mode[0];
 
-    // The calibration stop is a register on the step clock beside the
-    // stages, so it rises on the very edge that sets stage cal[4:0]. A pick of
+    // The calibration stop is a register on a gate beside the stages' own, so
+    // it rises on the very edge that sets stage cal[4:0]. A pick of
     // one stage in 32 takes more than a period at the slow corner, so it is
     // split over two edges. A register per group of four stages takes the
     // data of stage cal - 1, one edge ahead, and cal_stop takes the or of the
@@ -196,7 +256,7 @@ module tac_seq (
         );
     end
 
-    always_ff @(posedge step_clk or negedge stage_run)
+    always_ff @(posedge cal_clk or negedge stage_run)
         if (!stage_run)
             cal_group <= '0;
         else
@@ -226,7 +286,7 @@ module tac_seq (
     );
 
     // the stages only rise during a frame, so cal_next needs no hold
-    always_ff @(posedge step_clk or negedge stage_run)
+    always_ff @(posedge cal_clk or negedge stage_run)
         if (!stage_run)
             cal_stop <= 1'b0;
         else
