@@ -31,6 +31,7 @@ records: seq layout
 	$(call RECORD,sweep_log,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ff_cold)
 	$(call RECORD,follower,tt$(COMMA)ss_cold$(COMMA)ff_hot$(COMMA)ff_cold$(COMMA)ss_cold_caplow)
 	$(call RECORD,seq_check,tt)
+	$(call RECORD,seq_energy,tt)
 	$(call RECORD,seq_window,ss_cold$(COMMA)ff_cold$(COMMA)ff_hot_lowvdd$(COMMA)ss_hot_lowvdd)
 	$(call RECORD,frame_reset,tt$(COMMA)ss_cold$(COMMA)ff_hot)
 	# the whole converter's frames at two crossings, the front end from its schematic; signoff

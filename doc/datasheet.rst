@@ -66,9 +66,10 @@ Block diagram
      - passive quench, active recharge, enable latch that drops det_en at the
        first photon or at stop, hit register (drawn, 628 um2)
    * - tac_seq
-     - SystemVerilog mapped to sky130_fd_sc_hd: pre-track counter, two
-       latch-based clock gates, 32-stage thermometer shift register, log_end
-       and arm
+     - SystemVerilog mapped to sky130_fd_sc_hd: pre-track counter, 32-stage
+       thermometer shift register in four banks, latch-based clock gates (one
+       on the free clock, one for the log window, and behind it one for each
+       bank and one for the calibration registers), log_end and arm
 
 Pins
 ----
@@ -263,8 +264,8 @@ at commit ca8ef73, and ``spadfe`` at commit c6892d7 and its record at twelve
 crossings).
 
 The front end's stop is made in the sequencer (fe_stop): the stop pin, log_end
-in short range, and in calibration at a stage a register on the step clock
-that rises on the edge that sets stage cal. That register takes the or of
+in short range, and in calibration at a stage a register on its own clock
+gate beside the banks' that rises on the edge that sets stage cal. That register takes the or of
 eight group registers, each of which picks its four stages one edge ahead, so
 no counter runs on the 500 MHz clock and the pick closes in one period at the
 slow corner. fe_cal, mode[1] through a kit buffer, blinds the front ends.

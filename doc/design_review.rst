@@ -524,3 +524,9 @@ Cases found in the built converter
      - Only an avalanche's first few hundred picoseconds clear the latch, and
        the latch output clocks the hit register.
      - ``ambient`` and ``spadfe``, every corner.
+   * - B2
+     - With the kit cells extracted, power at tt exceeds 90 uW.
+     - serious
+     - Stages clock in four gated banks, and the calibration registers and
+       the count have gates of their own.
+     - ``frame`` power row, tt.

@@ -581,3 +581,30 @@ shunt, which leaks about 0.07 mV from the hold node over 2 us. In the project
 CI's run of commit f0ec5a3 it ended in 3849, 3875 and 3908 s at tt, ff_hot and
 ss_cold, under the full load of the other sign-offs, and the pair's function
 and power rows passed at every corner.
+
+Sequencer power over the limit with its cells extracted
+--------------------------------------------------------
+
+The frame bench first simulated the sequencer's kit cells from the kit's
+plain netlists, which carry no junction areas and no wiring, and its power row
+read 76.3 uW at tt. With each cell extracted by Magic from the kit's own
+layout (commit ea0723f) the same row read 110.58 uW against the 90 uW limit
+(``frame`` at tt), of which 64.87 uW on vddd. The sequencer alone
+(``seq_energy`` deck) took 104.6 pJ from start to 90 ns after the shot, against
+44.8 pJ from the plain netlists, and its free clock cost 13.0 uW with both
+gates shut. Most of it was the 42 registers on the step clock through the 33
+edges of the log window, although a stage changes only once a frame, and the
+pre-track count, which went on being clocked through the window in its clear.
+
+The stages now clock in four banks of eight. Each bank's gate opens two edges
+before its first stage rises and shuts once its last stage has risen, so an
+edge clocks one or two banks. The calibration registers have a gate that opens
+only in calibration at a stage, and the count a gate that track_run opens only
+in pre-track. With a dlclkp_1 for the step clock and for each bank, each gate
+took 0.8 ns at the flow's slow corner, and the slack was -0.47 ns on the path
+from the copy of stage 31 to log_end_n and -0.27 ns from stage 30 to that
+copy. With dlclkp_2 bank gates the latter still missed by 2 ps, so the step
+clock's gate and the bank gates are dlclkp_4, and a bank's enable is given two
+periods, since its gate may open on either edge before its first stage. The
+flow's slack is then 0.048 ns at the slow corner and 0.134 ns at the fast one,
+and the sequencer takes 56.95 pJ (``seq_energy`` record at tt).

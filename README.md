@@ -67,7 +67,8 @@ signoff/tac.toml, signoff/tac_core.toml, signoff/tac_ramp.toml,
 signoff/tac_spad_fe.toml and signoff/tac_pair.toml all end SIGNOFF PASS.
 tac_core, tac_ramp and tac_spad_fe are simulated as extracted from their
 layouts (capacitance only), and every other block as kit transistors from its
-schematic, with the sequencer as sky130_fd_sc_hd cells in the frame bench.
+schematic, with the sequencer as sky130_fd_sc_hd cells in the frame bench,
+each extracted by Magic from the kit's own layout (capacitance only).
 signoff prints such rows as met on the schematic, because not every block is
 drawn. Power is the supply energy of one detection frame from start to stop
 (2029 ns), divided by that time, with the free-running clock's cost on the
