@@ -337,6 +337,13 @@ The power row of the specification is held in compressive frames. Short-range
 frames cost more because the sequencer and the ramp run every 300 ns, and most
 of the difference is vddd.
 
+The sequencer's kit cells are simulated as Magic extracts them from the kit's
+layouts. Alone at tt the sequencer takes 56.95 pJ from start to 90 ns after the
+shot, and the free clock costs 13.0 uW on the first gate with every gate shut
+(``seq_energy`` record, schematic). An edge of the step clock reaches the copy
+of stage 31, the bank that is filling and at most one more, and the
+calibration registers only in calibration at a stage.
+
 Transfer
 --------
 
