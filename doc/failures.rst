@@ -607,4 +607,6 @@ copy. With dlclkp_2 bank gates the latter still missed by 2 ps, so the step
 clock's gate and the bank gates are dlclkp_4, and a bank's enable is given two
 periods, since its gate may open on either edge before its first stage. The
 flow's slack is then 0.048 ns at the slow corner and 0.134 ns at the fast one,
-and the sequencer takes 56.95 pJ (``seq_energy`` record at tt).
+and the sequencer takes 56.95 pJ (``seq_energy`` record at tt). The frame
+bench's power row reads 87.55 uW at tt with no failed check (``frame`` at
+commit cc76cf9).
