@@ -270,7 +270,7 @@ eight group registers, each of which picks its four stages one edge ahead, so
 no counter runs on the 500 MHz clock and the pick closes in one period at the
 slow corner. fe_cal, mode[1] through a kit buffer, blinds the front ends.
 
-Mode timing and power, from the ``frame`` and ``frame_pair`` benches in the .ci/run of commit 7f7cf45 on a clean clone, tac_ramp, tac_core and tac_spad_fe extracted:
+Mode timing and power, from the ``frame`` and ``frame_pair`` benches in the .ci/run of commit 59146c3 on a clean clone, with tac_ramp, tac_core, tac_spad_fe and the sequencer's kit cells extracted from their layouts:
 
 .. list-table::
    :header-rows: 1
@@ -281,57 +281,57 @@ Mode timing and power, from the ``frame`` and ``frame_pair`` benches in the .ci/
      - ss_cold
      - ff_hot
    * - det_en rises after the shot edge, the window's start (ns)
-     - 1.02
-     - 1.56
-     - 0.77
+     - 1.20
+     - 2.03
+     - 0.96
    * - stage line to det_en, calibration at stage 5 (ns)
-     - 0.17
-     - 0.26
-     - 0.13
-   * - stop to det_en, calibration by stop (ns)
+     - 0.28
      - 0.42
-     - 0.66
-     - 0.30
+     - 0.06
+   * - stop to det_en, calibration by stop (ns)
+     - 0.44
+     - 0.76
+     - 0.33
    * - calibration by stop at 300 ns against the miss frame's line (mV)
-     - 0.51
-     - 0.19
-     - 0.94
+     - 0.52
+     - 0.26
+     - 1.04
    * - log_end to det_en, short-range miss (ns)
-     - 0.56
-     - 0.82
-     - 0.36
+     - 0.59
+     - 0.99
+     - 0.45
    * - short-range miss against the step-32 level (mV)
-     - -0.64
-     - -0.63
-     - -0.68
+     - -0.65
+     - -0.55
+     - -0.66
    * - short-range detection against the compressive one (mV)
-     - -0.03
-     - -0.03
-     - -0.04
+     - -0.01
+     - -0.05
+     - -0.05
    * - power, compressive, start to stop (uW)
-     - 76.3
-     - 63.9
-     - 101.0
+     - 87.7
+     - 73.0
+     - 111.5
    * - power, compressive, 2470 ns frames (uW)
-     - 71.8
-     - 60.5
-     - 94.3
+     - 82.4
+     - 68.9
+     - 104.5
    * - power, calibration at a stage, 2470 ns frames (uW)
-     - 72.4
-     - 60.6
-     - 96.0
+     - 89.0
+     - 74.3
+     - 113.9
    * - power, short range, 300 ns frames (uW)
-     - 222.4
-     - 174.7
-     - 316.6
+     - 259.6
+     - 203.6
+     - 340.3
    * - of which vddd (uW)
-     - 171.0
-     - 129.6
-     - 252.8
+     - 207.7
+     - 159.0
+     - 276.0
    * - pair, short range, 300 ns frames, per column (uW)
-     - 114.7
-     - 90.6
-     - 162.6
+     - 133.4
+     - 105.2
+     - 175.3
 
 The power row of the specification is held in compressive frames. Short-range
 frames cost more because the sequencer and the ramp run every 300 ns, and most
@@ -415,7 +415,7 @@ Specification
 
 .. results table: scripts/results_table.py
 
-Figures from the .ci/run of commit 4a28ebc on a clean clone, whose pair sign-off failed because its frame bench ran past 100 minutes.
+Figures from the .ci/run of commit 59146c3 on a clean clone, whose converter sign-off failed on the ambient bench's 30-minute guard at tt and ff_hot and whose pair sign-off failed on pair_function at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -483,7 +483,7 @@ Figures from the .ci/run of commit 4a28ebc on a clean clone, whose pair sign-off
      - met
    * - Supply power averaged over a 2 us frame with one detection
      - at most 90 uW
-     - 76.27 uW
+     - 87.74 uW
      - tt
      - extracted core, ramp and front end, other blocks schematic
      - met
@@ -513,13 +513,13 @@ Figures from the .ci/run of commit 4a28ebc on a clean clone, whose pair sign-off
      - met
    * - Worst setup or hold slack of the routed sequencer at the slow corner
      - at least 0 ns
-     - 0.0434 ns
+     - 0.0484 ns
      - ss, 1.60 V, -40 C Liberty
      - routed sequencer, OpenROAD
      - met
    * - Worst setup or hold slack of the routed sequencer at the fast corner
      - at least 0 ns
-     - 0.1046 ns
+     - 0.1342 ns
      - ff, 1.95 V, 100 C Liberty
      - routed sequencer, OpenROAD
      - met
@@ -537,10 +537,10 @@ Figures from the .ci/run of commit 4a28ebc on a clean clone, whose pair sign-off
      - met (stretch)
    * - Whole-circuit frames that fail a functional check when the SPAD fires 1.5 ns before the shot (frame opens, the return 20 ns after the shot holds its level and sets hit, hit low after a frame with no return), and in calibration at stage 0 (hit set)
      - at most 0
-     - 0
-     - tt
+     - 
+     - 
      - extracted core, ramp and front end, other blocks schematic
-     - met
+     - not measured
    * - Held-output droop over 2 us at 105 C, with tac_core drawn and extracted
      - at most 8 mV
      - 0.538 mV
@@ -852,7 +852,7 @@ the shared log node").
 
 .. pair results table: scripts/results_table.py
 
-Figures from the .ci/run of commit 4a28ebc on a clean clone, whose pair sign-off failed because its frame bench ran past 100 minutes.
+Figures from the .ci/run of commit 59146c3 on a clean clone, whose converter sign-off failed on the ambient bench's 30-minute guard at tt and ff_hot and whose pair sign-off failed on pair_function at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -866,22 +866,22 @@ Figures from the .ci/run of commit 4a28ebc on a clean clone, whose pair sign-off
      - Status
    * - Frames of the pair that fail a functional check in either column, typical corner
      - at most 0
-     - 
-     - 
+     - 0
+     - tt
      - extracted ramp, both cores and both front ends, other blocks schematic
-     - not measured
+     - met
    * - Frames of the pair that fail a functional check in either column, every corner
      - at most 0
-     - 
-     - 
+     - 8
+     - ss_cold
      - extracted ramp, both cores and both front ends, other blocks schematic
-     - not measured
+     - missed
    * - Supply power of the pair averaged over a 2 us frame with one detection in each column, per column
      - at most 90 uW
-     - 
-     - 
+     - 46.77 uW
+     - tt
      - extracted ramp, both cores and both front ends, other blocks schematic
-     - not measured
+     - met
    * - Column b's deviation from a fitted a + b ln(t + t0), 2 to 64 ns, as a share of the log swing, the worse of column a missing and column a detecting in step 1
      - at most 4 %
      - 2.456 %

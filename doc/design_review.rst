@@ -53,11 +53,11 @@ Review of the plan
      - A flip-flop and the clock gate on the free 500 MHz clock push the
        total over 90 uW.
      - serious
-     - One dlclkp on the free clock, start sets its enable asynchronously,
-       a second gate clocks the shift register.
-     - ``frame``: 34.5 uW at tt (vdda 12.9 uW, vddd 21.6 uW with the free
-       clock's 6.4 uW). The ``seq_check`` record, the sequencer alone with a
-       free-running clock for a whole frame, draws the same 21.6 uW.
+     - One dlclkp on the free clock, whose enable start sets asynchronously,
+       and behind it gates for the count, the log window, each bank of eight
+       stages and the calibration registers.
+     - ``frame``: 87.7 uW at tt (vdda 45.7 uW, vddd 42.0 uW with the free
+       clock's 13.4 uW), with the sequencer's kit cells extracted.
    * - R4
      - The log node carries 62 to 68 fF, and log_deviation fails at ff_hot.
      - serious
@@ -480,9 +480,9 @@ tac_spad_fe extracted.
      - moderate
      - The power row is held in compressive frames, and the datasheet states
        each mode's power at its own frame rate.
-     - ``frame`` prints short-range frames at 300 ns: 222.4 uW at tt, of
-       which 171.0 uW is vddd, and a calibration frame at a stage over
-       a 2470 ns period, 72.4 uW. ``frame_pair`` prints 114.7 uW a
+     - ``frame`` prints short-range frames at 300 ns: 259.6 uW at tt, of
+       which 207.7 uW is vddd, and a calibration frame at a stage over
+       a 2470 ns period, 89.0 uW. ``frame_pair`` prints 133.4 uW a
        column for short-range frames.
    * - R34
      - A calibration count across the linear window needs the 500 MHz clock

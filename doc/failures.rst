@@ -610,3 +610,32 @@ flow's slack is then 0.048 ns at the slow corner and 0.134 ns at the fast one,
 and the sequencer takes 56.95 pJ (``seq_energy`` record at tt). The frame
 bench's power row reads 87.55 uW at tt with no failed check (``frame`` at
 commit cc76cf9).
+
+Pair's first photon ahead of the window at ss_cold
+--------------------------------------------------
+
+With the sequencer's kit cells extracted (.ci/run of commit 59146c3), the
+pair's frame bench failed 8 checks at ss_cold, all in column a's first frame,
+and none at tt and ff_hot. Column a's photon comes 1.88 ns after the shot edge,
+and arm now rises 1.38 ns after that edge, so det_en rises at about 2.15 ns,
+after the avalanche. The single converter's det_en rises 2.03 ns after the
+shot edge at ss_cold in the same run, against 1.56 ns with the kit's plain
+cell netlists, because every cell on the path from clk through gate_frame to
+arm is slower with its junctions and wiring.
+
+Two changes were run on the first 130 ns of the pair's frame bench at ss_cold
+alone. A dlclkp_2 for gate_frame and a dfrtp_4 for arm brought det_en to
+1.88 ns, against the anode's crossing at 1.90 ns, and a dlclkp_4 for gate_frame
+brought it to 1.78 ns. The faster gclk of the first change lost the first
+count edge at ss_cold, because the count's gate is opened by track_run, whose
+set came after that edge, and the shot came one period late. The design as
+built, with a dlclkp_1 for gate_frame, keeps that edge in every run so far
+(``frame`` at tt, ss_cold and ff_hot, ``ambient`` at ss_cold and the
+``seq_window`` record at four crossings), but the margin has not been measured. With the count's gate opened by start, as
+gate_frame is, the flow then missed 0.10 ns at its slow corner on start's path through
+frame_en to gate_frame, so neither change is in the design yet, and the row
+stays open in signoff/pending.
+
+The ambient bench ran past its default 30 minutes at tt and ff_hot in the same
+run, so its guard is 60 minutes, and the pair's frame bench, which took 79 to
+86 minutes, has 150.
