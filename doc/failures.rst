@@ -631,10 +631,18 @@ count edge at ss_cold, because the count's gate is opened by track_run, whose
 set came after that edge, and the shot came one period late. The design as
 built, with a dlclkp_1 for gate_frame, keeps that edge in every run so far
 (``frame`` at tt, ss_cold and ff_hot, ``ambient`` at ss_cold and the
-``seq_window`` record at four crossings), but the margin has not been measured. With the count's gate opened by start, as
-gate_frame is, the flow then missed 0.10 ns at its slow corner on start's path through
-frame_en to gate_frame, so neither change is in the design yet, and the row
-stays open in signoff/pending.
+``seq_window`` record at four crossings), but the margin has not been
+measured. With the count's gate opened by start, as gate_frame is, the flow
+then missed 0.10 ns at its slow corner on start's path through frame_en to
+gate_frame.
+
+A third run, with a dlclkp_4 for gate_frame, a dfrtp_4 for arm, frame_en as
+a kit or2_4 and the count's gate opened by start or pretrack, met the flow
+(0.007 ns at the slow corner) but again lost the first count edge at ss_cold.
+The count's clear is released by track_run's set, which comes after the faster
+gclk's first edge when start rises on a falling clock edge, as in every bench.
+None of the three is in the design, and the row stays open in
+signoff/pending.
 
 The ambient bench ran past its default 30 minutes at tt and ff_hot in the same
 run, so its guard is 60 minutes, and the pair's frame bench, which took 79 to
