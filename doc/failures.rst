@@ -626,21 +626,23 @@ arm is slower with its junctions and wiring.
 Two changes were run on the first 130 ns of the pair's frame bench at ss_cold
 alone. A dlclkp_2 for gate_frame and a dfrtp_4 for arm brought det_en to
 1.88 ns, against the anode's crossing at 1.90 ns, and a dlclkp_4 for gate_frame
-brought it to 1.78 ns. The faster gclk of the first change lost the first
-count edge at ss_cold, because the count's gate is opened by track_run, whose
-set came after that edge, and the shot came one period late. The design as
+brought it to 1.78 ns. With the count's gate opened by track_run alone,
+the faster gclk of the first change lost the first count edge at ss_cold, and
+the shot came one period late. The design as
 built, with a dlclkp_1 for gate_frame, keeps that edge in every run so far
 (``frame`` at tt, ss_cold and ff_hot, ``ambient`` at ss_cold and the
 ``seq_window`` record at four crossings), but the margin has not been
-measured. With the count's gate opened by start, as gate_frame is, the flow
-then missed 0.10 ns at its slow corner on start's path through frame_en to
+measured. With the count's gate opened through frame_en, which start raises
+directly, as in the runs above, the flow then missed 0.10 ns at its slow corner on start's path through frame_en to
 gate_frame.
 
 A third run, with a dlclkp_4 for gate_frame, a dfrtp_4 for arm, frame_en as
 a kit or2_4 and the count's gate opened by start or pretrack, met the flow
-(0.007 ns at the slow corner) but again lost the first count edge at ss_cold.
-The count's clear is released by track_run's set, which comes after the faster
-gclk's first edge when start rises on a falling clock edge, as in every bench.
+(0.007 ns at the slow corner) but lost the first count edge at ss_cold, so
+arm rose 3.05 ns after the shot edge. The second run, with the same gate, kept
+that edge, and the cause has not been found. The suspect is the count's clear,
+which track_run's set releases less than a period before the first gated edge
+when start rises on a falling clock edge, as in every bench.
 None of the three is in the design, and the row stays open in
 signoff/pending.
 
