@@ -270,7 +270,9 @@ All sign-offs and the edges bench start together (scripts/signoff_all.sh).
 The .ci/run of commit 59146c3 on a clean clone took 105 minutes and failed.
 tac_core, tac_ramp and tac_spad_fe ended SIGNOFF PASS. The converter's ambient
 bench ran past its default 30 minutes at tt and ff_hot with the sequencer's
-cells extracted, and has a 60-minute guard since. The pair's function row
+cells extracted, and has a 60-minute guard since. Run again alone with
+`signoff sim` at commit d0e4c52, the same circuit, it took 27 minutes at each
+of them and failed no check there (busy_held_mv 0.46 and 0.81 mV). The pair's function row
 missed at ss_cold, where its first photon comes before the window opens, and
 stays open in signoff/pending (doc/failures.rst, "Pair's first photon ahead of
 the window at ss_cold"). The pair's frame bench took 79 to 86 minutes a
