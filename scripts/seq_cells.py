@@ -16,8 +16,9 @@ import subprocess
 import sys
 import tempfile
 
+from seq_netlist import extracted_name, kit_spice, read_pin_orders
+
 KIT = "sky130_fd_sc_hd"
-PREFIX = "tac_seq__"
 
 
 def fail(message):
@@ -29,16 +30,6 @@ def kit_path(*parts):
     if not root:
         fail("PDK_ROOT is not set")
     return os.path.join(root, "sky130A", *parts)
-
-
-def pin_orders():
-    orders = {}
-    with open(kit_path("libs.ref", KIT, "spice", f"{KIT}.spice")) as kit:
-        for line in kit:
-            if line.lower().startswith(".subckt "):
-                fields = line.split()
-                orders[fields[1]] = fields[2:]
-    return orders
 
 
 def used_cells(json_netlist):
@@ -90,7 +81,7 @@ def read_subckt(path, cell, order):
         fail(f"{cell}: the extracted netlist has no devices")
     # magic names inner nets a_X_Y#, which is no legal SPICE name in every reader
     body = [re.sub(r"#", "_h", line) for line in body]
-    return [f".subckt {PREFIX}{cell.split('__')[-1]} {' '.join(order)}", *body, ".ends"], devices
+    return [f".subckt {extracted_name(cell)} {' '.join(order)}", *body, ".ends"], devices
 
 
 def main():
@@ -99,7 +90,7 @@ def main():
     parser.add_argument("spice_out")
     args = parser.parse_args()
 
-    orders = pin_orders()
+    orders = read_pin_orders(kit_spice())
     cells = used_cells(args.json_netlist)
     missing = [cell for cell in cells if cell not in orders]
     if missing:

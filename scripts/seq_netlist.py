@@ -40,6 +40,11 @@ def read_pin_orders(path):
     return orders
 
 
+def extracted_name(kind):
+    """The name under which scripts/seq_cells.py writes a kit cell's extraction."""
+    return "tac_seq__" + kind.split("__")[-1]
+
+
 def spice_name(text):
     return re.sub(r"[^A-Za-z0-9_]", "_", text).strip("_") or "n"
 
@@ -140,7 +145,7 @@ def main():
             else:
                 fail(f"{cell_name} ({kind}) leaves pin {pin} unconnected")
         if extracted:
-            kind = "tac_seq__" + kind.split("__")[-1]
+            kind = extracted_name(kind)
             if f".subckt {kind} " not in extracted:
                 fail(f"{args.cells} has no {kind}")
         lines.append(f"{instance} {' '.join(nodes)} {kind}")
