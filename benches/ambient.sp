@@ -16,9 +16,9 @@ vclk5 clk_src clk_d pulse(0 {vdd} 1214.975n 50p 50p 0.95n 2n 55)
 * four compressive frames with shots at 49, 349, 649 and 949 ns, each stopped 200 ns after its shot,
 * then a calibration frame at stage 0 with its shot at 1249 ns, whose stop the sequencer makes on the
 * shot edge
-vstart start_src 0 pwl(0 0 19.975n 0 20.025n {vdd} 21.975n {vdd} 22.025n 0
-+ 319.975n 0 320.025n {vdd} 321.975n {vdd} 322.025n 0 619.975n 0 620.025n {vdd} 621.975n {vdd} 622.025n 0
-+ 919.975n 0 920.025n {vdd} 921.975n {vdd} 922.025n 0 1219.975n 0 1220.025n {vdd} 1221.975n {vdd} 1222.025n 0)
+vstart start_src 0 pwl(0 0 19.275n 0 19.325n {vdd} 21.275n {vdd} 21.325n 0
++ 319.275n 0 319.325n {vdd} 321.275n {vdd} 321.325n 0 619.275n 0 619.325n {vdd} 621.275n {vdd} 621.325n 0
++ 919.275n 0 919.325n {vdd} 921.275n {vdd} 921.325n 0 1219.275n 0 1219.325n {vdd} 1221.275n {vdd} 1221.325n 0)
 vstop stop_src 0 pwl(0 0 248.975n 0 249.025n {vdd} 252.975n {vdd} 253.025n 0
 + 548.975n 0 549.025n {vdd} 552.975n {vdd} 553.025n 0 848.975n 0 849.025n {vdd} 852.975n {vdd} 853.025n 0
 + 1148.975n 0 1149.025n {vdd} 1152.975n {vdd} 1153.025n 0)

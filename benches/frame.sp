@@ -20,11 +20,11 @@ vclk7 clk_g clk_f pulse(0 {vdd} 6484.975n 50p 50p 0.95n 2n 51)
 vclk8 clk_src clk_g pulse(0 {vdd} 6784.975n 50p 50p 0.95n 2n 31)
 
 * frame controls, shots at 49, 2519 and 4989 ns
-vstart start_src 0 pwl(0 0 19.975n 0 20.025n {vdd} 21.975n {vdd} 22.025n 0
-+ 2489.975n 0 2490.025n {vdd} 2491.975n {vdd} 2492.025n 0 4959.975n 0 4960.025n {vdd} 4961.975n {vdd} 4962.025n 0
-+ 5259.975n 0 5260.025n {vdd} 5261.975n {vdd} 5262.025n 0 5559.975n 0 5560.025n {vdd} 5561.975n {vdd} 5562.025n 0
-+ 6189.975n 0 6190.025n {vdd} 6191.975n {vdd} 6192.025n 0 6489.975n 0 6490.025n {vdd} 6491.975n {vdd} 6492.025n 0
-+ 6789.975n 0 6790.025n {vdd} 6791.975n {vdd} 6792.025n 0)
+vstart start_src 0 pwl(0 0 19.275n 0 19.325n {vdd} 21.275n {vdd} 21.325n 0
++ 2489.275n 0 2489.325n {vdd} 2491.275n {vdd} 2491.325n 0 4959.275n 0 4959.325n {vdd} 4961.275n {vdd} 4961.325n 0
++ 5259.275n 0 5259.325n {vdd} 5261.275n {vdd} 5261.325n 0 5559.275n 0 5559.325n {vdd} 5561.275n {vdd} 5561.325n 0
++ 6189.275n 0 6189.325n {vdd} 6191.275n {vdd} 6191.325n 0 6489.275n 0 6489.325n {vdd} 6491.275n {vdd} 6491.325n 0
++ 6789.275n 0 6789.325n {vdd} 6791.275n {vdd} 6791.325n 0)
 vstop stop_src 0 pwl(0 0 2048.975n 0 2049.025n {vdd} 2052.975n {vdd} 2053.025n 0
 + 4518.975n 0 4519.025n {vdd} 4522.975n {vdd} 4523.025n 0 5888.975n 0 5889.025n {vdd} 5892.975n {vdd} 5893.025n 0)
 * modes, changed between frames only: compressive, calibration at stage 5 from 5160 ns,

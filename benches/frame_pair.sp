@@ -24,11 +24,11 @@ vclk8 clk_src clk_7 pulse(0 {vdd} 8624.975n 50p 50p 0.95n 2n 61)
 * frame controls, compressive shots at 49, 2519, 4989 and 7459 ns, a calibration frame at stage 5
 * with its shot at 7759 ns, and short-range shots at 8059, 8359 and 8659 ns, each start 300 ns
 * after the last once the compressive frames are over
-vstart start_src 0 pwl(0 0 19.975n 0 20.025n {vdd} 21.975n {vdd} 22.025n 0
-+ 2489.975n 0 2490.025n {vdd} 2491.975n {vdd} 2492.025n 0 4959.975n 0 4960.025n {vdd} 4961.975n {vdd} 4962.025n 0
-+ 7429.975n 0 7430.025n {vdd} 7431.975n {vdd} 7432.025n 0 7729.975n 0 7730.025n {vdd} 7731.975n {vdd} 7732.025n 0
-+ 8029.975n 0 8030.025n {vdd} 8031.975n {vdd} 8032.025n 0 8329.975n 0 8330.025n {vdd} 8331.975n {vdd} 8332.025n 0
-+ 8629.975n 0 8630.025n {vdd} 8631.975n {vdd} 8632.025n 0)
+vstart start_src 0 pwl(0 0 19.275n 0 19.325n {vdd} 21.275n {vdd} 21.325n 0
++ 2489.275n 0 2489.325n {vdd} 2491.275n {vdd} 2491.325n 0 4959.275n 0 4959.325n {vdd} 4961.275n {vdd} 4961.325n 0
++ 7429.275n 0 7429.325n {vdd} 7431.275n {vdd} 7431.325n 0 7729.275n 0 7729.325n {vdd} 7731.275n {vdd} 7731.325n 0
++ 8029.275n 0 8029.325n {vdd} 8031.275n {vdd} 8031.325n 0 8329.275n 0 8329.325n {vdd} 8331.275n {vdd} 8331.325n 0
++ 8629.275n 0 8629.325n {vdd} 8631.275n {vdd} 8631.325n 0)
 * modes, changed between frames only
 vmode0 mode0_src 0 pwl(0 0 7930n 0 7930.05n {vdd})
 vmode1 mode1_src 0 pwl(0 0 7630n 0 7630.05n {vdd} 7930n {vdd} 7930.05n 0)

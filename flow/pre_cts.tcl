@@ -2,8 +2,7 @@
 # after each take most of a period at the slow corner. gclk drives its
 # registers straight from gate_frame, count_clk drives the count, step_clk
 # drives the five gates after it and the copy of stage 31, and each bank's
-# gate drives its eight stages. gate_frame is sized up for its load.
-replace_cell gate_frame sky130_fd_sc_hd__dlclkp_4
+# gate drives its eight stages.
 
 proc place_of {instance} {
   set origin [[[ord::get_db_block] findInst $instance] getLocation]

@@ -62,11 +62,12 @@ module tac_seq (
     // Only gate_frame sees the free-running clock. start reaches its enable
     // directly, so the first edge after start is never lost to the set path
     // of track_run, and the gate closes by itself on the edge that clears
-    // ramp_en.
+    // ramp_en. The gate is a dlclkp_4 because its delay to gclk is part of
+    // the shot edge's delay to arm, which sets when the window opens.
     assign stage_run = track_run | ramp_run;
     assign frame_en  = start | stage_run;
 
-    sky130_fd_sc_hd__dlclkp_1 gate_frame (
+    sky130_fd_sc_hd__dlclkp_4 gate_frame (
         .CLK  (clk),
         .GATE (frame_en),
         .GCLK (gclk)
@@ -104,7 +105,9 @@ module tac_seq (
     end
 
     // The calibration registers are clocked only in calibration at a stage.
-    sky130_fd_sc_hd__dlclkp_2 gate_cal (
+    // Their gate drives nine registers, and cal_stop's path to fe_stop had
+    // no slack at the slow corner behind a dlclkp_2.
+    sky130_fd_sc_hd__dlclkp_4 gate_cal (
         .CLK  (step_clk),
         .GATE (stage_cal),
         .GCLK (cal_clk)
@@ -157,12 +160,19 @@ module tac_seq (
 
     always_ff @(posedge gclk or negedge rst_n)
         if (!rst_n) begin
-            arm      <= 1'b0;
             ramp_run <= 1'b0;
         end else begin
-            arm      <= shot;
             ramp_run <= ramp_next;
         end
+
+    // arm opens both columns' windows, and a dfrtp_1 on that load let a
+    // photon 1.9 ns after the shot edge pass unseen at ss_cold.
+    sky130_fd_sc_hd__dfrtp_4 arm_reg (
+        .CLK     (gclk),
+        .D       (shot),
+        .RESET_B (rst_n),
+        .Q       (arm)
+    );
 
     // ramp_en drives 128 gates in the ramp. A dfrtp_1 on that load rose
     // too late at ss_cold for its own feedback to hold it, so the load is

@@ -12,9 +12,9 @@ ibias vdda ibias 1u
 vclk1 clk_a 0 pulse(0 {vdd} 24.975n 50p 50p 0.95n 2n 20)
 vclk2 clk_b clk_a pulse(0 {vdd} 7994.975n 50p 50p 0.95n 2n 70)
 vclk3 clk_src clk_b pulse(0 {vdd} 10464.975n 50p 50p 0.95n 2n 70)
-vstart start_src 0 pwl(0 0 29.975n 0 30.025n {vdd} 31.975n {vdd} 32.025n 0
-+ 7999.975n 0 8000.025n {vdd} 8001.975n {vdd} 8002.025n 0
-+ 10469.975n 0 10470.025n {vdd} 10471.975n {vdd} 10472.025n 0)
+vstart start_src 0 pwl(0 0 29.275n 0 29.325n {vdd} 31.275n {vdd} 31.325n 0
++ 7999.275n 0 7999.325n {vdd} 8001.275n {vdd} 8001.325n 0
++ 10469.275n 0 10469.325n {vdd} 10471.275n {vdd} 10471.325n 0)
 vstop stop_src 0 pwl(0 0 10028.975n 0 10029.025n {vdd} 10032.975n {vdd} 10033.025n 0)
 vrst rst_src 0 pwl(0 0 60n 0 60.05n {vdd} 11499n {vdd} 11499.05n 0 11504n 0 11504.05n {vdd})
 

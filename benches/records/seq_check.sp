@@ -6,11 +6,11 @@ vdrv vdrv 0 {vdd}
 vss vss 0 0
 
 * stimuli
-* clk rises at odd ns, start rises at 20 ns with a falling clk edge and repeats
+* clk rises at odd ns, start rises 0.3 ns after the edge at 19 ns and repeats
 * after one frame period, stop comes 2 us after the shot of the first frame,
 * rst_n releases at 4 ns and is pulsed in the log window of the second frame
 vclk clk_src 0 pulse(0 {vdd} 0.975n 50p 50p 0.95n 2n)
-vstart start_src 0 pulse(0 {vdd} 19.975n 50p 50p 1.95n 2470n)
+vstart start_src 0 pulse(0 {vdd} 19.275n 50p 50p 1.95n 2470n)
 vstop stop_src 0 pulse(0 {vdd} 2048.975n 50p 50p 3.95n 1u)
 vrst rst_src 0 pwl(0 0 4n 0 4.05n {vdd} 2549.3n {vdd} 2549.35n 0 2554.3n 0 2554.35n {vdd})
 

@@ -1,15 +1,15 @@
 tac_seq energy of one frame's clocked part, and the free clock's cost with both gates shut
 
 * The sequencer alone on its own supply, the drivers on theirs. The clock runs
-* free, start comes at 20 ns and the shot 15 clock edges later. The energy is
-* taken from start to 90 ns after the shot, which holds the pre-track count, the
-* 33 step-clock edges of the log window and the close of the gates; the free
-* clock's cost is taken after that, with both gates shut.
+* free, start comes 0.3 ns after the edge at 19 ns and the shot 15 clock edges
+* later. The energy is taken from start to 90 ns after the shot, which holds the
+* pre-track count, the 33 step-clock edges of the log window and the close of
+* the gates; the free clock's cost is taken after that, with both gates shut.
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vss vss 0 0
 vclk clk_src 0 pulse(0 {vdd} 0.975n 50p 50p 0.95n 2n)
-vstart start_src 0 pwl(0 0 19.975n 0 20.025n {vdd} 21.975n {vdd} 22.025n 0)
+vstart start_src 0 pwl(0 0 19.275n 0 19.325n {vdd} 21.275n {vdd} 21.325n 0)
 vstop stop_src 0 0
 vrst rst_src 0 pwl(0 0 4n 0 4.05n {vdd})
 xbclk clk_src vss vss vdrv vdrv clk sky130_fd_sc_hd__buf_2
@@ -37,7 +37,7 @@ let vh = vsup / 2
 meas tran t_shot when v(clk)=vh rise=15 td=20n
 meas tran t_log_end when v(log_end)=vh rise=1 td=60n
 let t_end = t_shot + 90n
-meas tran q_frame integ i(vdd) from=20n to=t_end
+meas tran q_frame integ i(vdd) from=19.2n to=t_end
 meas tran q_idle integ i(vdd) from=160n to=200n
 let energy_pj = -q_frame * vsup * 1e12
 let idle_uw = -q_idle / 40n * vsup * 1e6

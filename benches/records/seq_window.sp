@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vss vss 0 0
 vclk clk_src 0 pulse(0 {vdd} 14.975n 50p 50p 0.95n 2n 70)
-vstart start_src 0 pulse(0 {vdd} 19.975n 50p 50p 1.95n 2470n 1)
+vstart start_src 0 pulse(0 {vdd} 19.275n 50p 50p 1.95n 2470n 1)
 vstop stop_src 0 0
 vrst rst_src 0 pwl(0 0 4n 0 4.05n {vdd})
 xbclk clk_src vss vss vdrv vdrv clk sky130_fd_sc_hd__buf_2
