@@ -167,7 +167,7 @@ module tac_seq (
 
     // arm opens both columns' windows, and a dfrtp_1 on that load let a
     // photon 1.9 ns after the shot edge pass unseen at ss_cold.
-    sky130_fd_sc_hd__dfrtp_4 arm_reg (
+    sky130_fd_sc_hd__dfrtp_2 arm_reg (
         .CLK     (gclk),
         .D       (shot),
         .RESET_B (rst_n),
@@ -306,10 +306,11 @@ module tac_seq (
     // in calibration
     // cal_stop takes the inverting input of a nand alone, because an or of
     // the three misses the output budget from the step clock at the slow
-    // corner.
+    // corner. A nand2b_1 on both columns' front ends let det_en fall 1.03 ns
+    // after log_end in a short-range miss at ss_cold.
     assign pin_stop_n = ~(stop | (short_range & log_end));
 
-    sky130_fd_sc_hd__nand2b_1 stop_merge (
+    sky130_fd_sc_hd__nand2b_2 stop_merge (
         .A_N (cal_stop),
         .B   (pin_stop_n),
         .Y   (fe_stop)
