@@ -60,7 +60,7 @@ xbcal4 0 0 0 vdrv vdrv cal4 sky130_fd_sc_hd__buf_2
 * Each photon comes 1.7 ns after its step's clock edge, which is past the step
 * current's edge at tt and past det_en rising after the shot at every corner.
 * Only the first frame's photon in step 1 comes 1.95 ns after the shot edge,
-* because the drawn front end raises det_en 1.68 ns after it at ss_cold.
+* because det_en rises 1.76 ns after it at ss_cold.
 vphoton_a photon_a 0 pwl(0 0 50.95n 0 51n 1 51.45n 1 51.5n 0
 + 4992.7n 0 4992.75n 1 4993.2n 1 4993.25n 0 7462.7n 0 7462.75n 1 7463.2n 1 7463.25n 0
 + 7760.7n 0 7760.75n 1 7761.2n 1 7761.25n 0 8062.7n 0 8062.75n 1 8063.2n 1 8063.25n 0

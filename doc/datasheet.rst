@@ -101,7 +101,8 @@ Pins
      - asynchronous reset, low active
    * - start
      - input
-     - one clock period wide, opens a frame 15 clocks before the shot
+     - opens a frame 15 clocks before the shot, one clock period wide and
+       rising at most 0.4 ns after a rising clk edge
    * - stop
      - input
      - ends the linear window 2 us after the shot
@@ -196,8 +197,14 @@ is fired on it.
      - next start (frame rate 400 kHz).
 
 det_en rises one arm delay after the shot edge (the first row of the table in
-Modes), and a photon before it is not detected. In the model's time, whose
-zero is stage 1's line, the window opens at most 0.6 ns into step 1 (ss_cold).
+Modes), and a photon before it is not detected. It rises 0.10 to 0.16 ns ahead
+of stage 1's line at tt, ss_cold and ff_hot, so in the model's time, whose zero
+is stage 1's line, the window is open from the start of step 1. At ss_cold a
+photon in about the first 0.6 ns after det_en rises comes while the front end's arm
+set pulse still holds its enable latch. det_en falls at the photon, but the
+latch output that clocks the hit register falls only when the pulse ends, so
+hit follows det_en by up to 1.12 ns there, against 0.93 to 0.98 ns for a later
+photon (``frame_pair`` in the .ci/run of commit 91f0afe on a clean clone).
 
 Only the first 0.36 to 0.82 ns of an avalanche can clear the enable latch,
 which clears in 0.12 to 0.28 ns (``fe_pulse`` record, schematic, over the
@@ -256,12 +263,12 @@ histograms the calibration codes, and 63 calibration frames at one time give
 that time's most frequent code with a count of 63. The SPAD still fires on
 ambient photons and is quenched and recharged as usual, but its comparator
 output reaches neither the enable latch nor the hit register. At cal = 0 the
-calibration stop comes with arm, 0.23, 0.47 and 0.22 ns after it at tt,
-ss_cold and ff_hot, so det_en rises to at most 0.32 V and out holds the floor
-level. hit is set all the same, because the hit register is clocked by the
-enable latch's output, which the arm pulse raises in every frame (``ambient``
-at commit ca8ef73, and ``spadfe`` at commit c6892d7 and its record at twelve
-crossings).
+calibration stop comes 0.50, 0.76 and 0.36 ns after arm at tt, ss_cold and
+ff_hot, so det_en opens for under a nanosecond, and out holds 750.6, 706.6 and
+824.4 mV (``ambient`` in the .ci/run of commit 91f0afe on a clean clone). hit
+is set all the same, because the hit register is clocked by the enable latch's
+output, which the arm pulse raises in every frame (the same run, and
+``spadfe`` at commit c6892d7 and its record at twelve crossings).
 
 The front end's stop is made in the sequencer (fe_stop): the stop pin, log_end
 in short range, and in calibration at a stage a register on its own clock
@@ -270,7 +277,7 @@ eight group registers, each of which picks its four stages one edge ahead, so
 no counter runs on the 500 MHz clock and the pick closes in one period at the
 slow corner. fe_cal, mode[1] through a kit buffer, blinds the front ends.
 
-Mode timing and power, from the ``frame`` and ``frame_pair`` benches in the .ci/run of commit 59146c3 on a clean clone, with tac_ramp, tac_core, tac_spad_fe and the sequencer's kit cells extracted from their layouts:
+Mode timing and power, from the ``frame`` and ``frame_pair`` benches in the .ci/run of commit 91f0afe on a clean clone, with tac_ramp, tac_core, tac_spad_fe and the sequencer's kit cells extracted from their layouts:
 
 .. list-table::
    :header-rows: 1
@@ -281,65 +288,69 @@ Mode timing and power, from the ``frame`` and ``frame_pair`` benches in the .ci/
      - ss_cold
      - ff_hot
    * - det_en rises after the shot edge, the window's start (ns)
+     - 1.10
+     - 1.72
+     - 0.83
+   * - stage 1 line after the shot edge (ns)
      - 1.20
-     - 2.03
-     - 0.96
+     - 1.88
+     - 0.94
    * - stage line to det_en, calibration at stage 5 (ns)
-     - 0.28
-     - 0.42
-     - 0.06
+     - 0.22
+     - 0.27
+     - 0.05
    * - stop to det_en, calibration by stop (ns)
      - 0.44
-     - 0.76
-     - 0.33
+     - 0.65
+     - 0.31
    * - calibration by stop at 300 ns against the miss frame's line (mV)
-     - 0.52
-     - 0.26
-     - 1.04
+     - 0.72
+     - 0.12
+     - -0.03
    * - log_end to det_en, short-range miss (ns)
      - 0.59
-     - 0.99
-     - 0.45
+     - 0.92
+     - 0.40
    * - short-range miss against the step-32 level (mV)
-     - -0.65
-     - -0.55
-     - -0.66
+     - -0.45
+     - -0.70
+     - -1.67
    * - short-range detection against the compressive one (mV)
      - -0.01
-     - -0.05
+     - -0.01
      - -0.05
    * - power, compressive, start to stop (uW)
-     - 87.7
-     - 73.0
-     - 111.5
+     - 89.4
+     - 74.6
+     - 113.1
    * - power, compressive, 2470 ns frames (uW)
-     - 82.4
-     - 68.9
-     - 104.5
+     - 83.9
+     - 70.3
+     - 106.0
    * - power, calibration at a stage, 2470 ns frames (uW)
-     - 89.0
-     - 74.3
-     - 113.9
+     - 91.3
+     - 76.0
+     - 116.3
    * - power, short range, 300 ns frames (uW)
-     - 259.6
-     - 203.6
-     - 340.3
+     - 267.6
+     - 211.6
+     - 346.3
    * - of which vddd (uW)
-     - 207.7
-     - 159.0
-     - 276.0
+     - 215.7
+     - 166.0
+     - 282.1
    * - pair, short range, 300 ns frames, per column (uW)
-     - 133.4
-     - 105.2
-     - 175.3
+     - 137.8
+     - 109.2
+     - 177.9
 
 The power row of the specification is held in compressive frames. Short-range
 frames cost more because the sequencer and the ramp run every 300 ns, and most
 of the difference is vddd.
 
 The sequencer's kit cells are simulated as Magic extracts them from the kit's
-layouts. Alone at tt the sequencer takes 56.95 pJ from start to 90 ns after the
-shot, and the free clock costs 13.0 uW on the first gate with every gate shut
+layouts. Alone at tt the sequencer takes 59.56 pJ from start to 90 ns after the
+shot, and the free clock costs 13.3 uW on the first gate with every gate shut
 (``seq_energy`` record, schematic). An edge of the step clock reaches the copy
 of stage 31, the bank that is filling and at most one more, and the
 calibration registers only in calibration at a stage.
@@ -415,7 +426,7 @@ Specification
 
 .. results table: scripts/results_table.py
 
-Figures from the .ci/run of commit 59146c3 on a clean clone, whose converter sign-off failed on the ambient bench's 30-minute guard at tt and ff_hot and whose pair sign-off failed on pair_function at ss_cold.
+Figures from the .ci/run of commit 91f0afe on a clean clone, whose pair sign-off ended open on pair_function at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -483,7 +494,7 @@ Figures from the .ci/run of commit 59146c3 on a clean clone, whose converter sig
      - met
    * - Supply power averaged over a 2 us frame with one detection
      - at most 90 uW
-     - 87.74 uW
+     - 89.42 uW
      - tt
      - extracted core, ramp and front end, other blocks schematic
      - met
@@ -513,13 +524,13 @@ Figures from the .ci/run of commit 59146c3 on a clean clone, whose converter sig
      - met
    * - Worst setup or hold slack of the routed sequencer at the slow corner
      - at least 0 ns
-     - 0.0484 ns
+     - 0.0769 ns
      - ss, 1.60 V, -40 C Liberty
      - routed sequencer, OpenROAD
      - met
    * - Worst setup or hold slack of the routed sequencer at the fast corner
      - at least 0 ns
-     - 0.1342 ns
+     - 0.1569 ns
      - ff, 1.95 V, 100 C Liberty
      - routed sequencer, OpenROAD
      - met
@@ -537,10 +548,10 @@ Figures from the .ci/run of commit 59146c3 on a clean clone, whose converter sig
      - met (stretch)
    * - Whole-circuit frames that fail a functional check when the SPAD fires 1.5 ns before the shot (frame opens, the return 20 ns after the shot holds its level and sets hit, hit low after a frame with no return), and in calibration at stage 0 (hit set)
      - at most 0
-     - 
-     - 
+     - 0
+     - tt
      - extracted core, ramp and front end, other blocks schematic
-     - not measured
+     - met
    * - Held-output droop over 2 us at 105 C, with tac_core drawn and extracted
      - at most 8 mV
      - 0.538 mV
@@ -852,7 +863,7 @@ the shared log node").
 
 .. pair results table: scripts/results_table.py
 
-Figures from the .ci/run of commit 59146c3 on a clean clone, whose converter sign-off failed on the ambient bench's 30-minute guard at tt and ff_hot and whose pair sign-off failed on pair_function at ss_cold.
+Figures from the .ci/run of commit 91f0afe on a clean clone, whose pair sign-off ended open on pair_function at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -872,13 +883,13 @@ Figures from the .ci/run of commit 59146c3 on a clean clone, whose converter sig
      - met
    * - Frames of the pair that fail a functional check in either column, every corner
      - at most 0
-     - 8
+     - 2
      - ss_cold
      - extracted ramp, both cores and both front ends, other blocks schematic
      - missed
    * - Supply power of the pair averaged over a 2 us frame with one detection in each column, per column
      - at most 90 uW
-     - 46.77 uW
+     - 47.61 uW
      - tt
      - extracted ramp, both cores and both front ends, other blocks schematic
      - met

@@ -56,8 +56,8 @@ Review of the plan
      - One dlclkp on the free clock, whose enable start sets asynchronously,
        and behind it gates for the count, the log window, each bank of eight
        stages and the calibration registers.
-     - ``frame``: 87.7 uW at tt (vdda 45.7 uW, vddd 42.0 uW with the free
-       clock's 13.4 uW), with the sequencer's kit cells extracted.
+     - ``frame``: 89.4 uW at tt (vdda 45.7 uW, vddd 43.7 uW with the free
+       clock's 13.9 uW), with the sequencer's kit cells extracted.
    * - R4
      - The log node carries 62 to 68 fF, and log_deviation fails at ff_hot.
      - serious
@@ -480,9 +480,9 @@ tac_spad_fe extracted.
      - moderate
      - The power row is held in compressive frames, and the datasheet states
        each mode's power at its own frame rate.
-     - ``frame`` prints short-range frames at 300 ns: 259.6 uW at tt, of
-       which 207.7 uW is vddd, and a calibration frame at a stage over
-       a 2470 ns period, 89.0 uW. ``frame_pair`` prints 133.4 uW a
+     - ``frame`` prints short-range frames at 300 ns: 267.6 uW at tt, of
+       which 215.7 uW is vddd, and a calibration frame at a stage over
+       a 2470 ns period, 91.3 uW. ``frame_pair`` prints 137.8 uW a
        column for short-range frames.
    * - R34
      - A calibration count across the linear window needs the 500 MHz clock
@@ -525,8 +525,9 @@ Cases found in the built converter
        the latch output clocks the hit register.
      - ``ambient`` and ``spadfe``, every corner.
    * - B2
-     - With the kit cells extracted, power at tt exceeds 90 uW.
+     - With the kit cells extracted, power at tt exceeds 90 uW and the pair's
+       first photon precedes det_en at ss_cold.
      - serious
-     - Stages clock in four gated banks, and the calibration registers and
-       the count have gates of their own.
-     - ``frame`` power row, tt.
+     - Gated stage banks, count and calibration gates, a dlclkp_4 frame gate,
+       a dfrtp_2 arm.
+     - ``frame`` power, tt; ``frame_pair``, ss_cold.

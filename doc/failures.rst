@@ -616,35 +616,63 @@ Pair's first photon ahead of the window at ss_cold
 
 With the sequencer's kit cells extracted (.ci/run of commit 59146c3), the
 pair's frame bench failed 8 checks at ss_cold, all in column a's first frame,
-and none at tt and ff_hot. Column a's photon comes 1.88 ns after the shot edge,
-and arm now rises 1.38 ns after that edge, so det_en rises at about 2.15 ns,
-after the avalanche. The single converter's det_en rises 2.03 ns after the
-shot edge at ss_cold in the same run, against 1.56 ns with the kit's plain
-cell netlists, because every cell on the path from clk through gate_frame to
-arm is slower with its junctions and wiring.
+and none at tt and ff_hot. Column a's anode crosses its threshold 1.90 ns
+after the shot edge, and arm rose 1.38 ns after that edge, so det_en rose at
+about 2.15 ns, after the avalanche. On the first 130 ns of that bench at
+ss_cold alone, gclk came 0.40 ns after clk through the frame gate, a dlclkp_1
+in the RTL, and arm 0.98 ns after gclk from its dfrtp_1, which drives both
+front ends. The flow had always replaced the frame gate by a dlclkp_4, so the
+simulated sequencer was slower than the routed one.
 
-Two changes were run on the first 130 ns of the pair's frame bench at ss_cold
-alone. A dlclkp_2 for gate_frame and a dfrtp_4 for arm brought det_en to
-1.88 ns, against the anode's crossing at 1.90 ns, and a dlclkp_4 for gate_frame
-brought it to 1.78 ns. With the count's gate opened by track_run alone,
-the faster gclk of the first change lost the first count edge at ss_cold, and
-the shot came one period late. The design as
-built, with a dlclkp_1 for gate_frame, keeps that edge in every run so far
-(``frame`` at tt, ss_cold and ff_hot, ``ambient`` at ss_cold and the
-``seq_window`` record at four crossings), but the margin has not been
-measured. With the count's gate opened through frame_en, which start raises
-directly, as in the runs above, the flow then missed 0.10 ns at its slow corner on start's path through frame_en to
-gate_frame.
+Three changes run there were not kept. A dlclkp_2 frame gate with a dfrtp_4
+arm register brought det_en to 1.88 ns and a dlclkp_4 frame gate to 1.78 ns,
+but with either the count lost its first edge and the shot came one period
+late. Opening the count's gate through frame_en kept that edge but missed the
+flow by 0.10 ns on start's path through frame_en to the frame gate, and a kit
+or2_4 for frame_en with the count's gate opened by start or pretrack met the
+flow (0.007 ns) but lost the edge again.
 
-A third run, with a dlclkp_4 for gate_frame, a dfrtp_4 for arm, frame_en as
-a kit or2_4 and the count's gate opened by start or pretrack, met the flow
-(0.007 ns at the slow corner) but lost the first count edge at ss_cold, so
-arm rose 3.05 ns after the shot edge. The second run, with the same gate, kept
-that edge, and the cause has not been found. The suspect is the count's clear,
-which track_run's set releases less than a period before the first gated edge
-when start rises on a falling clock edge, as in every bench.
-None of the three is in the design, and the row stays open in
-signoff/pending.
+The edge was lost because every bench raised start on a falling clock edge,
+1.0 ns after the rising one, while the constraints time start at most 0.4 ns
+after it. track_run, which start sets and which opens the count's gate, came
+1.05 ns after start, too late for that gate's latch before the first gated
+edge once gclk came 0.28 ns after clk. The benches now raise start 0.3 ns
+after a rising edge, inside that budget, and the shot is still the 15th edge
+after start.
+
+The RTL now instantiates the frame gate's dlclkp_4 and a kit register for
+arm. On the first 130 ns alone, a dfrtp_4 raised arm 1.11 ns after the shot
+edge at ss_cold, and both det_en 1.77 ns after it, ahead of stage 1's line at
+1.88 ns and of the photon. The calibration registers' gate is a dlclkp_4 as
+well, because cal_stop's path to fe_stop missed the flow's slow corner by
+0.05 ns behind the dlclkp_2 once the netlist changed. In the .ci/run of
+commit 3ad97b6 on a clean clone, the pair's frame bench still failed 4 checks
+at ss_cold. Column a's hit rose 1.13 ns after its det_en fell, against 1 ns,
+and both columns' det_en fell 1.03 ns after log_end in the short-range miss,
+against 1 ns, with the nand2b_1 that merges the stops driving both front ends
+(1.03 ns with the earlier netlist too, on one short-range frame alone).
+
+The stop merge is now a nand2b_2, and arm comes from a dfrtp_2, which raises
+det_en 0.01 ns sooner than the dfrtp_4 on arm's light load and leaves the
+flow 0.077 ns of slack at the slow corner and 0.157 ns at the fast one. In
+the .ci/run of commit 91f0afe on a clean clone, det_en rises 1.76 ns after
+the shot edge in the pair at ss_cold and 1.72 ns in the single converter,
+where it leads stage 1's line by 0.10 to 0.16 ns at tt, ss_cold and ff_hot, and
+the short-range miss drops det_en 0.95 ns after log_end. The power row reads
+89.42 uW at tt (vdda 45.71 uW, vddd 43.72 uW with the free clock's 13.95 uW).
+
+Two checks still fail at ss_cold, both for column a's hit in the first
+frame, which rises 1.12 ns after det_en falls. That photon comes 0.13 ns after
+det_en rises, while the front end's arm set pulse still holds the enable
+latch, so det_en falls at the photon but the latch output, which clocks the
+hit register, falls only when the pulse ends. For every later photon hit
+rises 0.93 to 0.98 ns after det_en at ss_cold in the same run. A dfrtp_2 in
+place of the dfrtp_4 moved hit by 0.006 ns. Arm taken from a clock gate on
+gclk, opened by shot, rose 0.55 ns after the shot edge and det_en 1.27 ns
+after it on the first 130 ns alone, which would end the set pulse before that
+photon. It was not built, because it halves arm's pulse, which the logic
+bench holds to one clock period, and makes arm a gated clock at an output,
+with which the flow was not tried. The row stays open in signoff/pending.
 
 The ambient bench ran past its default 30 minutes at tt and ff_hot in the same
 run, so its guard is 60 minutes, and the pair's frame bench, which took 79 to

@@ -78,7 +78,7 @@ decode.
 
 <!-- results table: scripts/results_table.py -->
 
-Figures from the .ci/run of commit 59146c3 on a clean clone, whose converter sign-off failed on the ambient bench's 30-minute guard at tt and ff_hot and whose pair sign-off failed on pair_function at ss_cold.
+Figures from the .ci/run of commit 91f0afe on a clean clone, whose pair sign-off ended open on pair_function at ss_cold.
 
 | Row | Limit | Worst | Where | Simulated on | Status |
 |---|---|---|---|---|---|
@@ -91,16 +91,16 @@ Figures from the .ci/run of commit 59146c3 on a clean clone, whose converter sig
 | Held-output droop over 2 us at 105 C | at most 8 mV | 0.536 mV | ff_hot temp=105 | extracted core and ramp, other blocks schematic | met |
 | Whole-circuit frames that fail a functional check, typical corner | at most 0 | 0 | tt | extracted core, ramp and front end, other blocks schematic | met |
 | Whole-circuit frames that fail a functional check, every corner | at most 0 | 0 | tt | extracted core, ramp and front end, other blocks schematic | met |
-| Supply power averaged over a 2 us frame with one detection | at most 90 uW | 87.74 uW | tt | extracted core, ramp and front end, other blocks schematic | met |
+| Supply power averaged over a 2 us frame with one detection | at most 90 uW | 89.42 uW | tt | extracted core, ramp and front end, other blocks schematic | met |
 | Largest difference between the model's held voltage and the transistors', over all 32 steps | at most 3 mV | 1.905 mV | ss_cold | model against extracted core and ramp | met |
 | Failed checks of the sequencer bench (log_end timing, reset) | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
 | Outputs of the sequencer that are unknown after reset | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
 | Routing and DRC violations left by the sequencer's OpenROAD flow | at most 0 | 0 | routed layout | routed sequencer, OpenROAD | met |
-| Worst setup or hold slack of the routed sequencer at the slow corner | at least 0 ns | 0.0484 ns | ss, 1.60 V, -40 C Liberty | routed sequencer, OpenROAD | met |
-| Worst setup or hold slack of the routed sequencer at the fast corner | at least 0 ns | 0.1342 ns | ff, 1.95 V, 100 C Liberty | routed sequencer, OpenROAD | met |
+| Worst setup or hold slack of the routed sequencer at the slow corner | at least 0 ns | 0.0769 ns | ss, 1.60 V, -40 C Liberty | routed sequencer, OpenROAD | met |
+| Worst setup or hold slack of the routed sequencer at the fast corner | at least 0 ns | 0.1569 ns | ff, 1.95 V, 100 C Liberty | routed sequencer, OpenROAD | met |
 | Held-output noise, rms, as a .noise estimate | at most 1 mV | 1.328 mV | ff_hot | extracted core and ramp, other blocks schematic | missed (stretch) |
 | Model range resolution at 1 m | at most 0.35 m | 0.3005 m | tt | model | met (stretch) |
-| Whole-circuit frames that fail a functional check when the SPAD fires 1.5 ns before the shot (frame opens, the return 20 ns after the shot holds its level and sets hit, hit low after a frame with no return), and in calibration at stage 0 (hit set) | at most 0 |  |  | extracted core, ramp and front end, other blocks schematic | not measured |
+| Whole-circuit frames that fail a functional check when the SPAD fires 1.5 ns before the shot (frame opens, the return 20 ns after the shot holds its level and sets hit, hit low after a frame with no return), and in calibration at stage 0 (hit set) | at most 0 | 0 | tt | extracted core, ramp and front end, other blocks schematic | met |
 | Held-output droop over 2 us at 105 C, with tac_core drawn and extracted | at most 8 mV | 0.538 mV | ff_hot temp=105 | extracted core, other blocks schematic | met |
 | Smallest of the 31 steps between successive detections (monotonic transfer), with tac_ramp drawn and extracted | at least 0.5 mV | 1.346 mV | ss_cold | extracted ramp, other blocks schematic | met |
 | Front-end checks that fail (det_en set by arm, dropped by the first photon or by stop, recharge before the next photon), with tac_spad_fe drawn and extracted | at most 0 | 0 | tt | extracted front end | met |
@@ -176,13 +176,13 @@ eight bins.
 
 <!-- pair results table: scripts/results_table.py -->
 
-Figures from the .ci/run of commit 59146c3 on a clean clone, whose converter sign-off failed on the ambient bench's 30-minute guard at tt and ff_hot and whose pair sign-off failed on pair_function at ss_cold.
+Figures from the .ci/run of commit 91f0afe on a clean clone, whose pair sign-off ended open on pair_function at ss_cold.
 
 | Row | Limit | Worst | Where | Simulated on | Status |
 |---|---|---|---|---|---|
 | Frames of the pair that fail a functional check in either column, typical corner | at most 0 | 0 | tt | extracted ramp, both cores and both front ends, other blocks schematic | met |
-| Frames of the pair that fail a functional check in either column, every corner | at most 0 | 8 | ss_cold | extracted ramp, both cores and both front ends, other blocks schematic | missed |
-| Supply power of the pair averaged over a 2 us frame with one detection in each column, per column | at most 90 uW | 46.77 uW | tt | extracted ramp, both cores and both front ends, other blocks schematic | met |
+| Frames of the pair that fail a functional check in either column, every corner | at most 0 | 2 | ss_cold | extracted ramp, both cores and both front ends, other blocks schematic | missed |
+| Supply power of the pair averaged over a 2 us frame with one detection in each column, per column | at most 90 uW | 47.61 uW | tt | extracted ramp, both cores and both front ends, other blocks schematic | met |
 | Column b's deviation from a fitted a + b ln(t + t0), 2 to 64 ns, as a share of the log swing, the worse of column a missing and column a detecting in step 1 | at most 4 % | 2.456 % | ss_cold | extracted ramp and both cores, other blocks schematic, photon 1.7 ns after its step line's edge | met |
 | Smallest of column b's 31 steps between successive detections, the worse of column a missing and column a detecting in step 1 | at least 0.5 mV | 1.345 mV | ss_cold | extracted ramp and both cores, other blocks schematic | met |
 | Failed checks of the readout's bench against its reference model | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
@@ -267,16 +267,15 @@ signoff/pending is printed as a listed miss and does not fail the run:
     make test
 
 All sign-offs and the edges bench start together (scripts/signoff_all.sh).
-The .ci/run of commit 59146c3 on a clean clone took 105 minutes and failed.
-tac_core, tac_ramp and tac_spad_fe ended SIGNOFF PASS. The converter's ambient
-bench ran past its default 30 minutes at tt and ff_hot with the sequencer's
-cells extracted, and has a 60-minute guard since. Run again alone with
-`signoff sim` at commit d0e4c52, the same circuit, it took 27 minutes at each
-of them and failed no check there (busy_held_mv 0.46 and 0.81 mV). The pair's function row
-missed at ss_cold, where its first photon comes before the window opens, and
-stays open in signoff/pending (doc/failures.rst, "Pair's first photon ahead of
-the window at ss_cold"). The pair's frame bench took 79 to 86 minutes a
-corner, and has a 150-minute guard since.
+The .ci/run of commit 91f0afe on a clean clone took 88 minutes and passed.
+tac, tac_core, tac_ramp and tac_spad_fe ended SIGNOFF PASS, and tac_pair
+SIGNOFF OPEN on its function row at ss_cold. There column a's hit rises
+1.12 ns after its det_en falls in the first frame, against the bench's 1 ns,
+because that photon comes during the front end's arm set pulse. The row stays
+open in signoff/pending (doc/failures.rst, "Pair's first photon ahead of the
+window at ss_cold"). The ambient bench has a 60-minute guard and the pair's
+frame bench a 150-minute one, against the 30 minutes that signoff allows by
+default.
 The .ci/run of commit ebaa3e4 took 91 minutes on 8 cores at 2.0 GHz with an
 empty HOME, against the 120 minutes that CI allows and the 30 that it aims at.
 The benches and flows printed 51176 CPU seconds, the faults included, most of
