@@ -667,10 +667,10 @@ det_en rises, while the front end's arm set pulse still holds the enable
 latch, so det_en falls at the photon but the latch output, which clocks the
 hit register, falls only when the pulse ends. For every later photon hit
 rises 0.93 to 0.98 ns after det_en at ss_cold in the same run. A dfrtp_2 in
-place of the dfrtp_4 moved hit by 0.006 ns. Arm taken from a clock gate on
+place of the dfrtp_4 moved hit by 0.006 ns. Arm taken from a dlclkp_4 on
 gclk, opened by shot, rose 0.55 ns after the shot edge and det_en 1.27 ns
-after it on the first 130 ns alone, which would end the set pulse before that
-photon. It was not built, because it halves arm's pulse, which the logic
+after it on the first 130 ns alone. The set pulse then ended 0.10 ns before
+that photon, and hit rose 0.95 ns after det_en fell. It was not built, because it halves arm's pulse, which the logic
 bench holds to one clock period, and makes arm a gated clock at an output,
 with which the flow was not tried. The row stays open in signoff/pending.
 
