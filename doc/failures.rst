@@ -670,9 +670,10 @@ rises 0.93 to 0.98 ns after det_en at ss_cold in the same run. A dfrtp_2 in
 place of the dfrtp_4 moved hit by 0.006 ns. Arm taken from a dlclkp_4 on
 gclk, opened by shot, rose 0.55 ns after the shot edge and det_en 1.27 ns
 after it on the first 130 ns alone. The set pulse then ended 0.10 ns before
-that photon, and hit rose 0.95 ns after det_en fell. It was not built, because it halves arm's pulse, which the logic
-bench holds to one clock period, and makes arm a gated clock at an output,
-with which the flow was not tried. The row stays open in signoff/pending.
+that photon, and hit rose 0.95 ns after det_en fell. It was not built,
+because it halves arm's pulse, which the logic bench holds to one clock
+period, and makes arm a gated clock at an output, with which the flow was not
+tried. The row stays open in signoff/pending.
 
 The ambient bench ran past its default 30 minutes at tt and ff_hot in the same
 run, so its guard is 60 minutes, and the pair's frame bench, which took 79 to
