@@ -199,12 +199,13 @@ is fired on it.
 det_en rises one arm delay after the shot edge (the first row of the table in
 Modes), and a photon before it is not detected. It rises 0.10 to 0.16 ns ahead
 of stage 1's line at tt, ss_cold and ff_hot, so in the model's time, whose zero
-is stage 1's line, the window is open from the start of step 1. At ss_cold a
-photon in about the first 0.6 ns after det_en rises comes while the front end's arm
-set pulse still holds its enable latch. det_en falls at the photon, but the
-latch output that clocks the hit register falls only when the pulse ends, so
-hit follows det_en by up to 1.12 ns there, against 0.93 to 0.98 ns for a later
-photon (``frame_pair`` in the .ci/run of commit 91f0afe on a clean clone).
+is stage 1's line, the window is open from the start of step 1. A photon that
+comes while the front end's arm set pulse still holds its enable latch, as
+column a's first photon at ss_cold does 0.13 ns after det_en rises, drops
+det_en at once, but the latch output that clocks the hit register falls only
+when the pulse ends. hit then follows det_en by 1.12 ns, against 0.93 to
+0.98 ns for later photons (``frame_pair`` in the .ci/run of commit 91f0afe on
+a clean clone).
 
 Only the first 0.36 to 0.82 ns of an avalanche can clear the enable latch,
 which clears in 0.12 to 0.28 ns (``fe_pulse`` record, schematic, over the
