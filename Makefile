@@ -7,7 +7,7 @@ include rtl/seq.mk
 include rtl/hist.mk
 include layout/layout.mk
 
-test: seq layout
+test: seq seq_routed layout
 	$(PYTHON) -m pytest -q tests
 	PYTHON=$(PYTHON) bash scripts/signoff_all.sh
 
@@ -15,7 +15,7 @@ test: seq layout
 frame: seq layout
 	signoff sim signoff/tac.toml frame --corner tt
 
-signoff: seq layout
+signoff: seq seq_routed layout
 	signoff run signoff/tac.toml
 	signoff run signoff/tac_core.toml
 	signoff run signoff/tac_ramp.toml

@@ -72,6 +72,14 @@ for corner in slow fast; do
     antenna=${antenna:-${figure[antenna]}}
 done
 
+# the routed nets at the kit's nominal rules, for the netlist that the power
+# bench simulates (scripts/seq_routed.py)
+WIRES_LIB=$lib/sky130_fd_sc_hd__tt_025C_1v80.lib WIRES_ODB=$results/6_final.odb \
+WIRES_RC_RULES=$rules/rules.openrcx.sky130A.nom.calibre WIRES_SPEF=$work/wires.spef \
+    openroad -no_init -threads $threads -exit "$root/flow/wires.tcl" > "$work/wires.log" 2>&1 \
+    || fail "the nominal extraction stopped, see $work/wires.log"
+[[ -s $work/wires.spef ]] || fail "no $work/wires.spef"
+
 echo "slack_slow_ns = ${slack[slow]}"
 echo "slack_fast_ns = ${slack[fast]}"
 echo "violations = $(( drc + antenna + electrical[slow] + electrical[fast] ))"

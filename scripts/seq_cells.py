@@ -32,8 +32,12 @@ def kit_path(*parts):
     return os.path.join(root, "sky130A", *parts)
 
 
-def used_cells(json_netlist):
-    with open(json_netlist) as handle:
+def used_cells(netlist):
+    """The kit cells of yosys's JSON netlist, or of the flow's routed Verilog."""
+    if netlist.endswith(".v"):
+        with open(netlist) as handle:
+            return sorted(set(re.findall(r"^\s*(" + KIT + r"__\w+)\s", handle.read(), re.M)))
+    with open(netlist) as handle:
         module = json.load(handle)["modules"]["tac_seq"]
     return sorted({cell["type"] for cell in module["cells"].values()})
 
@@ -86,12 +90,12 @@ def read_subckt(path, cell, order):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("json_netlist")
+    parser.add_argument("netlist", help="yosys's JSON netlist or the routed Verilog")
     parser.add_argument("spice_out")
     args = parser.parse_args()
 
     orders = read_pin_orders(kit_spice())
-    cells = used_cells(args.json_netlist)
+    cells = used_cells(args.netlist)
     missing = [cell for cell in cells if cell not in orders]
     if missing:
         fail(f"cells not in the kit: {missing}")
