@@ -106,7 +106,8 @@ module tac_seq_tb;
     // edge 47 or at stop, and ramp_en falls on the first edge after log_end,
     // which is also the last gated edge of the frame. In calibration at a
     // stage the front end's stop is set on the edge that sets stage cal and
-    // cleared with the stages.
+    // cleared with the stages. While rst_n is low the frame's clock gate
+    // passes every edge, and the step clock none.
     logic model_active;
     logic model_ramp;
     logic model_log_end;
@@ -149,7 +150,7 @@ module tac_seq_tb;
         model_log_end = 1'b1;
 
     always @(posedge clk) begin
-        model_frame_edge = 1'b0;
+        model_frame_edge = rst_n === 1'b0;
         model_step_edge  = 1'b0;
         if (rst_n === 1'b1 && model_active) begin
             model_position++;
@@ -499,8 +500,9 @@ module tac_seq_tb;
         endcase
     endtask
 
-    // A frame cut by rst_n, held low for three clocks. No gated edge may
-    // follow, and the next frame must run normally.
+    // A frame cut by rst_n, held low for three clocks. The step clock stops
+    // at once, no gated edge may follow the release, and the next frame must
+    // run normally.
     task automatic reset_frame(input string name, input real reset_delay, input int cycles);
         realtime begin_time;
         int      edges_at_reset;
@@ -512,12 +514,12 @@ module tac_seq_tb;
 
         #(begin_time + reset_delay - $realtime);
         rst_n = 1'b0;
-        edges_at_reset = frame_edges;
         steps_at_reset = step_edges;
         #(SETTLE);
         check_reset_state({name, ", reset asserted"});
         #(3 * PERIOD - SETTLE);
         rst_n = 1'b1;
+        edges_at_reset = frame_edges;
         #(SETTLE);
         check_reset_state({name, ", reset released"});
 
@@ -525,7 +527,7 @@ module tac_seq_tb;
         frames++;
         $display("frame %0d (%s): reset at %0.2f ns, %0d frame clock edges, %0d step clock edges",
                  frames, name, begin_time + reset_delay, frame_edges, step_edges);
-        expect_count("frame clock edges after reset", frame_edges - edges_at_reset, 0);
+        expect_count("frame clock edges after the release", frame_edges - edges_at_reset, 0);
         expect_count("step clock edges after reset", step_edges - steps_at_reset, 0);
         #0.1;
     endtask
@@ -554,6 +556,8 @@ module tac_seq_tb;
         mode  = COMPRESSIVE;
         cal   = 0;
         pins_driven = 1'b1;
+        // the counts hold whole cycles from the next falling edge on
+        @(negedge clk);
         #0.1;
         cycle_frame_edges = 0;
         cycle_step_edges  = 0;

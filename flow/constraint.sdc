@@ -30,9 +30,21 @@ set outside [at_mean_arrival clk]
 set_output_delay {*}$outside -max [expr {0.2 * $period}] $outputs
 set_output_delay {*}$outside -min [expr {0.2 * $period}] $outputs
 
-# rst_n and stop change while both clock gates are closed, so no gated edge
-# comes near their release. Their recovery stays timed, their removal is not.
+# stop changes while both clock gates are closed, so no gated edge comes near
+# its release. rst_n is released between frames, with start low and every
+# register on gclk already holding on its D input the value that its clear or
+# set holds, so an edge beside the release changes none of them. Their
+# recovery stays timed, their removal is not.
 set_false_path -hold -from [get_ports {rst_n stop}]
+
+# gate_frame is open while rst_n is low. Its release closes the gate, and
+# should it do so after clk has fallen, gclk rises once more, on which every
+# register holds its value as above.
+set_false_path -rise_from [get_ports rst_n] -to [get_pins gate_frame/B_N]
+
+# track_run is set by start with rst_n high, and rst_n is released with start
+# low, so the release never sets it.
+set_false_path -rise_from [get_ports rst_n] -through [get_pins {track_run*/SET_B}]
 
 # mode and cal are static during a frame and change only while both clock
 # gates are closed, so no register samples them near a change. Their paths to
@@ -74,17 +86,23 @@ set_false_path -hold -from [get_cells ramp_run*] -to $stage_clears
 # track_run changes nothing downstream.
 set_false_path -from [get_cells track_run*]
 
-# start holds frame_en itself through the first gated edge, so track_run, once
-# set, has to hold it only from the second edge on.
+# start falls one period after it rose, while track_run, which it set, holds
+# frame_en, so its fall never reaches gate_frame's enable.
+set_false_path -fall_from [get_ports start] -to [get_pins gate_frame/B_N]
+
+# start is one period wide, so it holds frame_en itself, and track_run's set,
+# through the first gated edge. track_run, once set, has to hold the enable
+# and its own data input only from the second edge on.
 set through_track_run [get_pins {track_run*/Q}]
-set_multicycle_path 2 -setup -from [get_ports {rst_n start}] -through $through_track_run -to [get_pins gate_frame/GATE]
-set_multicycle_path 1 -hold -from [get_ports {rst_n start}] -through $through_track_run -to [get_pins gate_frame/GATE]
+set track_run_held [get_pins {gate_frame/B_N track_run*/D}]
+set_multicycle_path 2 -setup -from [get_ports {rst_n start}] -through $through_track_run -to $track_run_held
+set_multicycle_path 1 -hold -from [get_ports {rst_n start}] -through $through_track_run -to $track_run_held
 
 # ramp_run falls one edge after log_end. On the edge after that every register
 # on gclk already holds its next value, so frame_en may take a second period to
 # close gate_frame.
-set_multicycle_path 2 -setup -from [get_cells ramp_run*] -to [get_pins gate_frame/GATE]
-set_multicycle_path 1 -hold -from [get_cells ramp_run*] -to [get_pins gate_frame/GATE]
+set_multicycle_path 2 -setup -from [get_cells ramp_run*] -to [get_pins gate_frame/B_N]
+set_multicycle_path 1 -hold -from [get_cells ramp_run*] -to [get_pins gate_frame/B_N]
 
 # The fall of ramp_run also clears the stages. ramp_en falls on the same edge,
 # so the ramp no longer takes the stages, and log_end, already set, keeps its

@@ -58,7 +58,7 @@ for corner in slow fast; do
         || fail "timing at the $corner corner stopped, see $log"
 
     declare -A figure=()
-    for name in constrained routed setup hold slew capacitance fanout antenna; do
+    for name in constrained routed setup hold slew capacitance fanout pulse antenna; do
         value=$(awk -v name=$name '$1 == name && NF == 2 { print $2 }' "$log")
         [[ -n $value ]] || fail "no $name in $log"
         number "$value" "$name at the $corner corner"
@@ -68,7 +68,7 @@ for corner in slow fast; do
     [[ ${figure[routed]} == 1 ]] || fail "the layout is not fully routed"
 
     slack[$corner]=$(python3 -c 'import sys; print(f"{min(map(float, sys.argv[1:])):.4f}")' "${figure[setup]}" "${figure[hold]}")
-    electrical[$corner]=$(( figure[slew] + figure[capacitance] + figure[fanout] ))
+    electrical[$corner]=$(( figure[slew] + figure[capacitance] + figure[fanout] + figure[pulse] ))
     antenna=${antenna:-${figure[antenna]}}
 done
 

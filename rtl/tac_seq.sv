@@ -29,6 +29,7 @@ module tac_seq (
     localparam int BANK   = STAGES / BANKS;
 
     logic       gclk;
+    logic       gclk_n;
     logic       track_run;
     logic       ramp_run;
     logic       step_clk;
@@ -59,18 +60,43 @@ module tac_seq (
     logic       pin_stop_n;
 
     // clock gates
-    // Only gate_frame sees the free-running clock. start reaches its enable
-    // directly, so the first edge after start is never lost to the set path
-    // of track_run, and the gate closes by itself on the edge that clears
-    // ramp_en. The gate is a dlclkp_4 because its delay to gclk is part of
-    // the shot edge's delay to arm, which sets when the window opens.
+    // Only gate_frame sees the free-running clock, so it has no latch: a
+    // dlclkp's latch clock toggles on every edge of clk while the gate is
+    // shut, 13 uW at 500 MHz, where a shut nor2b holds gclk high and costs
+    // nothing. start reaches the enable directly and comes while clk is high,
+    // so gclk's first rising edge is clk's next one and is never lost to the
+    // set path of track_run. The gate closes by itself on the edge that
+    // clears ramp_en; should frame_en fall after clk has fallen, gclk rises
+    // once more, and every register on gclk already holds its next value.
+    // A nor2b_4 and a clkinv_4 make the gate: its delay to gclk is part of
+    // the shot edge's delay to arm, which sets when the window opens, and the
+    // nor's rise, which ends gclk's high phase, shortens the low phase, which
+    // an or2b_4's weaker nor took below the registers' 0.55 ns at ss_cold.
+    // The gate is also open in reset, where every register on gclk is held,
+    // so that the latches of the gates after it, which are shut while gclk
+    // rests high, take their enables before the first frame. The enable is a
+    // kit cell on track_run and ramp_run themselves, because stage_run, which
+    // clears the stages, rises too slowly at ss_cold to hold it once start
+    // has fallen.
     assign stage_run = track_run | ramp_run;
-    assign frame_en  = start | stage_run;
 
-    sky130_fd_sc_hd__dlclkp_4 gate_frame (
-        .CLK  (clk),
-        .GATE (frame_en),
-        .GCLK (gclk)
+    sky130_fd_sc_hd__or4b_1 frame_or (
+        .A   (start),
+        .B   (track_run),
+        .C   (ramp_run),
+        .D_N (rst_n),
+        .X   (frame_en)
+    );
+
+    sky130_fd_sc_hd__nor2b_4 gate_frame (
+        .A   (clk),
+        .B_N (frame_en),
+        .Y   (gclk_n)
+    );
+
+    sky130_fd_sc_hd__clkinv_4 gate_frame_drive (
+        .A (gclk_n),
+        .Y (gclk)
     );
 
     // The step clock runs through the log window alone. It drives the window's
