@@ -67,9 +67,10 @@ Block diagram
        first photon or at stop, hit register (drawn, 628 um2)
    * - tac_seq
      - SystemVerilog mapped to sky130_fd_sc_hd: pre-track counter, 32-stage
-       thermometer shift register in four banks, latch-based clock gates (one
-       on the free clock, one for the log window, and behind it one for each
-       bank and one for the calibration registers), log_end and arm
+       thermometer shift register in four banks, a latch-free gate on the
+       free clock that costs nothing while shut, latch-based clock gates
+       behind it (one for the log window, and behind that one for each bank
+       and one for the calibration registers), log_end and arm
 
 Pins
 ----
@@ -98,7 +99,8 @@ Pins
      - 500 MHz clock
    * - rst_n
      - input
-     - asynchronous reset, low active
+     - asynchronous reset, low active, released between frames with start
+       low
    * - start
      - input
      - opens a frame 15 clocks before the shot, one clock period wide and
@@ -197,15 +199,16 @@ is fired on it.
      - next start (frame rate 400 kHz).
 
 det_en rises one arm delay after the shot edge (the first row of the table in
-Modes), and a photon before it is not detected. It rises 0.10 to 0.16 ns ahead
+Modes), and a photon before it is not detected. It rises 0.08 to 0.24 ns ahead
 of stage 1's line at tt, ss_cold and ff_hot, so in the model's time, whose zero
 is stage 1's line, the window is open from the start of step 1. A photon that
-comes while the front end's arm set pulse still holds its enable latch, as
-column a's first photon at ss_cold does 0.13 ns after det_en rises, drops
+comes while the front end's arm set pulse still holds its enable latch drops
 det_en at once, but the latch output that clocks the hit register falls only
-when the pulse ends. hit then follows det_en by 1.12 ns, against 0.93 to
-0.98 ns for later photons (``frame_pair`` in the .ci/run of commit 91f0afe on
-a clean clone).
+when the pulse ends, so hit follows det_en later than it does for a later
+photon. Column a's first photon in the pair's frame bench comes 0.27 ns after
+det_en rises at ss_cold, and hit follows det_en by 0.967 ns, against the
+bench's 1 ns (``frame_pair`` in the .ci/run of commit 8b82b00 on a clean
+clone).
 
 Only the first 0.36 to 0.82 ns of an avalanche can clear the enable latch,
 which clears in 0.12 to 0.28 ns (``fe_pulse`` record, schematic, over the
@@ -278,7 +281,7 @@ eight group registers, each of which picks its four stages one edge ahead, so
 no counter runs on the 500 MHz clock and the pick closes in one period at the
 slow corner. fe_cal, mode[1] through a kit buffer, blinds the front ends.
 
-Mode timing and power, from the ``frame`` and ``frame_pair`` benches in the .ci/run of commit 91f0afe on a clean clone, with tac_ramp, tac_core, tac_spad_fe and the sequencer's kit cells extracted from their layouts:
+Mode timing and power, from the ``frame`` and ``frame_pair`` benches in the .ci/run of commit 8b82b00 on a clean clone, with tac_ramp, tac_core, tac_spad_fe and the sequencer's kit cells extracted from their layouts and the sequencer as mapped:
 
 .. list-table::
    :header-rows: 1
@@ -289,69 +292,74 @@ Mode timing and power, from the ``frame`` and ``frame_pair`` benches in the .ci/
      - ss_cold
      - ff_hot
    * - det_en rises after the shot edge, the window's start (ns)
-     - 1.10
-     - 1.72
-     - 0.83
+     - 1.02
+     - 1.52
+     - 0.75
    * - stage 1 line after the shot edge (ns)
-     - 1.20
-     - 1.88
-     - 0.94
+     - 1.09
+     - 1.76
+     - 0.84
    * - stage line to det_en, calibration at stage 5 (ns)
      - 0.22
-     - 0.27
-     - 0.05
+     - 0.33
+     - 0.09
    * - stop to det_en, calibration by stop (ns)
      - 0.44
      - 0.65
      - 0.31
    * - calibration by stop at 300 ns against the miss frame's line (mV)
-     - 0.72
-     - 0.12
-     - -0.03
+     - 0.53
+     - 0.14
+     - 0.61
    * - log_end to det_en, short-range miss (ns)
-     - 0.59
-     - 0.92
-     - 0.40
+     - 0.53
+     - 0.89
+     - 0.43
    * - short-range miss against the step-32 level (mV)
-     - -0.45
-     - -0.70
-     - -1.67
+     - -0.67
+     - -0.69
+     - -1.02
    * - short-range detection against the compressive one (mV)
-     - -0.01
-     - -0.01
-     - -0.05
+     - -0.02
+     - -0.04
+     - 0.12
    * - power, compressive, start to stop (uW)
-     - 89.4
-     - 74.6
-     - 113.1
+     - 76.2
+     - 64.6
+     - 97.1
    * - power, compressive, 2470 ns frames (uW)
-     - 83.9
-     - 70.3
-     - 106.0
+     - 70.6
+     - 60.2
+     - 89.7
    * - power, calibration at a stage, 2470 ns frames (uW)
-     - 91.3
-     - 76.0
-     - 116.3
+     - 78.8
+     - 66.6
+     - 100.0
    * - power, short range, 300 ns frames (uW)
-     - 267.6
-     - 211.6
-     - 346.3
+     - 258.1
+     - 206.2
+     - 336.6
    * - of which vddd (uW)
-     - 215.7
-     - 166.0
-     - 282.1
+     - 206.4
+     - 161.1
+     - 272.3
    * - pair, short range, 300 ns frames, per column (uW)
-     - 137.8
-     - 109.2
-     - 177.9
+     - 133.0
+     - 106.8
+     - 173.5
 
 The power row of the specification is held in compressive frames. Short-range
 frames cost more because the sequencer and the ramp run every 300 ns, and most
 of the difference is vddd.
 
 The sequencer's kit cells are simulated as Magic extracts them from the kit's
-layouts. Alone at tt the sequencer takes 59.56 pJ from start to 90 ns after the
-shot, and the free clock costs 13.3 uW on the first gate with every gate shut
+layouts. The table above takes the sequencer as yosys maps it. As the
+OpenROAD flow routes it, with the cells that the flow adds and each routed
+net's wiring (``power`` bench, in the same run), the compressive frame takes
+80.60 uW at tt from start to stop: vdda 45.71 uW and vddd 34.89 uW, of which
+0.15 uW is the free clock with every gate shut. The frame gate on the free
+clock is a nor2b with no latch, so it costs nothing while shut. Alone at tt
+the mapped sequencer takes 59.46 pJ from start to 90 ns after the shot
 (``seq_energy`` record, schematic). An edge of the step clock reaches the copy
 of stage 31, the bank that is filling and at most one more, and the
 calibration registers only in calibration at a stage.
@@ -427,7 +435,7 @@ Specification
 
 .. results table: scripts/results_table.py
 
-Figures from the .ci/run of commit 91f0afe on a clean clone, whose pair sign-off ended open on pair_function at ss_cold.
+Figures from the .ci/run of commit 8b82b00 on a clean clone, where all five sign-offs ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -495,9 +503,9 @@ Figures from the .ci/run of commit 91f0afe on a clean clone, whose pair sign-off
      - met
    * - Supply power averaged over a 2 us frame with one detection
      - at most 90 uW
-     - 89.42 uW
+     - 76.2 uW
      - tt
-     - extracted core, ramp and front end, other blocks schematic
+     - extracted core, ramp and front end, sequencer as mapped, other blocks schematic
      - met
    * - Largest difference between the model's held voltage and the transistors', over all 32 steps
      - at most 3 mV
@@ -525,13 +533,13 @@ Figures from the .ci/run of commit 91f0afe on a clean clone, whose pair sign-off
      - met
    * - Worst setup or hold slack of the routed sequencer at the slow corner
      - at least 0 ns
-     - 0.0769 ns
+     - 0.0964 ns
      - ss, 1.60 V, -40 C Liberty
      - routed sequencer, OpenROAD
      - met
    * - Worst setup or hold slack of the routed sequencer at the fast corner
      - at least 0 ns
-     - 0.1569 ns
+     - 0.1922 ns
      - ff, 1.95 V, 100 C Liberty
      - routed sequencer, OpenROAD
      - met
@@ -547,6 +555,18 @@ Figures from the .ci/run of commit 91f0afe on a clean clone, whose pair sign-off
      - tt
      - model
      - met (stretch)
+   * - Supply power averaged over a 2 us frame with one detection at typical, the sequencer simulated as routed: the flow's cells, each extracted from the kit's layout, and each routed net's wiring
+     - at most 90 uW
+     - 80.6 uW
+     - tt
+     - extracted core, ramp and front end, sequencer as routed with its wiring, other blocks schematic
+     - met
+   * - Functional checks of the power bench's detection frame with the routed sequencer (det_en falls within 1 ns of the photon, log_end 64 ns after the shot, hit set)
+     - at most 0
+     - 0
+     - tt
+     - extracted core, ramp and front end, sequencer as routed with its wiring, other blocks schematic
+     - met
    * - Whole-circuit frames that fail a functional check when the SPAD fires 1.5 ns before the shot (frame opens, the return 20 ns after the shot holds its level and sets hit, hit low after a frame with no return), and in calibration at stage 0 (hit set)
      - at most 0
      - 0
@@ -864,7 +884,7 @@ the shared log node").
 
 .. pair results table: scripts/results_table.py
 
-Figures from the .ci/run of commit 91f0afe on a clean clone, whose pair sign-off ended open on pair_function at ss_cold.
+Figures from the .ci/run of commit 8b82b00 on a clean clone, where all five sign-offs ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -884,13 +904,13 @@ Figures from the .ci/run of commit 91f0afe on a clean clone, whose pair sign-off
      - met
    * - Frames of the pair that fail a functional check in either column, every corner
      - at most 0
-     - 2
-     - ss_cold
+     - 0
+     - tt
      - extracted ramp, both cores and both front ends, other blocks schematic
-     - missed
+     - met
    * - Supply power of the pair averaged over a 2 us frame with one detection in each column, per column
      - at most 90 uW
-     - 47.61 uW
+     - 41.02 uW
      - tt
      - extracted ramp, both cores and both front ends, other blocks schematic
      - met
@@ -987,7 +1007,7 @@ and cores extracted), at tt, ss_cold and ff_hot:
 
 Power is the pair's supply energy over the frame with one detection in each
 column, averaged over the 2470 ns frame period and halved, with the free
-clock's cost on the first clock gate added (``frame_pair``). The ramp
+clock's cost with every gate shut added (``frame_pair``). The ramp
 generator, the bias block and the sequencer are shared, so a column takes
 about half of the single converter's power. The readout adds 17.5 uW for
 both columns.
@@ -1019,7 +1039,8 @@ reaches it.
      - readout clock
    * - rst_n
      - input
-     - asynchronous reset, low active
+     - asynchronous reset, low active, released between frames with start
+       low
    * - frames[5:0]
      - input
      - frames a histogram, 1 to 63 (0 acts as 1)

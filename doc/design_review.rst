@@ -53,11 +53,13 @@ Review of the plan
      - A flip-flop and the clock gate on the free 500 MHz clock push the
        total over 90 uW.
      - serious
-     - One dlclkp on the free clock, whose enable start sets asynchronously,
-       and behind it gates for the count, the log window, each bank of eight
-       stages and the calibration registers.
-     - ``frame``: 89.4 uW at tt (vdda 45.7 uW, vddd 43.7 uW with the free
-       clock's 13.9 uW), with the sequencer's kit cells extracted.
+     - A latch-free nor2b_4 and clkinv_4 on the free clock, which cost
+       nothing while shut and open on start directly, and behind it latch
+       gates for the count, the log window, each bank of eight stages and
+       the calibration registers.
+     - ``power``: 80.6 uW at tt (vdda 45.7 uW, vddd 34.9 uW with the free
+       clock's 0.15 uW), the sequencer as routed with its wiring; ``frame``:
+       76.2 uW with its mapping.
    * - R4
      - The log node carries 62 to 68 fF, and log_deviation fails at ff_hot.
      - serious
@@ -528,6 +530,12 @@ Cases found in the built converter
      - With the kit cells extracted, power at tt exceeds 90 uW and the pair's
        first photon precedes det_en at ss_cold.
      - serious
-     - Gated stage banks, count and calibration gates, a dlclkp_4 frame gate,
-       a dfrtp_2 arm.
+     - Gated stage banks, count and calibration gates, a latch-free frame
+       gate, a dfrtp_2 arm.
      - ``frame`` power, tt; ``frame_pair``, ss_cold.
+   * - B3
+     - As routed, with its wiring, the sequencer puts power at tt at 93.6 uW.
+     - serious
+     - Latch-free frame gate, shut at no cost; the power bench simulates the
+       routed sequencer.
+     - ``power`` at tt; the flow's pulse-width check.

@@ -673,8 +673,73 @@ after it on the first 130 ns alone. The set pulse then ended 0.10 ns before
 that photon, and hit rose 0.95 ns after det_en fell. It was not built,
 because it halves arm's pulse, which the logic bench holds to one clock
 period, and makes arm a gated clock at an output, with which the flow was not
-tried. The row stays open in signoff/pending.
+tried.
 
 The ambient bench ran past its default 30 minutes at tt and ff_hot in the same
 run, so its guard is 60 minutes, and the pair's frame bench, which took 79 to
 86 minutes, has 150.
+
+With the latch-free frame gate of the next section, det_en rises 1.60 ns
+after the shot edge in the pair at ss_cold, that photon comes 0.27 ns after
+it, and column a's hit rises 0.967 ns after det_en falls (.ci/run of commit
+8b82b00 on a clean clone), 0.033 ns inside the bench's 1 ns. No check of the
+pair fails at any corner, and the row has left signoff/pending.
+
+Sequencer power over the limit as routed
+----------------------------------------
+
+The frame bench simulates the yosys mapping of the sequencer, 166 kit cells
+each extracted from the kit's layout but with no wiring between them, and
+without the cells that the flow adds for hold, drive and the ports. The
+sequencer as the flow routes it (scripts/seq_routed.py, the final netlist's
+cells extracted the same way and each routed net's wiring from OpenRCX at the
+kit's nominal rules) put the power row at 93.58 uW at tt against 90 uW
+(``power`` bench at commit dddfd6d, outside CI): vdda 45.71 uW and vddd 47.88
+uW, of which 13.81 uW was the free clock with every gate shut. The ``power``
+bench and its row now simulate the routed sequencer, and the frame bench's row
+the mapping.
+
+The free clock reached only the frame gate, a dlclkp_4, whose latch clock
+inverters toggle on every edge of clk while the gate is shut, 27 fJ a period
+(13.4 uW at 500 MHz and tt, the extracted cell alone in a test deck). A shut
+and2, or2 or nor2 costs nothing, but is glitch-free only if its enable changes
+while the clock alone sets the output (high for an or, low for an and). frame_en changes only while clk is
+high (start comes at most 0.4 ns after a rising edge, track_run and ramp_run
+just after gclk's), so the gate is an or-type one, gclk = clk | ~frame_en,
+which rests high when shut. Should the close come after clk has fallen, gclk
+rises once more, on which every register already holds its next value, as the
+constraints already assumed for a close in the second period.
+
+Three versions failed before the one kept.
+
+- An or2b_4 with frame_en = start | stage_run | ~rst_n. abc took the enable
+  from stage_run, which clears the 32 stages through one or2_0 in the mapping
+  and took about 8 ns to rise at ss_cold in the frame_reset deck. On the
+  pair's first 130 ns at ss_cold the enable sagged once start fell, gclk lost
+  an edge and the shot came a period late. The enable is now an or4b_1 on
+  start, track_run, ramp_run and rst_n.
+- The same with the or4b_1 enable. The or2b's weak nor, whose rise ends gclk's
+  high phase, left gclk high for 1.42 ns and low for 0.58 ns at ss_cold on a
+  test load, and the first bank's clock low for 0.36 ns in the frame_reset
+  deck, against the dfrtp_1's 0.55 ns at the slow Liberty corner; there stage
+  1 was set and stage 8 never was. The flow had passed it, because it did not
+  check pulse width. It now counts min pulse width violations at both corners,
+  and the or2b_4 misses the slow corner's by up to 0.10 ns.
+- A nor2b_4 and a clkinv_4 leave gclk low for 0.76 ns at ss_cold on a test
+  load, but the flow's CTS step cloned the clkinv_4 beside each register, and
+  the copies loaded the nor. The slow corner's fall latency to the copy of
+  stage 31 was 1.87 ns, and 52 registers' low pulses failed. pre_cts.tcl now
+  keeps the inverter whole and skips gclk_n.
+
+The gate is open in reset, because gclk rests high while it is shut, and the
+latches of the gates behind it take their enables only while gclk is low.
+
+In the .ci/run of commit 8b82b00 on a clean clone the power row reads 80.60 uW
+at tt with the sequencer as routed (vdda 45.71 uW, vddd 34.89 uW, of which
+0.15 uW is the free clock), and the frame bench's row on the mapping 76.20 uW.
+The flow's slack is 0.0964 ns at the slow corner and 0.1922 ns at the fast
+one, with no violation, pulse width included. gclk rises about 0.1 ns sooner
+after clk than through the dlclkp_4, so det_en rises 1.52 ns after the shot
+edge at ss_cold in the single converter, 0.24 ns ahead of stage 1's line, and
+no check of ``frame``, ``ambient`` or ``frame_pair`` fails at tt, ss_cold or
+ff_hot.

@@ -61,24 +61,29 @@ linear from 64 ns to 2 us, on a single hold capacitor. It runs from 1.62 to
 
 ## Results
 
-Every figure is from the `.ci/run` of commit 7f7cf45 on a clean clone (signoff
+Every figure is from the `.ci/run` of commit 8b82b00 on a clean clone (signoff
 1.6c, corners tt, ss_cold and ff_hot of the specification), where
 signoff/tac.toml, signoff/tac_core.toml, signoff/tac_ramp.toml,
 signoff/tac_spad_fe.toml and signoff/tac_pair.toml all end SIGNOFF PASS.
 tac_core, tac_ramp and tac_spad_fe are simulated as extracted from their
 layouts (capacitance only), and every other block as kit transistors from its
-schematic, with the sequencer as sky130_fd_sc_hd cells in the frame bench,
-each extracted by Magic from the kit's own layout (capacitance only).
+schematic, with the sequencer as sky130_fd_sc_hd cells, each extracted by
+Magic from the kit's own layout (capacitance only). The frame benches take the
+sequencer as yosys maps it; the power bench takes it as the OpenROAD flow
+routes it, with the cells the flow adds and each routed net's wiring from
+OpenRCX at the kit's nominal rules, for the power_routed row of
+signoff/tac.toml.
 signoff prints such rows as met on the schematic, because not every block is
 drawn. Power is the supply energy of one detection frame from start to stop
-(2029 ns), divided by that time, with the free-running clock's cost on the
-first clock gate measured and added where the bench stops its clock.
+(2030 ns), divided by that time, with the free-running clock's cost with every
+gate shut (0.15 uW as routed) measured and added where the bench stops its
+clock.
 doc/datasheet.rst has the same table with the transfer, the model and the
 decode.
 
 <!-- results table: scripts/results_table.py -->
 
-Figures from the .ci/run of commit 91f0afe on a clean clone, whose pair sign-off ended open on pair_function at ss_cold.
+Figures from the .ci/run of commit 8b82b00 on a clean clone, where all five sign-offs ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Simulated on | Status |
 |---|---|---|---|---|---|
@@ -91,15 +96,17 @@ Figures from the .ci/run of commit 91f0afe on a clean clone, whose pair sign-off
 | Held-output droop over 2 us at 105 C | at most 8 mV | 0.536 mV | ff_hot temp=105 | extracted core and ramp, other blocks schematic | met |
 | Whole-circuit frames that fail a functional check, typical corner | at most 0 | 0 | tt | extracted core, ramp and front end, other blocks schematic | met |
 | Whole-circuit frames that fail a functional check, every corner | at most 0 | 0 | tt | extracted core, ramp and front end, other blocks schematic | met |
-| Supply power averaged over a 2 us frame with one detection | at most 90 uW | 89.42 uW | tt | extracted core, ramp and front end, other blocks schematic | met |
+| Supply power averaged over a 2 us frame with one detection | at most 90 uW | 76.2 uW | tt | extracted core, ramp and front end, sequencer as mapped, other blocks schematic | met |
 | Largest difference between the model's held voltage and the transistors', over all 32 steps | at most 3 mV | 1.905 mV | ss_cold | model against extracted core and ramp | met |
 | Failed checks of the sequencer bench (log_end timing, reset) | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
 | Outputs of the sequencer that are unknown after reset | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
 | Routing and DRC violations left by the sequencer's OpenROAD flow | at most 0 | 0 | routed layout | routed sequencer, OpenROAD | met |
-| Worst setup or hold slack of the routed sequencer at the slow corner | at least 0 ns | 0.0769 ns | ss, 1.60 V, -40 C Liberty | routed sequencer, OpenROAD | met |
-| Worst setup or hold slack of the routed sequencer at the fast corner | at least 0 ns | 0.1569 ns | ff, 1.95 V, 100 C Liberty | routed sequencer, OpenROAD | met |
+| Worst setup or hold slack of the routed sequencer at the slow corner | at least 0 ns | 0.0964 ns | ss, 1.60 V, -40 C Liberty | routed sequencer, OpenROAD | met |
+| Worst setup or hold slack of the routed sequencer at the fast corner | at least 0 ns | 0.1922 ns | ff, 1.95 V, 100 C Liberty | routed sequencer, OpenROAD | met |
 | Held-output noise, rms, as a .noise estimate | at most 1 mV | 1.328 mV | ff_hot | extracted core and ramp, other blocks schematic | missed (stretch) |
 | Model range resolution at 1 m | at most 0.35 m | 0.3005 m | tt | model | met (stretch) |
+| Supply power averaged over a 2 us frame with one detection at typical, the sequencer simulated as routed: the flow's cells, each extracted from the kit's layout, and each routed net's wiring | at most 90 uW | 80.6 uW | tt | extracted core, ramp and front end, sequencer as routed with its wiring, other blocks schematic | met |
+| Functional checks of the power bench's detection frame with the routed sequencer (det_en falls within 1 ns of the photon, log_end 64 ns after the shot, hit set) | at most 0 | 0 | tt | extracted core, ramp and front end, sequencer as routed with its wiring, other blocks schematic | met |
 | Whole-circuit frames that fail a functional check when the SPAD fires 1.5 ns before the shot (frame opens, the return 20 ns after the shot holds its level and sets hit, hit low after a frame with no return), and in calibration at stage 0 (hit set) | at most 0 | 0 | tt | extracted core, ramp and front end, other blocks schematic | met |
 | Held-output droop over 2 us at 105 C, with tac_core drawn and extracted | at most 8 mV | 0.538 mV | ff_hot temp=105 | extracted core, other blocks schematic | met |
 | Smallest of the 31 steps between successive detections (monotonic transfer), with tac_ramp drawn and extracted | at least 0.5 mV | 1.346 mV | ss_cold | extracted ramp, other blocks schematic | met |
@@ -176,13 +183,13 @@ eight bins.
 
 <!-- pair results table: scripts/results_table.py -->
 
-Figures from the .ci/run of commit 91f0afe on a clean clone, whose pair sign-off ended open on pair_function at ss_cold.
+Figures from the .ci/run of commit 8b82b00 on a clean clone, where all five sign-offs ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Simulated on | Status |
 |---|---|---|---|---|---|
 | Frames of the pair that fail a functional check in either column, typical corner | at most 0 | 0 | tt | extracted ramp, both cores and both front ends, other blocks schematic | met |
-| Frames of the pair that fail a functional check in either column, every corner | at most 0 | 2 | ss_cold | extracted ramp, both cores and both front ends, other blocks schematic | missed |
-| Supply power of the pair averaged over a 2 us frame with one detection in each column, per column | at most 90 uW | 47.61 uW | tt | extracted ramp, both cores and both front ends, other blocks schematic | met |
+| Frames of the pair that fail a functional check in either column, every corner | at most 0 | 0 | tt | extracted ramp, both cores and both front ends, other blocks schematic | met |
+| Supply power of the pair averaged over a 2 us frame with one detection in each column, per column | at most 90 uW | 41.02 uW | tt | extracted ramp, both cores and both front ends, other blocks schematic | met |
 | Column b's deviation from a fitted a + b ln(t + t0), 2 to 64 ns, as a share of the log swing, the worse of column a missing and column a detecting in step 1 | at most 4 % | 2.456 % | ss_cold | extracted ramp and both cores, other blocks schematic, photon 1.7 ns after its step line's edge | met |
 | Smallest of column b's 31 steps between successive detections, the worse of column a missing and column a detecting in step 1 | at least 0.5 mV | 1.345 mV | ss_cold | extracted ramp and both cores, other blocks schematic | met |
 | Failed checks of the readout's bench against its reference model | at most 0 | 0 | no corner | RTL and mapped gates, Icarus | met |
@@ -267,15 +274,13 @@ signoff/pending is printed as a listed miss and does not fail the run:
     make test
 
 All sign-offs and the edges bench start together (scripts/signoff_all.sh).
-The .ci/run of commit 91f0afe on a clean clone took 88 minutes and passed.
-tac, tac_core, tac_ramp and tac_spad_fe ended SIGNOFF PASS, and tac_pair
-SIGNOFF OPEN on its function row at ss_cold. There column a's hit rises
-1.12 ns after its det_en falls in the first frame, against the bench's 1 ns,
-because that photon comes during the front end's arm set pulse. The row stays
-open in signoff/pending (doc/failures.rst, "Pair's first photon ahead of the
-window at ss_cold"). The ambient bench has a 60-minute guard and the pair's
-frame bench a 150-minute one, against the 30 minutes that signoff allows by
-default.
+The .ci/run of commit 8b82b00 on a clean clone took 65 minutes with an empty
+HOME, and all five sign-offs ended SIGNOFF PASS. The ambient bench has a
+60-minute guard and the pair's frame bench a 150-minute one, against the 30
+minutes that signoff allows by default; the power bench took 25 minutes at tt
+in that run and has a 60-minute guard. Before the sequencer's netlists are
+built, `make test` runs the sequencer's OpenROAD flow once (about a minute)
+for the routed netlist that the power bench simulates.
 The .ci/run of commit ebaa3e4 took 91 minutes on 8 cores at 2.0 GHz with an
 empty HOME, against the 120 minutes that CI allows and the 30 that it aims at.
 The benches and flows printed 51176 CPU seconds, the faults included, most of
