@@ -519,6 +519,12 @@ fix in view is to make the order certain rather than a race: a delay on the
 calibration stop sized against the loaded stage line, checked against the 1 ns
 upper bound at ss_cold.
 
+With the latch-free frame gate (``Sequencer power over the limit as routed``)
+the same record at commit 1334bcf gives cal_lag_ns = 0.088 at ff_hot_lowvdd
+and 0.11 at ss_hot_lowvdd, with no failed check at either crossing, so the
+case has left signoff/pending. The order still rests on the same race, now
+won by 0.088 ns, and the delay in view above is not built.
+
 SPAD busy at the shot blinded the frame
 ---------------------------------------
 
